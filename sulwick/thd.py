@@ -4,7 +4,13 @@ The thd bench writes two records of v(out) at a fixed step of T/4096 (review R10
 amplitude (0.4 Vpp at the PGA output) and one at a quarter of it. Over the last P whole periods the
 record is put on a grid of 4096 points a period (linear interpolation, exact where the simulator's
 points already lie on that grid), and the DFT is taken at bins h*P, so that every harmonic falls on a
-bin and no window is needed:
+bin and no window is needed. The PGA's high-pass (f_hp <= 30 Hz) still settles while the record is
+taken, which adds a slow drift; it is removed as a straight line through the means of the first and
+last recorded periods (a periodic signal has equal period means, so the harmonics are untouched):
+
+    v[n] -= (m_last - m_first) / ((P - 1) T) * (t[n] - t_mid)
+
+Then:
 
     A_h = (2/N) |sum_n v[n] exp(-j 2 pi h P n / N)|
     THD = 10 log10( sum_{h=2..H} A_h^2 / A_1^2 )     HD_h = 20 log10(A_h / A_1)
@@ -38,6 +44,10 @@ def harmonics(t, v, f0, periods, points=POINTS_PER_PERIOD, count=HARMONICS):
     n = periods * points
     grid = start + np.arange(n) * (span / n)
     samples = np.interp(grid, t, v)
+    if periods >= 2:
+        means = samples.reshape(periods, points).mean(axis=1)
+        slope = (means[-1] - means[0]) / ((periods - 1) / f0)
+        samples = samples - slope * (grid - grid.mean())
     spectrum = np.fft.rfft(samples) * (2.0 / n)
     top = count * periods
     if top >= len(spectrum):

@@ -50,6 +50,16 @@ def test_floor_sees_noise_between_harmonics():
     assert dirty > clean + 60
 
 
+def test_settling_drift_is_removed():
+    # the high-pass tail: a slow exponential of 1.2 mV decaying over 5.3 ms, under the tone
+    t, v = tone(0.2, -80, -90)
+    drifting = v + 1.2e-3 * np.exp(-(t + 1e-3) / 5.3e-3)
+    f = thd.figures(t, drifting, F0, 3)
+    assert f["hd2_dbc"] == pytest.approx(-80, abs=0.05)
+    assert f["hd3_dbc"] == pytest.approx(-90, abs=0.1)
+    assert f["floor_dbc"] < -120
+
+
 def test_truncated_record_fails():
     t, v = tone(0.2, -60, -70, periods=2)
     with pytest.raises(records.RecordError, match="truncated"):

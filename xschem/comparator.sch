@@ -28,46 +28,46 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=50 L=1.5 nf=5 mult=1 model
 C {lab_pin.sym} 20 -30 0 1 {name=l15 sel=true lab=tail}
 C {lab_pin.sym} 20 30 0 1 {name=l16 sel=true lab=da}
 C {lab_pin.sym} -20 0 0 0 {name=l17 sel=true lab=vin}
-C {lab_pin.sym} 20 0 0 1 {name=l18 sel=true lab=tail}
+C {lab_pin.sym} 20 0 0 1 {name=l18 sel=true lab=vdd}
 T {input pair, WL 75 um^2 each: Vos sigma < 1 mV; weak inversion (1 uA in W/L 33) keeps Cin low;} 60 -20 0 0 0.2 0.2 {}
 T {well on tail: no body effect, Cgb bootstrapped; separate instances for separate mismatch draws} 60 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=M2 W=50 L=1.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l19 sel=true lab=tail}
 C {lab_pin.sym} 20 150 0 1 {name=l20 sel=true lab=db}
 C {lab_pin.sym} -20 120 0 0 {name=l21 sel=true lab=vth}
-C {lab_pin.sym} 20 120 0 1 {name=l22 sel=true lab=tail}
+C {lab_pin.sym} 20 120 0 1 {name=l22 sel=true lab=vdd}
 T {input pair, vth side (matched to M1)} 60 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3 W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3 W=1 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l23 sel=true lab=da}
 C {lab_pin.sym} 20 330 0 1 {name=l24 sel=true lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l25 sel=true lab=da}
 C {lab_pin.sym} 20 300 0 1 {name=l26 sel=true lab=vss}
 T {diode load: long L, strong inversion, so its Vt mismatch refers to the input reduced ~3x} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 420 0 0 {name=M4 W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 420 0 0 {name=M4 W=1 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l27 sel=true lab=db}
 C {lab_pin.sym} 20 450 0 1 {name=l28 sel=true lab=vss}
 C {lab_pin.sym} -20 420 0 0 {name=l29 sel=true lab=db}
 C {lab_pin.sym} 20 420 0 1 {name=l30 sel=true lab=vss}
 T {diode load (matched to M3)} 60 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 540 0 0 {name=M5 W=2.3 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 540 0 0 {name=M5 W=1.15 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l31 sel=true lab=da}
 C {lab_pin.sym} 20 570 0 1 {name=l32 sel=true lab=vss}
 C {lab_pin.sym} -20 540 0 0 {name=l33 sel=true lab=db}
 C {lab_pin.sym} 20 540 0 1 {name=l34 sel=true lab=vss}
 T {cross-coupled load, alpha = W5/W3: trip at i1/i2 = alpha, hysteresis = 2 n Ut ln(alpha)} 60 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=M6 W=2.3 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=M6 W=1.15 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l35 sel=true lab=db}
 C {lab_pin.sym} 20 690 0 1 {name=l36 sel=true lab=vss}
 C {lab_pin.sym} -20 660 0 0 {name=l37 sel=true lab=da}
 C {lab_pin.sym} 20 660 0 1 {name=l38 sel=true lab=vss}
 T {cross-coupled load (matched to M5)} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=M7 W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=M7 W=1 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l39 sel=true lab=pm}
 C {lab_pin.sym} 920 330 0 1 {name=l40 sel=true lab=vss}
 C {lab_pin.sym} 880 300 0 0 {name=l41 sel=true lab=db}
 C {lab_pin.sym} 920 300 0 1 {name=l42 sel=true lab=vss}
 T {output stage: copies M4 (vth side) into the pMOS mirror} 960 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 420 0 0 {name=M8 W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 420 0 0 {name=M8 W=1 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 390 0 1 {name=l43 sel=true lab=o1}
 C {lab_pin.sym} 920 450 0 1 {name=l44 sel=true lab=vss}
 C {lab_pin.sym} 880 420 0 0 {name=l45 sel=true lab=da}

@@ -1,0 +1,59 @@
+* Body of the decode benches (decode34, decode14, powerup): the whole chain receives the pattern.
+*
+* The deck sets: vgpk (carrier amplitude at the detector gate, V peak), range_v (1 = 34 dB, 0 = 14 dB),
+* ramp0 (1: start from .op; 0: supplies ramp from 0 V, transient with uic) and tsettle (the time at
+* which settle falls; settle is high from t = 0, following the supply).
+* Record: settle pulse in the idle time, then 11110000 at 20 kb/s from t0 = 50 us with 100 ns carrier
+* edges, then 25 us of idle: 475 us. The post script (python3 -m sulwick.decode) reads decode.par and
+* decode.txt and prints errors and eye_mv.
+
+.include host.inc
+.include rf.inc
+.include ../netlist/sulwick.spice
+
+xdut vdd 0 rfin vcm vth ibias range settle dout out out sulwick_chain
+
+vrange range_src 0 pwl(0 {range_v*vdd*ramp0} 10u {range_v*vdd})
+vsettle settle_src 0 pwl(0 {vdd*ramp0} 10u {vdd} {tsettle} {vdd} {tsettle+10n} 0)
+venv env 0 pwl(0 0 50u 0 50.1u 1 250u 1 250.1u 0)
+* constants that the control section reads back
+vtgt tgt 0 {vgpk}
+rtgt tgt 0 1meg
+vflag flag 0 {ramp0}
+rflag flag 0 1meg
+vtw tw 0 {tsettle+1u}
+rtw tw 0 1meg
+
+.control
+save v(dout) v(out) v(vth) v(rfin) v(vdd) v(xdut.vdet)
+op
+let target = v(tgt)
+let fl = v(flag)
+let twv = v(tw)
+let vddv = v(vdd)
+set uicflag = "$&fl"
+set tw = "$&twv"
+* the L-match, DC block and gate network are linear: find their gain at 10 MHz and set the generator
+ac lin 1 10meg 10meg
+let gain = mag(v(rfin))
+let ampv = target / gain
+set ampv = "$&ampv"
+alter vamp dc = $ampv
+* carrier at 10 MHz: 4 ns steps (25 a period)
+if $uicflag < 0.5
+  let vddv = 0
+  tran 4n 475u 0 4n uic
+else
+  tran 4n 475u 0 4n
+end
+meas tran vgmax max v(rfin) from=110u to=120u
+meas tran vgmin min v(rfin) from=110u to=120u
+meas tran vddend find v(vdd) at=470u
+let vg_pk_mv = (vgmax - vgmin) / 2 * 1000
+echo "vg_pk_mv = $&vg_pk_mv"
+echo "rf_amp_v = $ampv"
+echo "pattern=11110000 vdd=$&vddend t0=50e-6 tbit=50e-6 twatch=$tw one_low=1" > decode.par
+set wr_singlescale
+set wr_vecnames
+wrdata decode.txt v(dout) v(out) v(vth)
+.endc
