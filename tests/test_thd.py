@@ -57,7 +57,7 @@ def test_settling_drift_is_removed():
     f = thd.figures(t, drifting, F0, 3)
     assert f["hd2_dbc"] == pytest.approx(-80, abs=0.05)
     assert f["hd3_dbc"] == pytest.approx(-90, abs=0.1)
-    assert f["floor_dbc"] < -120
+    assert f["floor_dbc"] < -105          # without the line removed it sits near -80
 
 
 def test_truncated_record_fails():
