@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := gain loop thd noise decode34 decode14 powerup supply
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc
 
-.PHONY: all netlists demo test signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all netlists demo test check signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists
 
@@ -32,11 +32,32 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) xschem/
 $(BENCHES) $(BLOCK_BENCHES): netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The main job: the whole chain decodes the pattern at typical in both ranges; writes build/demo/decode_tt.png.
+demo: netlists
+	$(PYTHON) -m sulwick.demo
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# What CI runs: the tests, signoff run on every configuration in signoff/, then the pending list
+# (printed whatever came before). SIGNOFF OPEN exits 0 (all that fails is pending); FAIL and ERROR,
+# or a last line that is not a verdict, fail the check.
+check: netlists
+	@set -u; fail=0; \
+	$(PYTHON) -m pytest -q tests || fail=1; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > $$log 2>&1; status=$$?; cat $$log; \
+	  last=$$(tail -n 1 $$log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || fail=1 ;; *) fail=1 ;; esac; \
+	done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending || fail=1; \
+	exit $$fail
 
 clean:
 	rm -rf build

@@ -1,12 +1,14 @@
 * comparator_dc: block bench of the hysteresis comparator alone
 * isnk_cmp by an ideal 1 uA sink (stands for the bias block's output); vth 0.42 V through 20 kOhm;
 * vin through 100 Ohm (the op-amp's follower); dout loaded by 10 fF (a CMOS input).
-* Runs: (1) slow triangle 0.38 -> 0.46 -> 0.38 V, 800 us each way, for the two trip points;
+* Runs: (1) slow triangle 0.40 -> 0.44 -> 0.40 V, 4 ms each way (0.01 mV/us), for the two trip points;
+*   a ramp reads the trip points late: 0.1 mV/us adds about 1.7 mV to the static hysteresis at tt,
+*   0.01 mV/us about 0.4 mV (static 7.5 mV, from DC sweeps run once by hand);
 * (2) a pulse from trip_dn - 10 mV to trip_up + 10 mV (10 ns edges) for both delays;
-* (3) a transient at rest (vin 0.45 V) for the current, and one with the carrier on (vin 0.35 V);
+* (3) a transient at rest (vin 0.45 V) for the current, and one with the carrier on at the low end of the input range (vin 0.25 V);
 * (4) AC at 10 kHz at rest: Cin = -Im(i(vvin)) / (2 pi f).
 
-.param v1=0.38 v2=0.46 td=10u tr=800u tf=800u pw=1n per=2m
+.param v1=0.40 v2=0.44 td=10u tr=4m tf=4m pw=1n per=10m
 
 xdut vdd 0 vin vth isnk_cmp dout comparator
 vdd vdd 0 {vdd}
@@ -19,11 +21,11 @@ cload dout 0 10f
 
 .control
 * ---- (1) triangle: trip points ----
-tran 0.5u 1.62m 0 1u
+tran 2u 8.02m 0 2u
 let hv = v(vdd)[0] / 2
 meas tran vup find v(vin) when v(dout)=$&hv fall=1
 meas tran vdn find v(vin) when v(dout)=$&hv rise=1
-meas tran vthn avg v(vth) from=10u to=1.61m
+meas tran vthn avg v(vth) from=10u to=8m
 let trip_up_mv = (vup - vthn) * 1000
 let trip_dn_mv = (vdn - vthn) * 1000
 let hyst_mv = trip_up_mv - trip_dn_mv
@@ -32,13 +34,15 @@ echo "trip_up_mv = $&trip_up_mv"
 echo "trip_dn_mv = $&trip_dn_mv"
 echo "hyst_mv = $&hyst_mv"
 echo "centre_mv = $&centre_mv"
-* ---- (2) delays at 10 mV overdrive past each trip point ----
 let vlo = vdn - 0.010
 let vhi = vup + 0.010
 let vmid = (vlo + vhi) / 2
+set vlo = $&vlo
+set vhi = $&vhi
 set vmid = $&vmid
-alterparam v1 = $&vlo
-alterparam v2 = $&vhi
+* ---- (2) delays at 10 mV overdrive past each trip point (of the triangle) ----
+alterparam v1 = $vlo
+alterparam v2 = $vhi
 alterparam td = 20u
 alterparam tr = 10n
 alterparam tf = 10n
@@ -54,8 +58,8 @@ let t_dly_rise_us = tdr * 1e6
 echo "t_dly_fall_us = $&t_dly_fall_us"
 echo "t_dly_rise_us = $&t_dly_rise_us"
 * ---- (3) supply current: at rest, then carrier on ----
-alterparam v1 = 0.35
-alterparam v2 = 0.35
+alterparam v1 = 0.25
+alterparam v2 = 0.25
 reset
 tran 0.1u 60u
 meas tran ion avg i(vdd) from=40u to=60u

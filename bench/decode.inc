@@ -25,7 +25,7 @@ vtw tw 0 {tsettle+1u}
 rtw tw 0 1meg
 
 .control
-save v(dout) v(out) v(vth) v(rfin) v(vdd) v(xdut.vdet)
+save v(dout) v(out) v(vth) v(rfin) v(vdd) v(env) v(xdut.vdet)
 op
 let target = v(tgt)
 let fl = v(flag)
@@ -55,5 +55,5 @@ echo "rf_amp_v = $ampv"
 echo "pattern=11110000 vdd=$&vddend t0=50e-6 tbit=50e-6 twatch=$tw one_low=1" > decode.par
 set wr_singlescale
 set wr_vecnames
-wrdata decode.txt v(dout) v(out) v(vth)
+wrdata decode.txt v(dout) v(out) v(vth) v(env) v(xdut.vdet)
 .endc

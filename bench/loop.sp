@@ -18,7 +18,7 @@ venv env 0 0
 .control
 op
 let rz_ohm = 1 / @m.xdut.xpga.xamp.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
-let rz_gate_headroom_v = v(vdd) - 0.25 - v(xdut.xpga.xamp.rzg)
+let rz_gate_headroom_v = v(vdd) - 0.25 - v(xdut.xpga.xamp.vgz)
 echo "rz_ohm = $&rz_ohm"
 echo "rz_gate_headroom_v = $&rz_gate_headroom_v"
 ac dec 40 1 100meg

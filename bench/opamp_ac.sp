@@ -1,6 +1,7 @@
 * opamp_ac: open-loop AC of the Sulwick op-amp, block alone, loaded by 1 pF + 0.3 pF (comparator)
 * isnk_amp by an ideal 2 uA sink (the bias block's current); inp at vcm = 0.45 V through 20 kOhm;
 * DC feedback from out to inn through 1 GH, so out sits at its operating point; AC drives inn through 1 F.
+* rz_ohm is 1/gds of Rz at its operating point (V_DS = 0); rz_gm6 = Rz*gm6 shows the tracking.
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias isnk vss 2u
