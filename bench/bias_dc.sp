@@ -1,30 +1,80 @@
-characterization scratch: composite cascode-bias generators
+Sulwick bias block: output currents, own current, replica pair difference, r_out and compliance
+* The 2 uA reference is sunk from ibias to vss (it counts in the supply current).
+* Each output is held at its typical voltage by a source through which its current is read:
+* isrc_rep at 0.9 V (replica drain), isnk_rep and isnk_det at 0.45 V (vcm, vdet),
+* isnk_amp and isnk_cmp at vdd - 0.65 V (pMOS diodes of the op-amp and comparator).
+
 vdd vdd 0 {vdd}
-.param lnt=10 lpt=10
-* nMOS: 0.5 uA into MNBD (lvt 5/2) over MNBT (lvt 0.42/lnt)
-ib vdd vbnc 0.5u
-xbd vbnc vbnc yb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xbt yb vbnc 0 0 sky130_fd_pr__nfet_01v8_lvt L={lnt} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-* pMOS: 0.5 uA out of MPDD (plvt 5/1) under MPDT (plvt 0.42/lpt)
-id vbpc 0 0.5u
-xdt xd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L={lpt} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xdd vbpc vbpc xd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-* unit mains for reference: nfet 20/10 and pfet 20/10 at 1 uA
-in vdd gn 1u
-xn gn gn 0 0 sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=41 ps=41 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-ip gp 0 1u
-xp gp gp vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=41 ps=41 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+iref ibias 0 2u
+xbias vdd 0 ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
+
+vsrc isrc_rep 0 dc 0.9
+vrep isnk_rep 0 dc 0.45
+vdet isnk_det 0 dc 0.45
+vamp isnk_amp 0 dc {vdd-0.65}
+vcmp isnk_cmp 0 dc {vdd-0.65}
+
 .control
-foreach l 2 5 10 20 40
-alterparam lnt=$l
-alterparam lpt=$l
-reset
 op
-let a=v(vdd)-v(xd)
-let b=v(vdd)-v(vbpc)
-echo "L=$l: yb = $&v(yb) vbnc = $&v(vbnc)  vsd_pt = $&a vsg_pc = $&b"
-end
-let a=v(vdd)-v(gp)
-echo "vgs_nu = $&v(gn) vsg_pu = $&a"
+let isrc = i(vsrc)
+let isnkrep = -i(vrep)
+let isnkdet = -i(vdet)
+let isnkamp = -i(vamp)
+let isnkcmp = -i(vcmp)
+let iown = -i(vdd) - isrc
+let i_src_rep_ua = isrc*1e6
+let i_snk_rep_ua = isnkrep*1e6
+let i_snk_det_ua = isnkdet*1e6
+let i_snk_amp_ua = isnkamp*1e6
+let i_snk_cmp_ua = isnkcmp*1e6
+let i_own_ua = iown*1e6
+let i_rep_diff_na = (isrc - isnkrep)*1e9
+let vbpc_v = v(xbias.vbpc)
+let vbnc_v = v(xbias.vbnc)
+let vds_nmain_v = v(xbias.nref)
+let vsd_pmain_v = v(vdd) - v(xbias.pa)
+echo "i_src_rep_ua = $&i_src_rep_ua"
+echo "i_snk_rep_ua = $&i_snk_rep_ua"
+echo "i_snk_det_ua = $&i_snk_det_ua"
+echo "i_snk_amp_ua = $&i_snk_amp_ua"
+echo "i_snk_cmp_ua = $&i_snk_cmp_ua"
+echo "i_own_ua = $&i_own_ua"
+echo "i_rep_diff_na = $&i_rep_diff_na"
+echo "vds_nmain_v = $&vds_nmain_v"
+echo "vsd_pmain_v = $&vsd_pmain_v"
+echo "vbnc_v = $&vbnc_v"
+echo "vbpc_v = $&vbpc_v"
+
+* r_out of the isnk_det sink: dV/dI between 0.45 V and 0.55 V
+alter vdet dc = 0.55
+op
+let rout_snk_mohm = 0.1/(-i(vdet) - op1.isnkdet)/1e6
+echo "rout_snk_mohm = $&rout_snk_mohm"
+
+* r_out of the isrc_rep source: dV/dI between 0.9 V and 1.0 V
+alter vdet dc = 0.45
+alter vsrc dc = 1.0
+op
+let rout_src_mohm = 0.1/(op1.isrc - i(vsrc))/1e6
+echo "rout_src_mohm = $&rout_src_mohm"
+
+* compliance: every sink at 0.3 V, the source at vdd - 0.45 V
+let vtop = v(vdd) - 0.45
+alter vsrc dc = $&vtop
+alter vrep dc = 0.3
+alter vdet dc = 0.3
+alter vamp dc = 0.3
+alter vcmp dc = 0.3
+op
+let i_src_rep_top_ua = i(vsrc)*1e6
+let i_snk_rep_0v3_ua = -i(vrep)*1e6
+let i_snk_det_0v3_ua = -i(vdet)*1e6
+let i_snk_amp_0v3_ua = -i(vamp)*1e6
+let i_snk_cmp_0v3_ua = -i(vcmp)*1e6
+echo "i_src_rep_top_ua = $&i_src_rep_top_ua"
+echo "i_snk_rep_0v3_ua = $&i_snk_rep_0v3_ua"
+echo "i_snk_det_0v3_ua = $&i_snk_det_0v3_ua"
+echo "i_snk_amp_0v3_ua = $&i_snk_amp_0v3_ua"
+echo "i_snk_cmp_0v3_ua = $&i_snk_cmp_0v3_ua"
 .endc
 .end

@@ -1,6 +1,9 @@
 * Sulwick gain: closed-loop gain v(out)/v(vdet) at 5 kHz in each range, the chain at rest, driven by a
 * small signal at the RF port through the L-match, DC block and detector (real source), loaded by the
 * comparator and 1 pF. Also prints the op-amp tail's source-drain voltage (review R6).
+* The gain is taken against vcm, (v(out) - v(vcm)) / (v(vdet) - v(vcm)): a baseband signal at rfin also
+* reaches the vcm pin through R_b and the replica M_R (vcm has 20 kOhm behind it), and the PGA amplifies
+* vdet against vcm. The 10 MHz carrier of real use is filtered on that path; this bench's 5 kHz is not.
 .param ramp0=1
 .include host.inc
 .include rf.inc
@@ -17,11 +20,11 @@ op
 let tail_vsd_v = v(vdd) - v(xdut.xpga.xamp.tail)
 echo "tail_vsd_v = $&tail_vsd_v"
 ac lin 1 5k 5k
-let gain34_db = db(mag(v(out)) / mag(v(xdut.vdet)))
+let gain34_db = db(mag(v(out) - v(vcm)) / mag(v(xdut.vdet) - v(vcm)))
 echo "gain34_db = $&gain34_db"
 alter vrange dc = 0
 ac lin 1 5k 5k
-let gain14_db = db(mag(v(out)) / mag(v(xdut.vdet)))
+let gain14_db = db(mag(v(out) - v(vcm)) / mag(v(xdut.vdet) - v(vcm)))
 echo "gain14_db = $&gain14_db"
 .endc
 .end

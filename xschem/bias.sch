@@ -11,12 +11,12 @@ T {low until the cascode gates are up. Own current 2 + 1 + 0.5 + 0.5 = 4 uA.} -2
 T {Units: pMOS 20/10 and nMOS 20/10 (WL = 200 um2 each, sigma(dI/I) ~ 0.7 % a pair) carry 1 uA; ratios by unit instances.} -200 -280 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=ibias}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=isrc_rep}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=isnk_rep}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=isnk_det}
-C {iopin.sym} -400 40 0 0 {name=p7 lab=isnk_amp}
-C {iopin.sym} -400 80 0 0 {name=p8 lab=isnk_cmp}
+C {ipin.sym} -400 -120 0 0 {name=p3 lab=ibias}
+C {opin.sym} -400 -80 0 0 {name=p4 lab=isrc_rep}
+C {opin.sym} -400 -40 0 0 {name=p5 lab=isnk_rep}
+C {opin.sym} -400 0 0 0 {name=p6 lab=isnk_det}
+C {opin.sym} -400 40 0 0 {name=p7 lab=isnk_amp}
+C {opin.sym} -400 80 0 0 {name=p8 lab=isnk_cmp}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M_PREF1 W=20 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=ibias}

@@ -1,0 +1,90 @@
+Sulwick envelope detector with its bias block: rest level, conversion, envelope fall, vcm pin current
+* bias and envdet together; ibias 2 uA sunk to vss; vcm 0.45 V through 20 kOhm; vdet loaded by
+* 5.5 pF to 0.45 V (the PGA's 34 dB bank to its virtual ground). rfin is driven from 50 Ohm through a
+* 10 pF DC block by a 10 MHz carrier whose envelope is gated with 100 ns edges: 20 mV peak at the gate
+* from 5 to 15 us, 100 mV peak from 20 to 30 us. The source amplitudes are set from an .ac run at 10 MHz
+* so that the amplitude AT THE GATE is 20 and 100 mV; the gate amplitude is measured again in the
+* transient and printed (vg_pk_mv for the 20 mV burst, vg100_pk_mv for the 100 mV burst).
+
+.param a20=0.02 a100=0.1
+
+vdd vdd 0 {vdd}
+iref ibias 0 2u
+xbias vdd 0 ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
+* stand-ins for the op-amp's and comparator's pMOS diodes at the other two sinks
+vamp isnk_amp 0 {vdd-0.65}
+vcmp isnk_cmp 0 {vdd-0.65}
+
+xdet vdd 0 rfin vcm isrc_rep isnk_rep isnk_det vdet envdet
+
+vvcm vcm_src 0 0.45
+rvcm vcm_src vcm 20k
+cpga vdet pga_vg 5.5p
+vpga pga_vg 0 0.45
+
+* carrier: envelope (PWL, 100 ns edges) times a 10 MHz sine, 50 Ohm source, 10 pF DC block
+venv env 0 pwl(0 0 5u 0 5.1u {a20} 15u {a20} 15.1u 0 20u 0 20.1u {a100} 30u {a100} 30.1u 0)
+brf src1 0 v = v(env)*sin(2*3.14159265358979*10e6*time)
+vac src src1 dc 0 ac 1
+rs src a 50
+cdc a rfin 10p
+
+.control
+* gate amplitude per volt of source amplitude at 10 MHz
+ac lin 1 10meg 10meg
+let h = mag(v(rfin))
+let a20v = 0.02/h
+let a100v = 0.1/h
+* rfin's own capacitance to ground from the 10 pF divider (the 50 Ohm and R_B are negligible here)
+let cin_rfin_ff = 10e-12*(1/h - 1)*1e15
+echo "cin_rfin_ff = $&cin_rfin_ff"
+alterparam a20 = $&a20v
+alterparam a100 = $&a100v
+reset
+
+tran 1n 34u 0 2n
+meas tran vdet0 avg v(vdet) from=4u to=5u
+meas tran vcm0 avg v(vcm) from=4u to=5u
+meas tran vdet20 avg v(vdet) from=14u to=15u
+meas tran vdet100 avg v(vdet) from=29u to=30u
+meas tran vgmax20 max v(rfin) from=14u to=15u
+meas tran vgmin20 min v(rfin) from=14u to=15u
+meas tran vgmax100 max v(rfin) from=29u to=30u
+meas tran vgmin100 min v(rfin) from=29u to=30u
+meas tran vg0 avg v(rfin) from=4u to=5u
+let vdet_rest_mv = (vdet0 - vcm0)*1000
+let i_vcm_na = (0.45 - vcm0)/20e3*1e9
+let dvs20_mv = (vdet20 - vdet0)*1000
+let dvs100_mv = (vdet100 - vdet0)*1000
+let vg_pk_mv = (vgmax20 - vgmin20)/2*1000
+let vg100_pk_mv = (vgmax100 - vgmin100)/2*1000
+let vrfin_v = vg0
+let base = vdet0
+let top = vdet100
+echo "vdet_rest_mv = $&vdet_rest_mv"
+echo "dvs20_mv = $&dvs20_mv"
+echo "dvs100_mv = $&dvs100_mv"
+echo "vg_pk_mv = $&vg_pk_mv"
+echo "vg100_pk_mv = $&vg100_pk_mv"
+echo "i_vcm_na = $&i_vcm_na"
+echo "vrfin_v = $&vrfin_v"
+
+* envelope fall after the 100 mV burst: vdet averaged over one carrier period (100 ns boxcar),
+* 90 % to 10 % of the step from the burst level back to rest; the boxcar falls monotonically, so
+* each crossing time is the count of samples above its level from 29.5 us on.
+linearize v(vdet)
+let x = v(vdet) - tran1.base
+let n = length(x)
+let nw = 100
+let cum = avg(x)*(vector(n) + 1)
+let ma = (cum[nw, n-1] - cum[0, n-1-nw])/nw
+let i0 = 29500 - nw
+let i1 = 33900 - nw
+let seg = ma[i0, i1]
+let dlt = tran1.top - tran1.base
+let n90 = mean(seg gt 0.9*dlt)*length(seg)
+let n10 = mean(seg gt 0.1*dlt)*length(seg)
+let t_fall_us = (n10 - n90)*1e-3
+echo "t_fall_us = $&t_fall_us"
+.endc
+.end
