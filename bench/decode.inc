@@ -25,29 +25,46 @@ vtw tw 0 {tsettle+1u}
 rtw tw 0 1meg
 
 .control
-save v(dout) v(out) v(vth) v(rfin) v(vdd) v(env) v(xdut.vdet)
+save v(dout) v(out) v(vth) v(rfin) v(vdd) v(env) v(xdut.vdet) v(tgt) v(flag) v(tw)
 op
 let target = v(tgt)
 let fl = v(flag)
 let twv = v(tw)
 let vddv = v(vdd)
+* (vectors live in their analysis' plot: keep the constants as variables)
+set target = "$&target"
 set uicflag = "$&fl"
 set tw = "$&twv"
 * the L-match, DC block and gate network are linear: find their gain at 10 MHz and set the generator
 ac lin 1 10meg 10meg
 let gain = mag(v(rfin))
-let ampv = target / gain
+let ampv = $target / gain
 set ampv = "$&ampv"
 alter vamp dc = $ampv
-* carrier at 10 MHz: 4 ns steps (25 a period)
+* carrier at 10 MHz: 4 ns steps (25 a period). With uic the AC gain above was found unpowered, so the
+* gate amplitude is measured on the run and, if it is more than 1 % off, the run is repeated once with
+* the generator scaled.
 if $uicflag < 0.5
-  let vddv = 0
   tran 4n 475u 0 4n uic
 else
   tran 4n 475u 0 4n
 end
 meas tran vgmax max v(rfin) from=110u to=120u
 meas tran vgmin min v(rfin) from=110u to=120u
+let scale = $target / ((vgmax - vgmin) / 2)
+set scale = "$&scale"
+if abs(scale - 1) > 0.01
+  let ampv = $ampv * $scale
+  set ampv = "$&ampv"
+  alter vamp dc = $ampv
+  if $uicflag < 0.5
+    tran 4n 475u 0 4n uic
+  else
+    tran 4n 475u 0 4n
+  end
+  meas tran vgmax max v(rfin) from=110u to=120u
+  meas tran vgmin min v(rfin) from=110u to=120u
+end
 meas tran vddend find v(vdd) at=470u
 let vg_pk_mv = (vgmax - vgmin) / 2 * 1000
 echo "vg_pk_mv = $&vg_pk_mv"
