@@ -27,6 +27,6 @@ alter @vsig[sin] = [ 0.45 $a_quarter 5k ]
 tran 48.828125n 2m 0 48.828125n
 wrdata thd_quarter.txt v(out)
 echo "f0=5000 periods=4" > thd.par
-echo "vin_pk_mv = $a_full"
+echo "vin_pk_v = $a_full"
 .endc
 .end
