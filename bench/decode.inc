@@ -1,8 +1,10 @@
 * Body of the decode benches (decode34, decode14, powerup): the whole chain receives the pattern.
 *
 * The deck sets: vgpk (carrier amplitude at the detector gate, V peak), range_v (1 = 34 dB, 0 = 14 dB),
-* ramp0 (1: start from .op; 0: supplies ramp from 0 V, transient with uic) and tsettle (the time at
-* which settle falls; settle is high from t = 0, following the supply).
+* ramp0 (1: start from .op; 0: supplies ramp from 0 V, transient with uic), tsettle (the time at
+* which settle falls; settle is high from t = 0, following the supply; 0 for no settle pulse at all),
+* pre_on and tpre (1: a carrier burst already on at t = 0 that stops at tpre, before the pattern; 0:
+* none) and twatch (from when dout is judged).
 * Record: settle pulse in the idle time, then 11110000 at 20 kb/s from t0 = 50 us with 100 ns carrier
 * edges, then 25 us of idle: 475 us. The post script (python3 -m sulwick.decode) reads decode.par and
 * decode.txt and prints errors and eye_mv.
@@ -14,14 +16,14 @@
 xdut vdd 0 rfin vcm vth ibias range settle dout out out sulwick_chain
 
 vrange range_src 0 pwl(0 {range_v*vdd*ramp0} 10u {range_v*vdd})
-vsettle settle_src 0 pwl(0 {vdd*ramp0} 10u {vdd} {tsettle} {vdd} {tsettle+10n} 0)
-venv env 0 pwl(0 0 50u 0 50.1u 1 250u 1 250.1u 0)
+vsettle settle_src 0 pwl(0 {vdd*ramp0*(tsettle>0)} 10u {vdd*(tsettle>0)} {max(tsettle,10.01u)} {vdd*(tsettle>0)} {max(tsettle,10.01u)+10n} 0)
+venv env 0 pwl(0 {pre_on} {tpre} {pre_on} {tpre+0.1u} 0 50u 0 50.1u 1 250u 1 250.1u 0)
 * constants that the control section reads back
 vtgt tgt 0 {vgpk}
 rtgt tgt 0 1meg
 vflag flag 0 {ramp0}
 rflag flag 0 1meg
-vtw tw 0 {tsettle+1u}
+vtw tw 0 {twatch}
 rtw tw 0 1meg
 
 .control
@@ -41,9 +43,19 @@ let gain = mag(v(rfin))
 let ampv = $target / gain
 set ampv = "$&ampv"
 alter vamp dc = $ampv
-* carrier at 10 MHz: 4 ns steps (25 a period). With uic the AC gain above was found unpowered, so the
-* gate amplitude is measured on the run and, if it is more than 1 % off, the run is repeated once with
-* the generator scaled.
+* carrier at 10 MHz: 4 ns steps (25 a period). The AC gain above is found at the t = 0 operating point
+* (unpowered with uic; with the detector gate held off rfin while settle is high), so a first run up
+* to the first bit's middle measures the gate amplitude and the generator is scaled before the record.
+if $uicflag < 0.5
+  tran 4n 121u 0 4n uic
+else
+  tran 4n 121u 0 4n
+end
+meas tran vgmax max v(rfin) from=110u to=120u
+meas tran vgmin min v(rfin) from=110u to=120u
+let ampv = $ampv * $target / ((vgmax - vgmin) / 2)
+set ampv = "$&ampv"
+alter vamp dc = $ampv
 if $uicflag < 0.5
   tran 4n 475u 0 4n uic
 else
@@ -51,20 +63,6 @@ else
 end
 meas tran vgmax max v(rfin) from=110u to=120u
 meas tran vgmin min v(rfin) from=110u to=120u
-let scale = $target / ((vgmax - vgmin) / 2)
-set scale = "$&scale"
-if abs(scale - 1) > 0.01
-  let ampv = $ampv * $scale
-  set ampv = "$&ampv"
-  alter vamp dc = $ampv
-  if $uicflag < 0.5
-    tran 4n 475u 0 4n uic
-  else
-    tran 4n 475u 0 4n
-  end
-  meas tran vgmax max v(rfin) from=110u to=120u
-  meas tran vgmin min v(rfin) from=110u to=120u
-end
 meas tran vddend find v(vdd) at=470u
 let vg_pk_mv = (vgmax - vgmin) / 2 * 1000
 echo "vg_pk_mv = $&vg_pk_mv"

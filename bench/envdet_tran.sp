@@ -15,7 +15,7 @@ xbias vdd 0 ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
 vamp isnk_amp 0 {vdd-0.65}
 vcmp isnk_cmp 0 {vdd-0.65}
 
-xdet vdd 0 rfin vcm isrc_rep isnk_rep isnk_det vdet envdet
+xdet vdd 0 rfin vcm 0 isrc_rep isnk_rep isnk_det vdet envdet
 
 vvcm vcm_src 0 0.45
 rvcm vcm_src vcm 20k

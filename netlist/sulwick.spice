@@ -13,8 +13,9 @@
 .subckt sulwick_chain vdd vss rfin vcm vth ibias range settle dout out fb
 * cascoded mirrors from the 2 uA reference
 xbias vdd vss ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
-* subthreshold envelope detector and its replica on vcm
-xdet vdd vss rfin vcm isrc_rep isnk_rep isnk_det vdet envdet
+* subthreshold envelope detector and its replica on vcm; while settle is high (and 0.1 us after),
+* the detector gate holds the replica bias, so the PGA stores a quiet baseline even with a carrier on
+xdet vdd vss rfin vcm settle isrc_rep isnk_rep isnk_det vdet envdet
 * switched 34/14 dB capacitive PGA on the two-stage Miller op-amp
 xpga vdd vss vdet vcm range settle isnk_amp out fb pga_core
 * hysteresis comparator: dout = 1 while out is below vth

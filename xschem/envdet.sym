@@ -23,6 +23,9 @@ T {rfin} -65 -26 0 0 0.2 0.2 {}
 B 5 -92.5 -2.5 -87.5 2.5 {name=vcm dir=in}
 L 4 -90 0 -70 0 {}
 T {vcm} -65 -6 0 0 0.2 0.2 {}
+L 4 70 -40 90 -40 {}
+B 5 87.5 -42.5 92.5 -37.5 {name=settle dir=in}
+T {settle} 65 -46 0 1 0.2 0.2 {}
 B 5 -92.5 17.5 -87.5 22.5 {name=isrc_rep dir=in}
 L 4 -90 20 -70 20 {}
 T {isrc_rep} -65 14 0 0 0.2 0.2 {}
