@@ -2,6 +2,7 @@
 * ideal source at vdet, and an .ac run over the same grid for the gain. Post: python3 -m sulwick.noise
 * integrates 200 Hz to 40 kHz. (ngspice's .noise: the default solver, not KLU.)
 .include pga_alone.inc
+vsettle settle_src 0 0
 vrange range_src 0 {vdd}
 vin vdet 0 dc 0.45 ac 1
 

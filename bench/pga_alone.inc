@@ -9,4 +9,3 @@ xcmp vdd 0 out vth isnk_cmp dout comparator
 vt_isrc isrc_rep 0 1.0
 vt_irep isnk_rep 0 0.45
 vt_idet isnk_det 0 0.45
-vsettle settle_src 0 0

@@ -3,6 +3,7 @@
 * 36 kOhm) beside C_det (2 pF). Fixed step T/4096 with matching maxstep and reltol 1e-6; 6 periods to
 * settle, 4 recorded; the run is repeated at a quarter amplitude. Post: python3 -m sulwick.thd.
 .include pga_alone.inc
+vsettle settle_src 0 0
 vrange range_src 0 0
 vsig sig 0 dc 0.45 ac 1 sin(0.45 0.02 5k)
 rdet sig vdet 36k
