@@ -99,14 +99,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 800 0 0 {name=MRA W=0.42 L=4 nf=1 mult=1 mode
 C {lab_pin.sym} 720 770 0 1 {name=l63 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 680 800 0 0 {name=l64 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 720 830 0 1 {name=l65 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 720 800 0 1 {name=l66 sig_type=std_logic lab=pm}
-T {MRA: pseudo-resistor half on sn: gate and well on its own terminal pm (R7); sn sees only its p+ drain in well pm, and no gate area bridges sn to fb} 745 755 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 800 0 1 {name=l66 sig_type=std_logic lab=fb}
+T {MRA: pseudo-resistor half on sn, gate on the middle node pm (V_GS = 0). Well on fb, which the follower holds: the well-to-substrate leakage lands there, and the p+ drain on sn sits at zero bias to it (R7, review case on leakage). No gate area bridges sn to fb} 745 755 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MRB W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l67 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 980 800 0 0 {name=l68 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 830 0 1 {name=l69 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1020 800 0 1 {name=l70 sig_type=std_logic lab=pm}
-T {MRB: pseudo-resistor half on fb, back to back with MRA (shared well pm); V_GS = 0, long L: R >= 5.3e10 Ohm at ff_hot} 1045 755 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 800 0 1 {name=l70 sig_type=std_logic lab=fb}
+T {MRB: pseudo-resistor half on fb, back to back with MRA (shared well on fb); V_GS = 0, long L: R >= 5.3e10 Ohm at ff_hot} 1045 755 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1050 0 0 {name=MSW W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1020 0 1 {name=l71 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 680 1050 0 0 {name=l72 sig_type=std_logic lab=settle_b}
@@ -133,3 +133,9 @@ C {capa.sym} 2300 250 0 0 {name=Cw_vdet m=1 value=40f footprint=1206 device="cer
 C {lab_pin.sym} 2300 220 0 1 {name=l83 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 2300 280 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {Cw_vdet: wire-load estimate (bank plate)} 2325 205 0 0 0.15 0.15 {}
+T {Well-to-substrate junction (review case: leakage offset at every corner). The kit's combined models have no nwell-to-substrate} 600 1250 0 0 0.2 0.2 {}
+T {diode, so its nearest junction, p-substrate to deep n-well, stands in, sized as the shared well is estimated to be drawn.} 600 1275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1300 1050 0 0 {name=DW_FB model=model__parasitic__diode_ps2dn area=22 perim=26 spiceprefix=X}
+C {lab_pin.sym} 1300 1080 0 1 {name=ldw3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 1020 0 1 {name=ldw4 sig_type=std_logic lab=fb}
+T {the well of MRA, MRB and MSW (on fb) to substrate, about 22 um2: fb is held by the follower, so its leakage moves nothing} 1340 1040 0 0 0.15 0.15 {}
