@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := gain loop thd noise decode34 decode14 powerup supply
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc
 
-.PHONY: all netlists demo test check signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists demo test check signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists
 
@@ -32,11 +32,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) xschem/
 $(BENCHES) $(BLOCK_BENCHES): netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# Python packages that the measurement code, its tests and the demo import.
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # The main job: the whole chain decodes the pattern at typical in both ranges; writes build/demo/decode_tt.png.
-demo: netlists
+demo: deps netlists
 	$(PYTHON) -m sulwick.demo
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -45,7 +49,7 @@ signoff: netlists
 # What CI runs: the tests, signoff run on every configuration in signoff/, then the pending list
 # (printed whatever came before). SIGNOFF OPEN exits 0 (all that fails is pending); FAIL and ERROR,
 # or a last line that is not a verdict, fail the check.
-check: netlists
+check: deps netlists
 	@set -u; fail=0; \
 	$(PYTHON) -m pytest -q tests || fail=1; \
 	for config in signoff/*.toml; do \

@@ -25,7 +25,7 @@ def main():
     results = {}
     for bench, label in BENCHES:
         print(f"== {bench}: {label}, typical (tt, 1.8 V, 27 C), schematic")
-        done = subprocess.run(["signoff", "sim", "signoff/sulwick.toml", bench, "--corner", "tt"])
+        done = subprocess.run(["signoff", "sim", "signoff/sulwick.toml", bench, "--corner", "tt", "--samples", "0"])
         if done.returncode:
             print(f"signoff sim {bench} failed", file=sys.stderr)
             return 1
