@@ -5,10 +5,13 @@ amplitude (0.4 Vpp at the PGA output) and one at a quarter of it. Over the last 
 record is put on a grid of 4096 points a period (linear interpolation, exact where the simulator's
 points already lie on that grid), and the DFT is taken at bins h*P, so that every harmonic falls on a
 bin and no window is needed. The PGA's high-pass (f_hp <= 30 Hz) still settles while the record is
-taken, which adds a slow drift; it is removed as a straight line through the means of the first and
-last recorded periods (a periodic signal has equal period means, so the harmonics are untouched):
+taken, and the junction that sets it rectifies part of a large swing, so out's mean drifts by up to a
+mV a period at the hot corners. The drift is removed as the quadratic through the P period means m_k
+(least squares at the period centres t_k; P >= 3, a straight line for P = 2): a periodic signal has
+equal period means, so the harmonics are untouched, and what is left of a slow exponential is of
+third order:
 
-    v[n] -= (m_last - m_first) / ((P - 1) T) * (t[n] - t_mid)
+    v[n] -= q(t[n]),   q = the quadratic that fits (t_k, m_k)
 
 Then:
 
@@ -46,8 +49,9 @@ def harmonics(t, v, f0, periods, points=POINTS_PER_PERIOD, count=HARMONICS):
     samples = np.interp(grid, t, v)
     if periods >= 2:
         means = samples.reshape(periods, points).mean(axis=1)
-        slope = (means[-1] - means[0]) / ((periods - 1) / f0)
-        samples = samples - slope * (grid - grid.mean())
+        centres = (np.arange(periods) + 0.5) / f0 - span / 2
+        trend = np.polyfit(centres, means, min(2, periods - 1))
+        samples = samples - np.polyval(trend, grid - grid.mean())
     spectrum = np.fft.rfft(samples) * (2.0 / n)
     top = count * periods
     if top >= len(spectrum):
@@ -62,7 +66,7 @@ def figures(t, v, f0, periods, count=HARMONICS):
     """THD, HD2, HD3 and the floor in dBc, and the fundamental's peak-to-peak in V."""
     amplitudes, floor = harmonics(t, v, f0, periods, count=count)
     a1 = amplitudes[0]
-    if not a1 > 0:
+    if not a1 > 1e-9:                       # below 1 nV there is no tone to refer to
         raise records.RecordError("the record has no fundamental")
     rest = float(np.sum(amplitudes[1:] ** 2))
     db = lambda power: 10 * math.log10(max(power, 1e-300) / a1 ** 2)

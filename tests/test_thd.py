@@ -60,6 +60,16 @@ def test_settling_drift_is_removed():
     assert f["floor_dbc"] < -105          # without the line removed it sits near -80
 
 
+def test_curved_drift_is_removed():
+    # a faster tail (1 mV a period at the start, tau 11.6 ms): a straight line leaves a floor near -82
+    t, v = tone(0.2, -70, -80, periods=4)
+    drifting = v + 65e-3 * (1 - np.exp(-(t + 2e-3) / 11.6e-3))
+    f = thd.figures(t, drifting, F0, 4)
+    assert f["hd2_dbc"] == pytest.approx(-70, abs=0.05)
+    assert f["hd3_dbc"] == pytest.approx(-80, abs=0.1)
+    assert f["floor_dbc"] < -100
+
+
 def test_truncated_record_fails():
     t, v = tone(0.2, -60, -70, periods=2)
     with pytest.raises(records.RecordError, match="truncated"):

@@ -100,7 +100,7 @@ C {lab_pin.sym} 720 770 0 1 {name=l63 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 680 800 0 0 {name=l64 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 720 830 0 1 {name=l65 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 720 800 0 1 {name=l66 sig_type=std_logic lab=fb}
-T {MRA: pseudo-resistor half on sn, gate on the middle node pm (V_GS = 0). Well on fb, which the follower holds: the well-to-substrate leakage lands there, and the p+ drain on sn sits at zero bias to it (R7, review case on leakage). No gate area bridges sn to fb} 745 755 0 0 0.15 0.15 {}
+T {MRA: pseudo-resistor half on sn, gate on the middle node pm (V_GS = 0). Well on fb, which the follower holds: the well-to-substrate leakage lands there, and the p+ drain on sn sits at zero bias to it (R7, review case on leakage). No gate area bridges sn to fb. In the models the DC path from sn is this p+ junction into the fb well (about 5.6e10 Ohm at ff_hot, 0.8 of the current, MSW the rest); the channels carry fA} 745 755 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MRB W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l67 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 980 800 0 0 {name=l68 sig_type=std_logic lab=pm}
@@ -113,23 +113,23 @@ C {lab_pin.sym} 680 1050 0 0 {name=l72 sig_type=std_logic lab=settle_b}
 C {lab_pin.sym} 720 1080 0 1 {name=l73 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 720 1050 0 1 {name=l74 sig_type=std_logic lab=fb}
 T {MSW: settle switch (R2): shorts fb to sn while settle = 1; lvt to conduct at 0.45 V (about 4 MOhm at ss_cold); well on fb, so no supply-biased junction on sn; minimum size for little charge injection} 745 1005 0 0 0.15 0.15 {}
-C {capa.sym} 1700 250 0 0 {name=Cw_sn m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1700 250 0 0 {name=Cw_sn m=1 value=20f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 1700 220 0 1 {name=l75 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1700 280 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {Cw_sn: wire-load estimate (bank plate)} 1725 205 0 0 0.15 0.15 {}
-C {capa.sym} 1850 250 0 0 {name=Cw_nb m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1850 250 0 0 {name=Cw_nb m=1 value=15f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 1850 220 0 1 {name=l77 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1850 280 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {Cw_nb: wire-load estimate (bank plate)} 1875 205 0 0 0.15 0.15 {}
-C {capa.sym} 2000 250 0 0 {name=Cw_fb m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2000 250 0 0 {name=Cw_fb m=1 value=10f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 2000 220 0 1 {name=l79 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2000 280 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {Cw_fb: wire-load estimate} 2025 205 0 0 0.15 0.15 {}
-C {capa.sym} 2150 250 0 0 {name=Cw_pm m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2150 250 0 0 {name=Cw_pm m=1 value=1f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 2150 220 0 1 {name=l81 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2150 280 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {Cw_pm: wire-load estimate} 2175 205 0 0 0.15 0.15 {}
-C {capa.sym} 2300 250 0 0 {name=Cw_vdet m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2300 250 0 0 {name=Cw_vdet m=1 value=40f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 2300 220 0 1 {name=l83 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 2300 280 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {Cw_vdet: wire-load estimate (bank plate)} 2325 205 0 0 0.15 0.15 {}
