@@ -61,3 +61,13 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     taken as (out - vcm)/(vdet - vcm), the PGA's own gain (gain, tt: 33.88 dB).
 15. **Values kept with `let` vanished** once the next analysis opened a new plot. Fix: constants kept
     as ngspice variables, figures echoed right after their analysis.
+16. **THD fell from -81 to -64 dBc at ff_hot, and the baseline under traffic lost 20 mV of margin,
+    when the pseudo-resistor's wells moved from pm to fb** (thd and traffic, ff_hot). Cause: in the
+    models the DC path from sn is not the channels (fA at V_GS = 0) but the p+ junction of the devices
+    on sn into their well: with the wells on fb it is one diode from sn to fb, forward-biased while out
+    swings low, so it makes HD2 and creeps the baseline toward the ones. With the wells on pm the
+    junctions were back to back (symmetric), but then the well-to-substrate leakage lands on pm and out
+    rests 93 to 154 mV from vcm (supply). A second back-to-back pair in series changed nothing (same
+    f_hp to four digits), which is how the junction was found (an op with 1 pA into sn: 0.8 pA through
+    MRA's drain junction, 0.2 pA through MSW's, fA through the channels). Kept: wells on fb (THD
+    -64 dBc against -50, rest offset 0.22 mV); the traffic margin stays open in signoff/pending.
