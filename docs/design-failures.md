@@ -51,17 +51,14 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     the DC block at rfin to 3 pF, from the slew and time constant of that charge (bench/rf.inc):
     0 errors at all four corners (powerup). The bound is the user's to keep.
 
-## Benches (measurement slips, not circuit faults)
+13. **A settle pulse released with the carrier on blinded the receiver.** The PGA stored vdet with the
+    carrier's 1.8 mV in it; once the carrier stopped, out sat 65 mV above vcm and the ones never
+    reached vth: 8 errors, ones 32.8 mV on the wrong side (settle_on, tt). Fix: while settle is high,
+    and 0.1 us after (an RC of res_high_po and MIM into two inverters), M_D's gate leaves rfin for the
+    replica's quiet bias (isrc_rep, filtered by C_R) through two transmission gates in envdet: 0 errors
+    at every corner.
 
-13. **The loop bench read a phase margin of 8 deg.** The RF port's AC probe was left on beside the
-    injection source, so two sources drove the loop. Fix: the probe is off in the loop bench: 98 and
-    108 deg (loop, tt).
-14. **gain34 read 33.34 dB in the chain against 33.89 dB alone.** A 5 kHz probe at rfin also reaches
-    the vcm pin through R_b and the replica, and the PGA amplifies vdet against vcm. Fix: the gain is
-    taken as (out - vcm)/(vdet - vcm), the PGA's own gain (gain, tt: 33.88 dB).
-15. **Values kept with `let` vanished** once the next analysis opened a new plot. Fix: constants kept
-    as ngspice variables, figures echoed right after their analysis.
-16. **THD fell from -81 to -64 dBc at ff_hot, and the baseline under traffic lost 20 mV of margin,
+14. **THD fell from -81 to -64 dBc at ff_hot, and the baseline under traffic lost 20 mV of margin,
     when the pseudo-resistor's wells moved from pm to fb** (thd and traffic, ff_hot). Cause: in the
     models the DC path from sn is not the channels (fA at V_GS = 0) but the p+ junction of the devices
     on sn into their well: with the wells on fb it is one diode from sn to fb, forward-biased while out
@@ -71,3 +68,14 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     f_hp to four digits), which is how the junction was found (an op with 1 pA into sn: 0.8 pA through
     MRA's drain junction, 0.2 pA through MSW's, fA through the channels). Kept: wells on fb (THD
     -64 dBc against -50, rest offset 0.22 mV); the traffic margin stays open in signoff/pending.
+
+## Benches (measurement slips, not circuit faults)
+
+15. **The loop bench read a phase margin of 8 deg.** The RF port's AC probe was left on beside the
+    injection source, so two sources drove the loop. Fix: the probe is off in the loop bench: 98 and
+    108 deg (loop, tt).
+16. **gain34 read 33.34 dB in the chain against 33.89 dB alone.** A 5 kHz probe at rfin also reaches
+    the vcm pin through R_b and the replica, and the PGA amplifies vdet against vcm. Fix: the gain is
+    taken as (out - vcm)/(vdet - vcm), the PGA's own gain (gain, tt: 33.88 dB).
+17. **Values kept with `let` vanished** once the next analysis opened a new plot. Fix: constants kept
+    as ngspice variables, figures echoed right after their analysis.

@@ -26,7 +26,7 @@ Each case below held for the plan as written; the shortest run that shows it, an
 | # | case | run that shows it | resolution |
 |---|---|---|---|
 | 1 | a settle pulse released while the carrier is on stores the wrong baseline and blinds the receiver | `bench/settle_on.sp`: 20 mV carrier on through the settle pulse, off at 40 us, then the pattern | **fixed.** Before: 8 errors at tt, the ones 32.8 mV on the wrong side of vth (`signoff sim ... settle_on --corner tt`). Fix in `envdet`: while settle is high, and 0.1 us after, M_D's gate leaves rfin for the replica's quiet bias. After: 0 errors at every corner (project row decode_34db_settle_carrier_on) |
-| 2 | sustained balanced data moves the AC-coupled baseline until 20 mV ones no longer cross the fixed threshold | `bench/traffic.sp`: 20 ms of 1010... then the pattern; PGA and comparator with the detector as its Thevenin equivalent (its 20 mV conversion at ff_hot) | **still open (listed).** The row decode_34db_after_traffic is met at every corner, but at ff_hot the ones end 4.9 mV from vth (31 mV without the traffic), less than the untrimmed offsets' 3 sigma. Cause: the PGA's high-pass element is in practice the p+ junction from sn into the fb well, which conducts more while the carrier drives out low, so the baseline creeps toward the ones. A linear high-pass element or a restorer that acts only above vcm is the fix (signoff/pending: baseline_drift) |
+| 2 | sustained balanced data moves the AC-coupled baseline until 20 mV ones no longer cross the fixed threshold | `bench/traffic.sp`: 20 ms of 1010... then the pattern; PGA and comparator with the detector as its Thevenin equivalent (its 20 mV conversion at ff_hot) | **still open (listed).** The row decode_34db_after_traffic is met at every corner, but at ff_hot the ones end 4.9 mV from vth (31 mV without the traffic), less than the untrimmed offsets' 3 sigma. Cause: the PGA's high-pass element is in practice the p+ junction from sn into the fb well, which conducts more while the carrier drives out low, so the baseline creeps toward the ones. A symmetric element would still settle to the data mean (ones about 8.7 mV from vth in steady state at ff_hot, by hand), and a restorer that acts above vcm would clamp the THD row's symmetric 0.4 Vpp tone in the 14 dB range; the fix is an architecture choice, a threshold that tracks the baseline or a restorer with a threshold, not made yet (signoff/pending: baseline_drift) |
 | 3 | leakage offset budgeted at the wrong corner, and every decode runs before it can build up | the well-to-substrate junction added to pga_core's netlist; supply bench; `bench/nosettle.sp`: the pattern from the DC operating point, no settle pulse | **fixed.** With the junction on the wells' first node (pm), out rested 93 to 154 mV from vcm at every corner (`signoff sim ... supply`). The wells moved to fb, which the follower holds: 0.11 to 0.22 mV. Project row decode_34db_no_settle: 0 errors at every corner |
 | 4 | only one row held on the extracted core where four are required | the drawn core | **not built yet.** The pending row layout_pga_core states the rule: gain34, gain14, pm34 and pm14 on the extracted netlist at every locked corner with the locked limits |
 | 5 | the DC block has no maximum, but the 20 us settle only works with a small one | `bench/powerup.sp` with a 10 pF block | **fixed.** With 10 pF: 6 errors at tt (vdet still 6.6 mV low at the end of settle). The pin table bounds the DC block to 3 pF; the settle time follows from it and R_b (`bench/rf.inc`); powerup runs with 3 pF at every corner: 0 errors |
