@@ -1,10 +1,10 @@
-* Body of the decode benches (decode34, decode14, powerup): the whole chain receives the pattern.
+* Body of the decode benches (decode34, decode14, powerup, settle_on, nosettle, rangeswitch): the
+* whole chain receives the pattern.
 *
-* The deck sets: vgpk (carrier amplitude at the detector gate, V peak), range_v (1 = 34 dB, 0 = 14 dB),
-* ramp0 (1: start from .op; 0: supplies ramp from 0 V, transient with uic), tsettle (the time at
-* which settle falls; settle is high from t = 0, following the supply; 0 for no settle pulse at all),
-* pre_on and tpre (1: a carrier burst already on at t = 0 that stops at tpre, before the pattern; 0:
-* none) and twatch (from when dout is judged).
+* The deck sets: vgpk (carrier amplitude at the detector gate, V peak), ramp0 (1: start from .op; 0:
+* supplies ramp from 0 V, transient with uic), pre_on and tpre (1: a carrier burst already on at t = 0
+* that stops at tpre, before the pattern; 0: none) and twatch (from when dout is judged); and it drives
+* the host's range and settle lines itself (sources vrange and vsettle on range_src and settle_src).
 * Record: settle pulse in the idle time, then 11110000 at 20 kb/s from t0 = 50 us with 100 ns carrier
 * edges, then 25 us of idle: 475 us. The post script (python3 -m sulwick.decode) reads decode.par and
 * decode.txt and prints errors and eye_mv.
@@ -15,8 +15,6 @@
 
 xdut vdd 0 rfin vcm vth ibias range settle dout out out sulwick_chain
 
-vrange range_src 0 pwl(0 {range_v*vdd*ramp0} 10u {range_v*vdd})
-vsettle settle_src 0 pwl(0 {vdd*ramp0*(tsettle>0)} 10u {vdd*(tsettle>0)} {max(tsettle,10.01u)} {vdd*(tsettle>0)} {max(tsettle,10.01u)+10n} 0)
 venv env 0 pwl(0 {pre_on} {tpre} {pre_on} {tpre+0.1u} 0 50u 0 50.1u 1 250u 1 250.1u 0)
 * constants that the control section reads back
 vtgt tgt 0 {vgpk}

@@ -1,4 +1,7 @@
 * Sulwick decode14: whole chain, pattern at 20 kb/s, 100 mV peak at the detector gate, 14 dB range
-.param vgpk=0.100 range_v=0 ramp0=1 tsettle=20u pre_on=0 tpre=10u twatch=21u
+.param vgpk=0.100 ramp0=1 pre_on=0 tpre=10u twatch=21u
+* 14 dB range; settle high from the start to 20 us
+vrange range_src 0 0
+vsettle settle_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 .include decode.inc
 .end

@@ -10,7 +10,7 @@ that `.ci/run` makes) unless a `signoff sim` run of one bench at one corner is n
 |---|---|---|---|---|
 | R1 | the loop bench must break the whole loop in the 14 dB range | `bench/loop.sp` breaks at fb, where F, B (its feedback-side TG lands on fb) and the pseudo-resistor all hang; it prints t_lf34_db and t_lf14_db at 300 Hz | t_lf 39.1 to 42.5 dB (34 dB) and 57.7 to 61.0 dB (14 dB) over the four corners, about A0*beta | shown |
 | R2 | power-up leaves the PGA railed | locked row startup_decode (`bench/powerup.sp`: 0 V ramp in 10 us, uic, settle to 30 us, 20 mV pattern) | 0 errors at every corner, eye 60.6 to 75.5 mV | shown; it needs the DC block at rfin to be at most 3 pF (design failure 12) |
-| R3 | a 14 -> 34 dB change multiplies offsets by 7.5 | the rangeswitch bench | none yet | not built yet (signoff/pending: rangeswitch_bench) |
+| R3 | a 14 -> 34 dB change multiplies offsets by 7.5 | project rows rangeswitch_decode (every corner) and rangeswitch_decode_mismatch (8 samples at tt): `bench/rangeswitch.sp`, settled in 14 dB at the DC operating point, 34 dB at 5 us, settle from 5.1 us for 20 us, then the 20 mV pattern | 0 errors in every sample at tt, eye 69.7 to 70.8 mV (`signoff sim ... rangeswitch --corner tt`) | shown |
 | R4 | the two ranges must overlap with one threshold | one vth = vcm - 28 mV for both ranges in every deck (`bench/host.inc`); decode rows at 20 mV / 34 dB and 100 mV / 14 dB | 0 errors at every corner; ones 30.4 mV and zeros 27.9 mV or more from vth | partly shown: the spot runs at 35, 45 and 60 mV and the model's sweep are not built (signoff/pending: amplitude_sweep) |
 | R5 | the triode Rz's gate must stay reachable at ss_cold | loop prints rz_ohm and rz_gate_headroom_v; project row rz_headroom | headroom 0.097 V at ss_cold (limit 0); Rz 32.5 to 47.1 kOhm against 40.2 kOhm at tt (-19 % / +17 %, within +-30 %) | shown |
 | R6 | pMOS pairs need tail headroom at ss_cold | both pairs pfet_01v8_lvt; gain prints tail_vsd_v; project row tail_vsd | op-amp tail 0.46 V at ss_cold (limit 0.15 V); comparator tail 0.455 V at ss_cold (`signoff sim ... comparator_dc --corner ss_cold`) | shown |
