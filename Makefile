@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := gain loop thd noise decode34 decode14 powerup supply
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc
 
-.PHONY: all deps netlists demo test check signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists demo test check crossings signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists
 
@@ -39,6 +39,16 @@ deps:
 # The main job: the whole chain decodes the pattern at typical in both ranges; writes build/demo/decode_tt.png.
 demo: deps netlists
 	$(PYTHON) -m sulwick.demo
+
+# Each block's shortest bench once at the crossing corners (bench/crossings.toml), outside CI.
+# One run folder a job; eight jobs at once. Results: build/crossings/*.log, recorded in docs/crossings.md.
+CROSS_CORNERS := ff_lv_hot ff_lv_cold ss_rc_low ff_rc_high
+CROSS_BENCHES := bias_dc envdet_tran pga_ac comparator_dc decode34
+crossings: deps netlists
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c"; done; done | \
+	  xargs -P 8 -L 1 sh -c 'signoff sim bench/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; head -n 1 build/crossings/$$0.$$1.log'
 
 test: deps
 	$(PYTHON) -m pytest -q tests
