@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/sulwick.toml
 LEAVES  := bias envdet opamp pga_core comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := gain loop thd noise decode34 decode14 powerup supply
+BENCHES := gain loop thd noise decode34 decode14 powerup supply settle_on nosettle rangeswitch traffic
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc
 
 .PHONY: all deps netlists demo test check crossings signoff $(BENCHES) $(BLOCK_BENCHES) clean

@@ -68,9 +68,12 @@ Only schematic figures exist yet: the core is not drawn, and there is no model. 
 | project: settle pulsed with the carrier on | 0 errors | 0 | every corner | met |
 | project: pattern with no settle pulse, from DC | 0 errors | 0 | every corner | met |
 | project: pattern after 20 ms of balanced data | 0 errors | 0 (ones 4.9 mV from vth) | ff_hot | met, thin: see signoff/pending |
+| project: 14 -> 34 dB at idle, settle, 20 mV pattern (R3) | 0 errors | 0 (eye 60.6 mV) | every corner | met |
+| project: the same, 8 mismatch samples | 0 errors | 0 in every sample (eye 69.7 to 70.8 mV) | tt | met |
 
-Verdict of that run: **SIGNOFF OPEN** (19 of 20 spec items passed; the model agreement row has no
-bench yet). What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints.
+Verdict of that run: **SIGNOFF OPEN** (21 of 22 spec items passed; the model agreement row has no
+bench yet). The crossing corners beyond the locked four (fast and hot at low supply, fast and cold,
+passives against transistors) were run once outside CI: [docs/crossings.md](docs/crossings.md). What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints.
 The review findings and what shows each are in [docs/review.md](docs/review.md); design failures met
 on the way, with cause and fix, in [docs/design-failures.md](docs/design-failures.md).
 
@@ -96,11 +99,14 @@ On a fresh machine of this kind (ngspice, xschem, signoff and the SKY130 kit und
   `build/demo/decode_tt.png`.
 - `make test`: the tests of the Python measurement code (pytest).
 - `make check`: **the test command that CI runs** (`.ci/run` calls it): the tests, then `signoff run`
-  on every configuration in `signoff/`, then the pending list. About 6 minutes on 8 cores.
+  on every configuration in `signoff/`, then the pending list. 432 s on 8 cores.
 - `make BENCH [CORNER=ss_cold]`: one bench at one corner while designing, through `signoff sim`
-  (gain, loop, thd, noise, decode34, decode14, powerup, supply; the block benches bias_dc,
+  (gain, loop, thd, noise, decode34, decode14, powerup, supply, settle_on, nosettle, rangeswitch,
+  traffic; the block benches bias_dc,
   envdet_tran, opamp_ac, pga_ac, comparator_dc).
 - `make netlists`: the xschem leaves into `build/xschem/`.
+- `make crossings`: each block's shortest bench and the 20 mV decode at the crossing corners of
+  `bench/crossings.toml`, outside CI.
 
 ## Files
 

@@ -10,14 +10,14 @@ that `.ci/run` makes) unless a `signoff sim` run of one bench at one corner is n
 |---|---|---|---|---|
 | R1 | the loop bench must break the whole loop in the 14 dB range | `bench/loop.sp` breaks at fb, where F, B (its feedback-side TG lands on fb) and the pseudo-resistor all hang; it prints t_lf34_db and t_lf14_db at 300 Hz | t_lf 39.1 to 42.5 dB (34 dB) and 57.7 to 61.0 dB (14 dB) over the four corners, about A0*beta | shown |
 | R2 | power-up leaves the PGA railed | locked row startup_decode (`bench/powerup.sp`: 0 V ramp in 10 us, uic, settle to 30 us, 20 mV pattern) | 0 errors at every corner, eye 60.6 to 75.5 mV | shown; it needs the DC block at rfin to be at most 3 pF (design failure 12) |
-| R3 | a 14 -> 34 dB change multiplies offsets by 7.5 | project rows rangeswitch_decode (every corner) and rangeswitch_decode_mismatch (8 samples at tt): `bench/rangeswitch.sp`, settled in 14 dB at the DC operating point, 34 dB at 5 us, settle from 5.1 us for 20 us, then the 20 mV pattern | 0 errors in every sample at tt, eye 69.7 to 70.8 mV (`signoff sim ... rangeswitch --corner tt`) | shown |
+| R3 | a 14 -> 34 dB change multiplies offsets by 7.5 | project rows rangeswitch_decode (every corner) and rangeswitch_decode_mismatch (8 samples at tt): `bench/rangeswitch.sp`, settled in 14 dB at the DC operating point, 34 dB at 5 us, settle from 5.1 us for 20 us, then the 20 mV pattern | 0 errors at every corner (eye 60.6 mV or more) and in every sample at tt (eye 69.7 to 70.8 mV) | shown |
 | R4 | the two ranges must overlap with one threshold | one vth = vcm - 28 mV for both ranges in every deck (`bench/host.inc`); decode rows at 20 mV / 34 dB and 100 mV / 14 dB | 0 errors at every corner; ones 30.4 mV and zeros 27.9 mV or more from vth | partly shown: the spot runs at 35, 45 and 60 mV and the model's sweep are not built (signoff/pending: amplitude_sweep) |
 | R5 | the triode Rz's gate must stay reachable at ss_cold | loop prints rz_ohm and rz_gate_headroom_v; project row rz_headroom | headroom 0.097 V at ss_cold (limit 0); Rz 32.5 to 47.1 kOhm against 40.2 kOhm at tt (-19 % / +17 %, within +-30 %) | shown |
 | R6 | pMOS pairs need tail headroom at ss_cold | both pairs pfet_01v8_lvt; gain prints tail_vsd_v; project row tail_vsd | op-amp tail 0.46 V at ss_cold (limit 0.15 V); comparator tail 0.455 V at ss_cold (`signoff sim ... comparator_dc --corner ss_cold`) | shown |
 | R7 | leakage times the pseudo-resistance sets out's DC | project row vout_rest (supply bench) | 0.11 to 0.22 mV at every corner, with the pseudo-resistor's well-to-substrate junction in the netlist | shown, with a change to the plan: the pseudo-resistor's and settle switch's wells sit on fb, not each on its own terminal, since a well on sn puts its substrate junction (biased to vss) on sn (second review, case 3) |
 | R8 | the vcm pin must not sink the replica's current | isnk_rep returns M_R's 1 uA on chip; every deck drives vcm and vth through 20 kOhm (`bench/host.inc`); supply prints i_vcm_na | 0.41 to 0.85 nA at the four corners; sigma 10 nA over 8 mismatch samples (`signoff sim ... envdet_tran --corner tt`) | shown |
 | R9 | the comparator's offset budget must close | locked row decode_34db_20mv_mismatch; decode prints eye_mv | 0 errors in 8 samples at tt, eye 69.7 to 70.8 mV, each side 26.8 mV or more from vth; comparator Cin 116 to 126 fF, offset sigma 1.3 mV over 8 samples (comparator_dc) | shown |
-| R10 | THD must be resolved above the numerical floor | `bench/thd.sp`: step T/4096, reltol 1e-6, 6 periods settled, 4 recorded, coherent DFT, slow drift removed by the period means (`sulwick/thd.py`); prints the floor and HD2/HD3 at full and quarter amplitude | floor 26.7 dB (ff_hot) to 70.1 dB (tt) below the THD figure; at tt HD2 falls 12.1 dB and HD3 20.9 dB at a quarter amplitude | shown for the transistor figure; the model's fit is not built (signoff/pending: model_fit) |
+| R10 | THD must be resolved above the numerical floor | `bench/thd.sp`: step T/4096, reltol 1e-6, 6 periods settled, 4 recorded, coherent DFT, slow drift removed by the period means (`sulwick/thd.py`); prints the floor and HD2/HD3 at full and quarter amplitude | floor 26.7 dB (ff_hot) to 72.1 dB (tt) below the THD figure; at tt HD2 falls 12.1 dB and HD3 20.9 dB at a quarter amplitude | shown for the transistor figure; the model's fit is not built (signoff/pending: model_fit) |
 
 ## Second review of the plan (five cases)
 
