@@ -18,13 +18,19 @@ venv env 0 0
 .control
 op
 let tail_vsd_v = v(vdd) - v(xdut.xpga.xamp.tail)
+let vddv = v(vdd)
+set vddv = "$&vddv"
 echo "tail_vsd_v = $&tail_vsd_v"
-ac lin 1 5k 5k
-let gain34_db = db(mag(v(out) - v(vcm)) / mag(v(xdut.vdet) - v(vcm)))
-echo "gain34_db = $&gain34_db"
-alter vrange dc = 0
-ac lin 1 5k 5k
-let gain14_db = db(mag(v(out) - v(vcm)) / mag(v(xdut.vdet) - v(vcm)))
-echo "gain14_db = $&gain14_db"
+* each range in turn: 34 dB (range = vdd), then 14 dB (range = 0)
+foreach tag 34 14
+  if $tag = 34
+    alter vrange dc = $vddv
+  else
+    alter vrange dc = 0
+  end
+  ac lin 1 5k 5k
+  let g = db(mag(v(out) - v(vcm)) / mag(v(xdut.vdet) - v(vcm)))
+  echo "gain{$tag}_db = $&g"
+end
 .endc
 .end

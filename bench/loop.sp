@@ -21,38 +21,34 @@ alter @vrfac[acmag] = 0
 op
 let rz_ohm = 1 / @m.xdut.xpga.xamp.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
 let rz_gate_headroom_v = v(vdd) - 0.25 - v(xdut.xpga.xamp.vgz)
+let vddv = v(vdd)
+set vddv = "$&vddv"
 echo "rz_ohm = $&rz_ohm"
 echo "rz_gate_headroom_v = $&rz_gate_headroom_v"
-ac dec 40 1 100meg
-let tl = -v(out) / v(fb)
-let tdb = db(tl)
-let tph = cph(tl) * 180 / pi
-meas ac fc34 when tdb=0 cross=last
-meas ac ph34 find tph at=fc34
-meas ac tlf34 find tdb at=300
-meas ac phlf34 find tph at=300
-* T is positive at 300 Hz (above f_hp, below the dominant pole): count the phase from there
-let turns34 = floor(phlf34 / 360 + 0.5)
-let pm34_deg = 180 + ph34 - 360 * turns34
-echo "pm34_deg = $&pm34_deg"
-echo "fc34_hz = $&fc34"
-echo "t_lf34_db = $&tlf34"
-alter vrange dc = 0
-ac dec 40 1 100meg
-let tl = -v(out) / v(fb)
-let tdb = db(tl)
-let tph = cph(tl) * 180 / pi
-meas ac fc14 when tdb=0 cross=last
-meas ac ph14 find tph at=fc14
-meas ac tlf14 find tdb at=300
-meas ac phlf14 find tph at=300
-* T is positive at 300 Hz (above f_hp, below the dominant pole): count the phase from there
-let turns14 = floor(phlf14 / 360 + 0.5)
-let pm14_deg = 180 + ph14 - 360 * turns14
-echo "pm14_deg = $&pm14_deg"
-echo "fc14_hz = $&fc14"
-echo "t_lf14_db = $&tlf14"
-let t_lf_db = tlf14
-echo "t_lf_db = $&t_lf_db"
+* each range in turn: 34 dB (range = vdd), then 14 dB (range = 0)
+foreach tag 34 14
+  if $tag = 34
+    alter vrange dc = $vddv
+  else
+    alter vrange dc = 0
+  end
+  ac dec 40 1 100meg
+  let tl = -v(out) / v(fb)
+  let tdb = db(tl)
+  let tph = cph(tl) * 180 / pi
+  meas ac fc when tdb=0 cross=last
+  meas ac ph find tph at=fc
+  meas ac tlf find tdb at=300
+  meas ac phlf find tph at=300
+  * T is positive at 300 Hz (above f_hp, below the dominant pole): count the phase from there
+  let turns = floor(phlf / 360 + 0.5)
+  let pm = 180 + ph - 360 * turns
+  echo "pm{$tag}_deg = $&pm"
+  echo "fc{$tag}_hz = $&fc"
+  echo "t_lf{$tag}_db = $&tlf"
+  set tlf_last = "$&tlf"
+end
+* the 14 dB range's, where a break inside the loop (review R1) would show
+echo "t_lf_db = $tlf_last"
 .endc
 .end

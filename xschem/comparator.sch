@@ -78,7 +78,7 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l47 sel=true lab=vdd}
 C {lab_pin.sym} 1720 30 0 1 {name=l48 sel=true lab=pm}
 C {lab_pin.sym} 1680 0 0 0 {name=l49 sel=true lab=pm}
 C {lab_pin.sym} 1720 0 0 1 {name=l50 sel=true lab=vdd}
-T {pMOS mirror diode for M7's current} 1760 -20 0 0 0.2 0.2 {}
+T {pMOS mirror diode for M7's current; 2/1, moderate L for a matched copy into M10 at about 1 uA} 1760 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 120 0 0 {name=M10 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 90 0 1 {name=l51 sel=true lab=vdd}
 C {lab_pin.sym} 1720 150 0 1 {name=l52 sel=true lab=o1}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1720 690 0 1 {name=l59 sel=true lab=dout}
 C {lab_pin.sym} 1720 750 0 1 {name=l60 sel=true lab=vss}
 C {lab_pin.sym} 1680 720 0 0 {name=l61 sel=true lab=o1}
 C {lab_pin.sym} 1720 720 0 1 {name=l62 sel=true lab=vss}
-T {inverter nMOS} 1760 700 0 0 0.2 0.2 {}
+T {inverter nMOS, minimum 0.5/0.15; the pMOS is 2x wide for a symmetric edge} 1760 700 0 0 0.2 0.2 {}
 T {Wire-load estimates (the block is not drawn): tail, da and db span the two 50 um pair devices and the loads} 2800 820 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2900 900 0 0 {name=Cw_tail m=1 value=5f}
 C {lab_pin.sym} 2900 870 0 1 {name=l63 sel=true lab=tail}

@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=ls9 sig_type=std_logic lab=isrc_rep}
 C {lab_pin.sym} -20 1100 0 0 {name=ls10 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 20 1130 0 1 {name=ls11 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 20 1100 0 1 {name=ls12 sig_type=std_logic lab=vss}
-T {TG isrc_rep-gd, on when sd = 1: holds M_D at M_R bias} 60 1130 0 0 0.15 0.15 {}
+T {TG isrc_rep-gd, on when sd = 1: holds M_D at M_R bias; 1 um, as it only holds a DC level} 60 1130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=M_TQP W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=ls13 sig_type=std_logic lab=isrc_rep}
 C {lab_pin.sym} 280 1100 0 0 {name=ls14 sig_type=std_logic lab=sdb}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1020 920 0 1 {name=ls21 sig_type=std_logic lab=sdb}
 C {lab_pin.sym} 980 950 0 0 {name=ls22 sig_type=std_logic lab=sdl}
 C {lab_pin.sym} 1020 980 0 1 {name=ls23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 950 0 1 {name=ls24 sig_type=std_logic lab=vss}
-T {inverter: sdb} 1060 900 0 0 0.15 0.15 {}
+T {inverter: sdb; minimum sizes (1/0.15, 0.5/0.15), it drives four TG gates only} 1060 900 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 850 0 0 {name=M_I2P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 820 0 1 {name=ls25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 850 0 0 {name=ls26 sig_type=std_logic lab=sdb}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1320 920 0 1 {name=ls29 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1280 950 0 0 {name=ls30 sig_type=std_logic lab=sdb}
 C {lab_pin.sym} 1320 980 0 1 {name=ls31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 950 0 1 {name=ls32 sig_type=std_logic lab=vss}
-T {inverter: sd} 1360 900 0 0 0.15 0.15 {}
+T {inverter: sd; minimum sizes, restores a sharp edge after the slow RC} 1360 900 0 0 0.15 0.15 {}
 C {capa.sym} 600 1100 0 0 {name=Cw_gd m=1 value=3f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 600 1070 0 1 {name=ls300 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 600 1130 0 1 {name=ls301 sig_type=std_logic lab=vss}
