@@ -41,7 +41,7 @@ demo: deps netlists
 	$(PYTHON) -m sulwick.demo
 
 # Each block's shortest bench once at the crossing corners (bench/crossings.toml), outside CI.
-# One run folder a job; eight jobs at once. Results: build/crossings/*.log, recorded in docs/crossings.md.
+# One run folder a job; eight jobs at once. Results: build/crossings/*.log, recorded in doc/crossings.md.
 CROSS_CORNERS := ff_lv_hot ff_lv_cold ss_rc_low ff_rc_high
 CROSS_BENCHES := bias_dc envdet_tran pga_ac comparator_dc decode34
 crossings: deps netlists

@@ -9,7 +9,7 @@
 * vdet is within 0.2 mV of rest (10 mV at out in the 34 dB range): with C_rfin = 0.72 pF,
 * 3.7 pF * (0.9 V / 1 uA + 300 kOhm * ln(0.9 V / 0.2 mV)) = 12.7 us, inside 20 us with room for the
 * high-resistance corner. A 10 pF block failed the powerup bench at tt (vdet still 6.6 mV low at the
-* end of settle; docs/design-failures.md).
+* end of settle; doc/design-failures.md).
 * The generator: v(amp) * v(env) * sin(2 pi 10 MHz t); env (0..1) is the deck's OOK envelope with 100 ns
 * edges, amp a DC source that the deck sets so that the gate amplitude is the row's (printed as
 * vg_pk_mv). vrfac carries the AC probe that finds the network's gain at 10 MHz.

@@ -73,11 +73,11 @@ Only schematic figures exist yet: the core is not drawn, and there is no model. 
 
 Verdict of that run: **SIGNOFF OPEN** (21 of 22 spec items passed; the model agreement row has no
 bench yet). The crossing corners beyond the locked four (fast and hot at low supply, fast and cold,
-passives against transistors) were run once outside CI: [docs/crossings.md](docs/crossings.md). What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints.
+passives against transistors) were run once outside CI: [doc/crossings.md](doc/crossings.md). What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints.
 The review findings and what shows each are in [docs/review.md](docs/review.md); design failures met
-on the way, with cause and fix, in [docs/design-failures.md](docs/design-failures.md).
+on the way, with cause and fix, in [doc/design-failures.md](doc/design-failures.md).
 
-![decode at typical](docs/plots/decode_tt.png)
+![decode at typical](doc/plots/decode_tt.png)
 
 *The whole chain at tt, schematic: envelope, vdet, out against vth, dout; 20 mV in the 34 dB range
 (left) and 100 mV in the 14 dB range (right). Made by `make demo`.*
@@ -118,7 +118,7 @@ On a fresh machine of this kind (ngspice, xschem, signoff and the SKY130 kit und
 | `sulwick/` | Python product code run as the decks' post scripts: THD (coherent DFT), noise integration, bit decoding; `demo.py` |
 | `tests/` | pytest tests of that code; `tests/cases/` holds hand-written bad records |
 | `signoff/` | `sulwick.toml` (kind models), the locked copy `sulwick.limits.toml`, `pending` |
-| `docs/` | review table, design failures, plots |
+| `doc/` | review table, design failures, plots |
 
 The op-amp follows the two-stage Miller topology of "A 180 nm Low-Cost Operational Amplifier for IoT
 Applications" (IEEE ETCM 2021), section II, with a triode nulling resistor whose gate comes from a
