@@ -1,29 +1,13 @@
-"""Bit errors and eye opening of the whole chain's decode record.
-
-The decode benches send the pattern (11110000 at 20 kb/s) from t0, after an idle time with a settle
-pulse, and record dout, out and the comparator's threshold pin vth. The decoder:
-
-1. finds dout's edges (crossings of vdd/2, times interpolated) from the end of settle on;
-2. measures the latency as the delay from t0 to the first edge in the direction of the pattern's first
-   change, looked for in [t0, t0 + T/2]; if there is none, the latency is taken as 0;
-3. samples dout at each bit's centre, t0 + latency + (k + 1/2) T, and counts a bit as an error where
-   the sample differs from the sent bit;
-4. assigns every edge to the nearest bit boundary t0 + latency + j T if it lies within T/4 of it, else
-   to the bit it falls in: a bit is also an error when an expected edge at its start is missing, late
-   or doubled, or in the wrong direction, and when an edge falls inside it. Edges outside the pattern
-   are idle errors: each false wake-up pulse in the idle time counts one.
-5. A record in which dout never changes after settle counts every bit as an error.
-
-The eye is read on the analog PGA output over the central half of each bit: a one drives out below vth
-(one_low = 1) or above it (one_low = 0). eye = worst zero level - worst one level (as a margin from
-each side of the threshold too). The figure is errors; eye_mv is printed beside it.
-"""
 import math
 import sys
 
 import numpy as np
 
 from sulwick import records
+
+# dout is a logic level below 10 % and above 90 % of vdd
+LOW_FRACTION = 0.1
+HIGH_FRACTION = 0.9
 
 
 def edges(t, v, level):
@@ -38,8 +22,17 @@ def edges(t, v, level):
     return found
 
 
+def logic_level(value, vdd):
+    """1 above HIGH_FRACTION of vdd, 0 below LOW_FRACTION of vdd, else "x"."""
+    if value > HIGH_FRACTION * vdd:
+        return 1
+    if value < LOW_FRACTION * vdd:
+        return 0
+    return "x"
+
+
 def count_errors(t, dout, vdd, t0, tbit, bits, t_watch):
-    """(errors, latency in s or None, sampled bits) of the decode record."""
+    """(errors, latency in s or None, sampled bits: 0, 1 or "x") of the decode record."""
     t, dout = np.asarray(t, float), np.asarray(dout, float)
     n = len(bits)
     if t[0] > t_watch or t[-1] < t0 + (n + 0.25) * tbit:
@@ -55,12 +48,13 @@ def count_errors(t, dout, vdd, t0, tbit, bits, t_watch):
     if first is not None:
         aim = t0 + first * tbit
         latency = next((when - aim for when, way in found if way == change[first] and aim <= when <= aim + tbit / 2), None)
-    shift = latency if latency is not None else 0.0
-    start = t0 + shift
     wrong = set()
+    if first is not None and latency is None:
+        wrong.add(min(first, n - 1))                              # no first edge
+    start = t0 + (latency if latency is not None else 0.0)
     sampled = []
     for k in range(n):
-        value = int(np.interp(start + (k + 0.5) * tbit, t, dout) > vdd / 2)
+        value = logic_level(np.interp(start + (k + 0.5) * tbit, t, dout), vdd)
         sampled.append(value)
         if value != bits[k]:
             wrong.add(k)
@@ -80,8 +74,8 @@ def count_errors(t, dout, vdd, t0, tbit, bits, t_watch):
         expected = [change[j]] if change[j] else []
         if ways != expected:
             wrong.add(min(j, n - 1))
-    high_at_watch = np.interp(t_watch, t, dout) > vdd / 2
-    idle_errors = sum(1 for way in idle_edges if way > 0) + int(high_at_watch)
+    awake_at_watch = logic_level(np.interp(t_watch, t, dout), vdd) != 0
+    idle_errors = sum(1 for way in idle_edges if way > 0) + int(awake_at_watch)
     return len(wrong) + idle_errors, latency, sampled
 
 
@@ -99,9 +93,11 @@ def eye(t, out, vth, t0, tbit, bits, latency, one_low=True):
         worst_one = piece.max() if one_low else piece.min()
         worst_zero = piece.min() if one_low else piece.max()
         (ones if bit else zeros).append(worst_one if bit else worst_zero)
+    if not ones or not zeros:
+        raise records.RecordError("the pattern needs both ones and zeros for an eye")
     sign = 1.0 if one_low else -1.0
-    margin_one = min(sign * (vth - level) for level in ones) if ones else math.inf
-    margin_zero = min(sign * (level - vth) for level in zeros) if zeros else math.inf
+    margin_one = min(sign * (vth - level) for level in ones)
+    margin_zero = min(sign * (level - vth) for level in zeros)
     return margin_one + margin_zero, margin_one, margin_zero
 
 
@@ -129,13 +125,17 @@ def run(argv=None):
     opening, m_one, m_zero = eye(t, rec["v(out)"], vth, t0, tbit, bits, latency, bool(one_low))
     print("sent    " + "".join(map(str, bits)))
     print("decoded " + ("".join(map(str, sampled)) if sampled else "(no edge)"))
-    return {
+    found = {
         "errors": errors,
         "eye_mv": opening * 1e3,
         "margin_one_mv": m_one * 1e3,
         "margin_zero_mv": m_zero * 1e3,
-        "latency_us": (latency if latency is not None else -1e-6) * 1e6,
     }
+    if latency is None:
+        print("latency (no first edge)")
+    else:
+        found["latency_us"] = latency * 1e6
+    return found
 
 
 if __name__ == "__main__":

@@ -1,13 +1,3 @@
-"""Input-referred noise of the PGA, integrated from 200 Hz to 40 kHz.
-
-The noise bench runs .noise at the PGA output in the 34 dB range with a noiseless source at vdet, and
-an .ac run over the same grid for the gain G(f) = |v(out)/v(vdet)|. With S_out(f) the output noise
-density in V/sqrt(Hz):
-
-    v_n = sqrt( integral_{f1}^{f2} (S_out(f) / G(f))^2 df ),   f1 = 200 Hz, f2 = 40 kHz
-
-Both spectra are interpolated log-log onto a fine logarithmic grid and integrated by trapezoids in f.
-"""
 import math
 import sys
 
@@ -18,6 +8,15 @@ from sulwick import records
 F_LOW = 200.0
 F_HIGH = 40e3
 GRID = 4000
+# every step between neighbouring points that touches the band is at most a tenth of a decade
+POINTS_PER_DECADE = 10
+# The 34 dB range's gain at 5 kHz in V/V must lie within 32 to 36 dB (its row is 33 to 35 dB). A gain
+# written in dB (32 to 36) would read as 30.1 to 31.1 dB, outside the window.
+F_GAIN_CHECK = 5e3
+GAIN_DB_LOW, GAIN_DB_HIGH = 32.0, 36.0
+# Every point of the output density within the band must lie within 1e-9 to 1e-4 V/sqrt(Hz). The
+# square of a density of 1e-8 to 1e-5 (a spectrum written in V^2/Hz) is 1e-16 to 1e-10, below it.
+DENSITY_LOW, DENSITY_HIGH = 1e-9, 1e-4
 
 
 def loglog(f_new, f, y):
@@ -28,11 +27,51 @@ def loglog(f_new, f, y):
     return np.exp(np.interp(np.log(f_new), np.log(f), np.log(y)))
 
 
+def check_grid(name, f, f_low, f_high):
+    """Refuse a grid that misses part of the band or has fewer than POINTS_PER_DECADE points a decade in it."""
+    f = np.asarray(f, float)
+    if len(f) < 2 or np.any(f <= 0):
+        raise records.RecordError(f"{name} has fewer than two points or a frequency <= 0")
+    if f[0] > f_low * (1 + 1e-9) or f[-1] < f_high * (1 - 1e-9):
+        raise records.RecordError(f"{name} covers {f[0]:.4g} to {f[-1]:.4g} Hz, not {f_low:g} to {f_high:g} Hz: truncated")
+    touching = (f[1:] > f_low) & (f[:-1] < f_high)
+    steps = f[1:][touching] / f[:-1][touching]
+    widest = int(np.argmax(steps))
+    if steps[widest] > 10 ** (1 / POINTS_PER_DECADE) * (1 + 1e-9):
+        at = f[:-1][touching][widest]
+        raise records.RecordError(f"{name} steps from {at:.4g} to {at * steps[widest]:.4g} Hz, "
+                                  f"{1 / math.log10(steps[widest]):.3g} points a decade: "
+                                  f"the band needs {POINTS_PER_DECADE} or more")
+
+
+def check_gain(f_gain, gain):
+    """Refuse a gain with a value <= 0 or outside GAIN_DB_LOW..GAIN_DB_HIGH at F_GAIN_CHECK."""
+    gain = np.asarray(gain, float)
+    if np.any(gain <= 0):
+        raise records.RecordError(f"gain has a value <= 0 (least {gain.min():.4g}): it must be |v(out)/v(vdet)| in V/V, not dB")
+    g = float(loglog([F_GAIN_CHECK], f_gain, gain)[0])
+    db = 20 * math.log10(g)
+    if not GAIN_DB_LOW <= db <= GAIN_DB_HIGH:
+        raise records.RecordError(f"gain at {F_GAIN_CHECK:g} Hz is {g:.4g}, {db:.2f} dB as V/V, outside {GAIN_DB_LOW:g} "
+                                  f"to {GAIN_DB_HIGH:g} dB: not the 34 dB range, or not in V/V")
+
+
+def check_density(f_noise, s_out, f_low, f_high):
+    """Refuse an output density within the band outside DENSITY_LOW..DENSITY_HIGH V/sqrt(Hz)."""
+    f, s = np.asarray(f_noise, float), np.asarray(s_out, float)
+    inside = s[(f >= f_low * (1 - 1e-9)) & (f <= f_high * (1 + 1e-9))]
+    low, high = float(inside.min()), float(inside.max())
+    if low < DENSITY_LOW or high > DENSITY_HIGH:
+        raise records.RecordError(f"output noise density spans {low:.3g} to {high:.3g} over the band, outside "
+                                  f"{DENSITY_LOW:g} to {DENSITY_HIGH:g} V/sqrt(Hz): a spectrum in V^2/Hz lies below it")
+
+
 def integrate(f_noise, s_out, f_gain, gain, f_low=F_LOW, f_high=F_HIGH):
     """Input-referred rms noise in V over [f_low, f_high]."""
-    for name, f in (("noise spectrum", f_noise), ("gain", f_gain)):
-        if f[0] > f_low * (1 + 1e-9) or f[-1] < f_high * (1 - 1e-9):
-            raise records.RecordError(f"{name} covers {f[0]:.4g} to {f[-1]:.4g} Hz, not {f_low:g} to {f_high:g} Hz: truncated")
+    check_grid("noise spectrum", f_noise, f_low, f_high)
+    check_grid("gain", f_gain, f_low, f_high)
+    check_gain(f_gain, gain)
+    check_density(f_noise, s_out, f_low, f_high)
     grid = np.geomspace(f_low, f_high, GRID)
     density = loglog(grid, f_noise, s_out) / loglog(grid, f_gain, gain)
     power = density ** 2

@@ -1,9 +1,3 @@
-"""Reading the records that the benches write with ngspice's wrdata.
-
-Every deck writes with `set wr_singlescale` and `set wr_vecnames`, so a record is one header line of
-vector names followed by rows of numbers, the first column being the scale (time or frequency).
-Anything else is refused with a RecordError that names the file and the line.
-"""
 import math
 import os
 from pathlib import Path

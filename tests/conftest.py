@@ -1,9 +1,3 @@
-"""Shared helpers for the measurement tests.
-
-Records that a test writes go under tests/cases/run/ (made afresh by each test that needs it, and not
-committed); hand-written bad records are committed in tests/cases/.
-"""
-import os
 import shutil
 from pathlib import Path
 
@@ -29,3 +23,9 @@ def write_record(path, names, columns):
         out.write(" ".join(f"{n:<15}" for n in names) + "\n")
         for row in zip(*columns):
             out.write(" ".join(f"{v: .8e}" for v in row) + "\n")
+
+
+def printed(text):
+    """The `name = number` lines of a post script's output as {name: float}."""
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in text.splitlines() if " = " in line)}

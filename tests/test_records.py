@@ -42,3 +42,17 @@ def test_params_need_numbers(run_folder):
     (run_folder / "p.par").write_text("f0=5000 periods=ten")
     with pytest.raises(records.RecordError, match="no number"):
         records.read_params(run_folder / "p.par")
+
+
+def test_params_need_key_value_words(run_folder):
+    (run_folder / "p.par").write_text("f0=5000 periods")
+    with pytest.raises(records.RecordError, match="'periods' is not key=value"):
+        records.read_params(run_folder / "p.par")
+
+
+def test_missing_parameter_is_named(run_folder):
+    params = records.read_params_text("F0=5000 periods=4", run_folder / "p.par")
+    assert params == {"f0": 5000.0, "periods": 4.0}
+    assert records.need(params, "p.par", "periods", "f0") == [4.0, 5000.0]
+    with pytest.raises(records.RecordError, match="parameter settle_periods missing"):
+        records.need(params, "p.par", "f0", "settle_periods")
