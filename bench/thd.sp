@@ -27,7 +27,7 @@ wrdata thd_full.txt v(out)
 alter @vsig[sin] = [ 0.45 $a_quarter 5k ]
 tran 48.828125n 2m 0 48.828125n
 wrdata thd_quarter.txt v(out)
-echo "f0=5000 periods=4" > thd.par
+echo "f0=5000 periods=4 settle_periods=6" > thd.par
 echo "vin_pk_v = $a_full"
 .endc
 .end
