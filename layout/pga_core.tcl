@@ -1,0 +1,369 @@
+# Sulwick pga_core layout; writes build/layout/pga_core.gds, opamp.gds and the .mag files.
+
+namespace path ::tcl::mathop
+set outdir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $outdir
+foreach f [glob -nocomplain -directory $outdir *.mag *.gds] { file delete $f }
+cd $outdir
+snap internal
+drc off
+
+# ---------------------------------------------------------------- drawing primitives
+# Coordinates are microns; Magic's internal unit here is 5 nm.
+
+proc u {v} { return [expr {int(round($v * 200.0))}] }
+
+proc r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# wires of width w, ends extended by w/2
+proc hw {layer x1 x2 y w} {
+    set h [/ $w 2.0]
+    r $layer [- [expr {min($x1,$x2)}] $h] [- $y $h] [+ [expr {max($x1,$x2)}] $h] [+ $y $h]
+}
+proc vw {layer y1 y2 x w} {
+    set h [/ $w 2.0]
+    r $layer [- $x $h] [- [expr {min($y1,$y2)}] $h] [+ $x $h] [+ [expr {max($y1,$y2)}] $h]
+}
+
+# vias: metals first, then the cut layer; dir h or v is the long side of the lower pad
+proc via1 {x y {dir h}} {
+    if {$dir eq "h"} { set ax 0.16; set ay 0.13 } else { set ax 0.13; set ay 0.16 }
+    r m1 [- $x $ax] [- $y $ay] [+ $x $ax] [+ $y $ay]
+    r m2 [- $x $ay] [- $y $ax] [+ $x $ay] [+ $y $ax]
+    r via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
+}
+proc via2 {x y} {
+    r m2 [- $x 0.185] [- $y 0.14] [+ $x 0.185] [+ $y 0.14]
+    r m3 [- $x 0.165] [- $y 0.165] [+ $x 0.165] [+ $y 0.165]
+    r via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
+}
+proc via3 {x y} {
+    r m3 [- $x 0.19] [- $y 0.16] [+ $x 0.19] [+ $y 0.16]
+    r m4 [- $x 0.165] [- $y 0.165] [+ $x 0.165] [+ $y 0.165]
+    r via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+}
+proc via4 {x y} {
+    r m4 [- $x 0.65] [- $y 0.65] [+ $x 0.65] [+ $y 0.65]
+    r m5 [- $x 0.8] [- $y 0.8] [+ $x 0.8] [+ $y 0.8]
+    r via4 [- $x 0.59] [- $y 0.59] [+ $x 0.59] [+ $y 0.59]
+}
+proc mcon {x y} {
+    r li [- $x 0.085] [- $y 0.085] [+ $x 0.085] [+ $y 0.085]
+    r m1 [- $x 0.145] [- $y 0.115] [+ $x 0.145] [+ $y 0.115]
+    r mcon [- $x 0.085] [- $y 0.085] [+ $x 0.085] [+ $y 0.085]
+}
+# a stack of vias from metal a up to metal b (1 to 5)
+proc stack {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {
+        switch $m { 1 { via1 $x $y } 2 { via2 $x $y } 3 { via3 $x $y } 4 { via4 $x $y } }
+    }
+}
+
+# a port label on metal, in the edit cell
+proc pin {name layer x y} {
+    box values [u [- $x 0.1]] [u [- $y 0.1]] [u [+ $x 0.1]] [u [+ $y 0.1]]
+    label $name c $layer
+    port make
+}
+
+# ---------------------------------------------------------------- generated devices
+# mos places a kit transistor with its guard ring centred on (cx, cy). The ring's
+# centre line lies nf*(l+0.29)/2 + 0.57 from the centre sideways and w/2 + 0.785
+# (nfet) or w/2 + 0.83 (pfet) up and down, so rings of neighbours can share a side.
+
+proc mos {name dev w l nf cx cy} {
+    set p [+ $l 0.29]
+    set pch [string match pfet* $dev]
+    set hx [expr {$nf * $p / 2.0 + 0.57}]
+    set hy [expr {$w / 2.0 + ($pch ? 0.83 : 0.785)}]
+    box values [u [- $cx $hx]] [u [- $cy $hy]] [u [- $cx $hx]] [u [- $cy $hy]]
+    magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf viagb 100 viagt 100
+    select clear
+    set ::D($name) [list $cx $cy $w $l $nf $p $hx $hy $pch]
+}
+# a row of transistors from x0 to the right, rings 0.6 apart (abutted rings of
+# unequal height make overlapping contacts that Magic refuses)
+proc row {x0 y items} {
+    set x $x0
+    foreach it $items {
+        lassign $it name dev w l nf
+        set hx [expr {$nf * ($l + 0.29) / 2.0 + 0.57}]
+        mos $name $dev $w $l $nf [+ $x $hx] $y
+        set x [expr {$x + 2 * $hx + 0.6}]
+    }
+    return [- $x 0.6]
+}
+# one n-well over a row of pMOS that share it
+proc well {names} {
+    set x1 1e9; set x2 -1e9; set y1 1e9; set y2 -1e9
+    foreach n $names {
+        set x1 [expr {min($x1, [rx $n l])}]; set x2 [expr {max($x2, [rx $n r])}]
+        set y1 [expr {min($y1, [ry $n b])}]; set y2 [expr {max($y2, [ry $n t])}]
+    }
+    r nwell [- $x1 0.265] [- $y1 0.265] [+ $x2 0.265] [+ $y2 0.265]
+}
+proc dv {name key} {
+    lassign $::D($name) cx cy w l nf p hx hy pch
+    return [set $key]
+}
+# x of diffusion stripe i (0..nf) and of finger j (0..nf-1)
+proc sx {name i} {
+    lassign $::D($name) cx cy w l nf p
+    return [expr {$cx + ($i - $nf / 2.0) * $p}]
+}
+proc fx {name j} {
+    lassign $::D($name) cx cy w l nf p
+    return [expr {$cx + ($j + 0.5 - $nf / 2.0) * $p}]
+}
+# y of the gate contact bar (t or b) and of the ring's side
+proc gy {name side} {
+    lassign $::D($name) cx cy w l nf p hx hy pch
+    set d [expr {$w / 2.0 + ($pch ? 0.32 : 0.275)}]
+    return [expr {$side eq "t" ? $cy + $d : $cy - $d}]
+}
+proc ry {name side} {
+    lassign $::D($name) cx cy w l nf p hx hy pch
+    return [expr {$side eq "t" ? $cy + $hy : $cy - $hy}]
+}
+proc rx {name side} {
+    lassign $::D($name) cx cy w l nf p hx hy pch
+    return [expr {$side eq "r" ? $cx + $hx : $cx - $hx}]
+}
+# join the gate contacts of all fingers on one side
+proc gbar {name side} {
+    lassign $::D($name) cx cy w l nf p
+    if {$nf < 2} return
+    set ph [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set y [gy $name $side]
+    r m1 [- [fx $name 0] $ph] [- $y 0.115] [+ [fx $name [- $nf 1]] $ph] [+ $y 0.115]
+}
+# via1 on finger j's gate bar, on stripe i at height y, on the ring's side at x
+proc gv {name side j} { via1 [fx $name $j] [gy $name $side] h }
+proc sv {name i y} { via1 [sx $name $i] $y v }
+proc rv {name side x} { via1 $x [ry $name $side] h }
+
+# a MiM capacitor whose plate (capm) has its lower left corner at (x, y); the bottom
+# plate (metal3) reaches 0.2 past it and 1.66 on the right, where the generator puts a
+# via3 strip up to a metal4 tab of the bottom plate
+proc mim {name w x y} {
+    box values [u [- $x 0.2]] [u [- $y 0.2]] [u [- $x 0.2]] [u [- $y 0.2]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    select clear
+}
+
+# ---------------------------------------------------------------- op-amp
+# Tiers from the bottom: Miller capacitor, second stage and follower, mirror load,
+# input pair in its own well (on tail), pMOS sources. Metal2 runs along the rows,
+# metal3 between them. Pins sit on the left edge, inn on the right (towards the bank).
+
+proc opamp {} {
+    load opamp
+    # Miller capacitor: top plate nz, bottom plate o2
+    mim XCC 19 1.5 1.0
+
+    # second stage, follower and replica (row B)
+    set yb 26.5
+    set x [row 1.0 $yb {{MSF nfet_01v8 7 4 2} {MNR nfet_01v8 4 4 1}}]
+    row [+ $x 1.5] $yb {{MF nfet_01v8_lvt 5 0.5 2} {MZ nfet_01v8_lvt 2.5 1 1}
+        {MZR nfet_01v8_lvt 4 1 1} {M6R nfet_01v8_lvt 3 4 1}}
+
+    # mirror load M3 (a) and M4 (b) as a b b a with dummies, and M6 (row A)
+    set ya 35.6
+    set ml {}
+    foreach n {MLD1 MLA1 MLB1 MLB2 MLA2 MLD2} { lappend ml [list $n nfet_01v8_lvt 2 4 1] }
+    row 1.0 $ya [concat {{M6 nfet_01v8_lvt 4 4 2}} $ml]
+
+    # input pair M1 (a, inn) and M2 (b, inp) as a b b a with dummies, n-well on tail
+    set yp 46.7
+    row 1.0 $yp {{MPD1 pfet_01v8_lvt 10 3 1} {MPA1 pfet_01v8_lvt 10 3 2}
+        {MPB1 pfet_01v8_lvt 10 3 2} {MPB2 pfet_01v8_lvt 10 3 2}
+        {MPA2 pfet_01v8_lvt 10 3 2} {MPD2 pfet_01v8_lvt 10 3 1}}
+
+    # pMOS sources on isnk_amp (top row)
+    set yt 57.5
+    row 1.0 $yt {{M7 pfet_01v8_lvt 4 2 4} {MPN pfet_01v8_lvt 3 2 2}
+        {MPZ pfet_01v8_lvt 3 2 2} {MPB pfet_01v8_lvt 4 2 2} {MPT pfet_01v8_lvt 4 2 4}}
+
+    well {MPD1 MPA1 MPB1 MPB2 MPA2 MPD2}
+    well {M7 MPN MPZ MPB MPT}
+
+    # ---- top row: vdd sources, drains, isnk_amp gates
+    set yvdd [- $yt 0.8]
+    set yd [+ $yt 0.8]
+    set ygl [gy M7 t]
+    hw m2 0.3 [sx MPT 4] $yvdd 0.32
+    hw m2 0.3 [fx MPT 3] $ygl 0.32
+    foreach n {M7 MPN MPZ MPB MPT} {
+        set nf [dv $n nf]
+        for {set i 0} {$i <= $nf} {incr i 2} { sv $n $i $yvdd }
+        for {set i 1} {$i <= $nf} {incr i 2} { sv $n $i $yd }
+        if {$nf > 2} { hw m2 [sx $n 1] [sx $n 3] $yd 0.32 }
+        gbar $n t
+        for {set j 0} {$j < $nf} {incr j} {
+            gv $n t $j
+            vw m2 [gy $n t] $ygl [fx $n $j] 0.26
+        }
+        rv $n b [fx $n 0]
+        vw m2 [ry $n b] $yvdd [fx $n 0] 0.26
+    }
+    # MPB is the bias diode
+    vw m2 $yd $ygl [sx MPB 1] 0.32
+
+    # ---- input pair row
+    set ytl [+ $yp 3.0]
+    set ynd $yp
+    set yn1 [- $yp 3.0]
+    hw m2 [sx MPD1 0] [sx MPD2 1] $ytl 0.32
+    foreach n {MPD1 MPD2} { sv $n 0 $ytl; sv $n 1 $ytl }
+    foreach n {MPA1 MPB1 MPB2 MPA2} {
+        sv $n 0 $ytl; sv $n 2 $ytl
+        gbar $n t; gbar $n b
+    }
+    sv MPA1 1 $ynd; sv MPA2 1 $ynd
+    hw m2 [sx MPA1 1] [sx MPA2 1] $ynd 0.32
+    sv MPB1 1 $yn1; sv MPB2 1 $yn1
+    hw m2 [sx MPB1 1] [sx MPB2 1] $yn1 0.32
+    # inn on the a gates, out to the right edge; inp on the b gates, out to the left
+    foreach n {MPA1 MPA2} { gv $n t 0; gv $n t 1 }
+    hw m2 [fx MPA1 0] 47.0 [gy MPA1 t] 0.32
+    foreach n {MPB1 MPB2} { gv $n b 0; gv $n b 1 }
+    hw m2 0.3 [fx MPB2 1] [gy MPB1 b] 0.32
+    # dummies: gate and well to tail
+    gv MPD1 t 0; rv MPD1 t [fx MPD1 0]
+    vw m2 $ytl [ry MPD1 t] [fx MPD1 0] 0.26
+    gv MPD2 b 0; rv MPD2 b [fx MPD2 0]
+    vw m2 [ry MPD2 b] $ytl [fx MPD2 0] 0.26
+
+    # ---- mirror load row
+    set yvs [- $ya 0.55]
+    set yml $ya
+    hw m2 0.3 [sx MLD2 1] $yvs 0.32
+    foreach n {MLD1 MLD2} {
+        sv $n 0 $yvs; sv $n 1 $yvs
+        gv $n b 0
+        vw m2 [gy $n b] $yvs [fx $n 0] 0.26
+    }
+    foreach n {MLA1 MLB1 MLB2 MLA2} { sv $n 0 $yvs; gv $n t 0 }
+    # nd: the four gates and the a drains
+    set ygn [gy MLA1 t]
+    hw m2 [fx MLA1 0] [sx MLA2 1] $ygn 0.32
+    foreach n {MLA1 MLA2} {
+        sv $n 1 [+ $ya 0.55]
+        vw m2 [+ $ya 0.55] $ygn [sx $n 1] 0.26
+    }
+    # n1: the b drains
+    sv MLB1 1 $yml; sv MLB2 1 $yml
+    hw m2 24.0 [sx MLB2 1] $yml 0.32
+    # M6: sources vss, drain o2, gate n1
+    sv M6 0 $yvs; sv M6 2 $yvs
+    sv M6 1 [+ $ya 1.0]
+    hw m2 [sx M6 1] 7.15 [+ $ya 1.0] 0.32
+    gbar M6 t; gv M6 t 0; gv M6 t 1
+    hw m2 [fx M6 0] 24.0 [gy M6 t] 0.32
+    rv M6 b [fx M6 0]
+    vw m2 [ry M6 b] $yvs [fx M6 0] 0.26
+    rv MLD2 b [fx MLD2 0]
+    vw m2 [ry MLD2 b] [gy MLD2 b] [fx MLD2 0] 0.26
+
+    # ---- second stage row
+    set yl1 [- $yb 0.6]
+    set yl3 [+ $yb 0.6]
+    # vss sources of MSF and MNR, out on MSF's drain and MF's sources
+    hw m2 0.3 [sx MNR 0] $yl1 0.32
+    sv MSF 0 $yl1; sv MSF 2 $yl1; sv MNR 0 $yl1
+    hw m2 0.3 [sx MF 2] $yl3 0.32
+    sv MSF 1 $yl3; sv MF 0 $yl3; sv MF 2 $yl3
+    # nbf: MNR diode and MSF gates, from MPN above
+    sv MNR 1 $yb
+    hw m2 [sx MPN 1] [sx MNR 1] $yb 0.32
+    gv MNR t 0
+    hw m2 [fx MNR 0] [sx MPN 1] [gy MNR t] 0.32
+    gbar MSF t; gv MSF t 0; gv MSF t 1
+    hw m2 [fx MSF 0] [sx MPN 1] [gy MSF t] 0.32
+    # o2 to the follower's gates
+    gbar MF t; gv MF t 0; gv MF t 1
+    hw m2 7.15 [fx MF 1] [gy MF t] 0.32
+    # follower drain to vdd
+    sv MF 1 $yl1
+    # Rz (MZ): gate vgz, stripe 0 nz, stripe 1 n1; its replica MZR and M6R
+    gv MZ t 0
+    set yvg [gy MZR t]
+    vw m2 [gy MZ t] $yvg [fx MZ 0] 0.26
+    hw m2 [sx MPZ 1] [fx MZR 0] $yvg 0.32
+    gv MZR t 0
+    sv MZR 0 $yl3
+    vw m2 $yl3 $yvg [sx MZR 0] 0.26
+    sv MZ 1 $yb
+    hw m2 [sx MZ 1] 24.0 $yb 0.32
+    sv MZR 1 $yl1; sv M6R 1 $yl1
+    hw m2 [sx MZR 1] [sx M6R 1] $yl1 0.32
+    gv M6R t 0
+    vw m2 $yl1 [gy M6R t] [fx M6R 0] 0.26
+    sv M6R 0 $yl3; rv M6R t [sx M6R 0]
+    vw m2 $yl3 [ry M6R t] [sx M6R 0] 0.26
+    sv MZ 0 $yl3
+    # ring ties of the second stage row to a vss line under it
+    set yvb 21.5
+    hw m2 0.3 [fx M6R 0] $yvb 0.32
+    foreach n {MSF MNR MF M6R} {
+        rv $n b [fx $n 0]
+        vw m2 $yvb [ry $n b] [fx $n 0] 0.26
+    }
+
+    # ---- metal3 between the rows
+    # o2: M7 drains, M6 drain, MF gates, into Cc's bottom plate
+    vw m3 20.0 $yd 7.15 0.4
+    foreach y [list $yd [+ $ya 1.0] [gy MF t]] { via2 7.15 $y }
+    # nbf
+    set x [sx MPN 1]
+    vw m3 $yb $yd $x 0.4
+    foreach y [list $yd [gy MSF t] [gy MNR t] $yb] { via2 $x $y }
+    # vgz
+    set x [sx MPZ 1]
+    vw m3 $yvg $yd $x 0.4
+    foreach y [list $yd $yvg] { via2 $x $y }
+    # vdd of the follower
+    set x [sx MF 1]
+    vw m3 $yl1 $yvdd $x 0.4
+    foreach y [list $yl1 $yvdd] { via2 $x $y }
+    # n1: pair b drains, M4 drains, M6 gates, MZ
+    vw m3 $yb $yn1 24.0 0.4
+    foreach y [list $yn1 $yml [gy M6 t] $yb] { via2 24.0 $y }
+    # nd: pair a drains to the mirror's gates
+    vw m3 $ygn $ynd 30.0 0.4
+    foreach y [list $ynd $ygn] { via2 30.0 $y }
+    # tail: MPT drains to the pair's sources
+    set x [sx MPT 2]
+    vw m3 $ytl $yd $x 0.4
+    foreach y [list $ytl $yd] { via2 $x $y }
+    # nz: MZ to Cc's top plate
+    via2 [sx MZ 0] $yl3
+    vw m3 21.9 $yl3 [sx MZ 0] 0.4
+    hw m3 15.0 [sx MZ 0] 21.9 0.4
+    via3 15.0 21.9
+    vw m4 19.5 21.9 15.0 0.4
+    # vss: the three vss lines joined at the left edge
+    vw m3 $yvb $yvs 0.6 0.4
+    foreach y [list $yvb $yl1 $yvs] { via2 0.6 $y }
+
+    # ---- pins
+    pin vdd m2 0.4 $yvdd
+    pin isnk_amp m2 0.4 $ygl
+    pin inp m2 0.4 [gy MPB1 b]
+    pin out m2 0.4 $yl3
+    pin vss m3 0.6 30.0
+    pin inn m2 46.8 [gy MPA1 t]
+    save opamp
+}
+
+# ---------------------------------------------------------------- build
+opamp
+writeall force
+load opamp
+gds write opamp.gds
+quit -noprompt

@@ -1,0 +1,21 @@
+# Renders a GDS to a PNG with the kit's layer colours: klayout -zz -r render_png.py -rd gds=IN -rd png=OUT
+import os
+import pya
+
+gds = globals().get("gds", "build/layout/pga_core.gds")
+png = globals().get("png", "doc/plots/pga_core_layout.png")
+width = int(globals().get("width", "1400"))
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+if os.path.exists(lyp):
+    view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+box = view.box()
+height = int(width * box.height() / box.width()) + 1
+view.save_image(png, width, height)
