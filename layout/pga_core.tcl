@@ -34,11 +34,12 @@ proc vw {layer y1 y2 x w} {
 proc via1 {x y {dir h}} {
     if {$dir eq "h"} { set ax 0.16; set ay 0.13 } else { set ax 0.13; set ay 0.16 }
     r m1 [- $x $ax] [- $y $ay] [+ $x $ax] [+ $y $ay]
-    r m2 [- $x $ay] [- $y $ax] [+ $x $ay] [+ $y $ax]
+    r m2 [- $x $ax] [- $y $ay] [+ $x $ax] [+ $y $ay]
     r via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
 }
-proc via2 {x y} {
-    r m2 [- $x 0.185] [- $y 0.14] [+ $x 0.185] [+ $y 0.14]
+proc via2 {x y {dir h}} {
+    if {$dir eq "h"} { set ax 0.185; set ay 0.14 } else { set ax 0.14; set ay 0.185 }
+    r m2 [- $x $ax] [- $y $ay] [+ $x $ax] [+ $y $ay]
     r m3 [- $x 0.165] [- $y 0.165] [+ $x 0.165] [+ $y 0.165]
     r via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
 }
@@ -61,6 +62,7 @@ proc mcon {x y} {
 proc stack {x y a b} {
     for {set m $a} {$m < $b} {incr m} {
         switch $m { 1 { via1 $x $y } 2 { via2 $x $y } 3 { via3 $x $y } 4 { via4 $x $y } }
+        if {$m == 3} { r m3 [- $x 0.3] [- $y 0.3] [+ $x 0.3] [+ $y 0.3] }
     }
 }
 
@@ -76,24 +78,24 @@ proc pin {name layer x y} {
 # centre line lies nf*(l+0.29)/2 + 0.57 from the centre sideways and w/2 + 0.785
 # (nfet) or w/2 + 0.83 (pfet) up and down, so rings of neighbours can share a side.
 
-proc mos {name dev w l nf cx cy} {
+proc mos {name dev w l nf cx cy {rings {viagb 100 viagt 100}}} {
     set p [+ $l 0.29]
     set pch [string match pfet* $dev]
     set hx [expr {$nf * $p / 2.0 + 0.57}]
     set hy [expr {$w / 2.0 + ($pch ? 0.83 : 0.785)}]
     box values [u [- $cx $hx]] [u [- $cy $hy]] [u [- $cx $hx]] [u [- $cy $hy]]
-    magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf viagb 100 viagt 100
+    magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf {*}$rings
     select clear
     set ::D($name) [list $cx $cy $w $l $nf $p $hx $hy $pch]
 }
 # a row of transistors from x0 to the right, rings 0.6 apart (abutted rings of
 # unequal height make overlapping contacts that Magic refuses)
-proc row {x0 y items} {
+proc row {x0 y items {rings {viagb 100 viagt 100}}} {
     set x $x0
     foreach it $items {
         lassign $it name dev w l nf
         set hx [expr {$nf * ($l + 0.29) / 2.0 + 0.57}]
-        mos $name $dev $w $l $nf [+ $x $hx] $y
+        mos $name $dev $w $l $nf [+ $x $hx] $y $rings
         set x [expr {$x + 2 * $hx + 0.6}]
     }
     return [- $x 0.6]
@@ -361,9 +363,231 @@ proc opamp {} {
     save opamp
 }
 
+# ---------------------------------------------------------------- capacitor bank
+# 15 x 7 units of 5.5 x 5.5 um inside a ring of dummies (17 x 9 in all). Column c runs
+# -8..8 and row g -4..4 from the bank's centre (bx, by). Group A (vdet) 85, B (nb) 15
+# and F (fb) 2 units; the three spare core places are dummies too. B and F are point
+# symmetric about the centre and the spares sum to zero, so the centroids of A, B and F
+# all fall on the centre.
+set ::pitch_x 8.56
+set ::pitch_y 7.1
+set ::spare {{-7 3} {7 0} {0 -3}}
+set ::group_f {{-1 0} {1 0}}
+set ::group_b {{0 0} {5 0} {-5 0} {-3 1} {4 1} {3 -1} {-4 -1} {-6 2} {1 2} {6 -2}
+    {-1 -2} {-2 3} {5 3} {2 -3} {-5 -3}}
+# bottom-plate tracks (metal2, one per net and column) sit right of the plate, clear of
+# the capm edge and of the generator's via3 strip
+array set ::track {a 5.74 b 6.16 f 6.58}
+
+# lower left corner of unit (c, g)'s capm
+proc ux {c} { return [expr {$::bx + $c * $::pitch_x - 2.75}] }
+proc uy {g} { return [expr {$::by + $g * $::pitch_y - 2.75}] }
+proc kind {c g} {
+    if {abs($c) == 8 || abs($g) == 4 || [lsearch -exact $::spare [list $c $g]] >= 0} { return d }
+    if {[lsearch -exact $::group_f [list $c $g]] >= 0} { return f }
+    if {[lsearch -exact $::group_b [list $c $g]] >= 0} { return b }
+    return a
+}
+
+proc bank {} {
+    array set count {a 0 b 0 f 0 d 0}
+    for {set c -8} {$c <= 8} {incr c} {
+        for {set g -4} {$g <= 4} {incr g} {
+            set k [kind $c $g]
+            incr count($k)
+            set x [ux $c]; set y [uy $g]
+            mim CU_[expr {$c + 8}]_[expr {$g + 4}] 5.5 $x $y
+            if {$k eq "d"} {
+                # dummy: top plate to its own bottom plate; bottom plates joined in metal3
+                r m4 [+ $x 5.0] [+ $y 2.2] [+ $x 6.7] [+ $y 3.3]
+                if {$c < 8 && [kind [+ $c 1] $g] eq "d"} {
+                    r m3 [+ $x 7.1] [+ $y 2.25] [+ $x $::pitch_x -0.15] [+ $y 3.25]
+                }
+                if {$g < 4 && [kind $c [+ $g 1]] eq "d"} {
+                    r m3 [+ $x 2.5] [+ $y 5.65] [+ $x 3.5] [+ $y $::pitch_y -0.15]
+                }
+            } else {
+                via2 [+ $x $::track($k)] [+ $y 2.75] v
+            }
+        }
+    }
+    if {$count(a) != 85 || $count(b) != 15 || $count(f) != 2} {
+        error "bank groups are $count(a)/$count(b)/$count(f), not 85/15/2"
+    }
+    # top plates (sn): a metal4 strap down each column over runs of active units,
+    # joined by two metal5 bars over the row gaps at +-1.5 rows (via4 may not sit
+    # on the capacitor's own top contact)
+    for {set c -7} {$c <= 7} {incr c} {
+        set x [+ [ux $c] 2.75]
+        set g0 ""
+        for {set g -3} {$g <= 4} {incr g} {
+            set active [expr {$g < 4 && [kind $c $g] ne "d"}]
+            if {$active && $g0 eq ""} { set g0 $g }
+            if {!$active && $g0 ne ""} {
+                r m4 [- $x 1.0] [+ [uy $g0] 0.5] [+ $x 1.0] [+ [uy [- $g 1]] 5.0]
+                set g0 ""
+            }
+        }
+        foreach g {-2 1} { via4 $x [+ [uy $g] 6.3] }
+    }
+    foreach g {-2 1} {
+        hw m5 $::spine_x [+ [ux 7] 2.75] [+ [uy $g] 6.3] 1.6
+    }
+    # bottom plates: a metal2 track per net down each column to the buses under the bank
+    for {set c -7} {$c <= 7} {incr c} {
+        foreach k {a b f} {
+            set top ""
+            for {set g 3} {$g >= -3} {incr g -1} {
+                if {[kind $c $g] eq $k} { set top $g; break }
+            }
+            if {$top eq ""} continue
+            set x [+ [ux $c] $::track($k)]
+            vw m2 $::bus($k) [+ [uy $top] 2.75] $x 0.28
+            via2 $x $::bus($k) v
+        }
+    }
+    foreach k {a b f} {
+        hw m3 $::bus_x0 [expr {$k eq "f" ? $::fb_x : [+ [ux 7] $::track($k)]}] $::bus($k) 0.6
+    }
+    # the dummy ring to vss at its lower left corner
+    set x [ux -8]; set y [uy -4]
+    r m3 [- $::bus_x0 0.3] [+ $y 2.25] $x [+ $y 3.25]
+}
+
+# ---------------------------------------------------------------- range switches
+# Transmission gates nb-vdet (range) and nb-fb (range_b) with the range inverter, in one
+# row under the buses: sources and drains go up to the buses in metal2, gates down to
+# the range (metal1) and range_b (metal2) lines. Gate contacts only at the bottom.
+proc switches {x0 y} {
+    set rings {viagb 0 viagt 100}
+    set x [row $x0 $y {{MIRN nfet_01v8 0.42 0.15 1} {MT1N nfet_01v8 2 0.15 1}
+        {MT2N nfet_01v8 2 0.15 1}} $rings]
+    row [+ $x 2.5] $y {{MIRP pfet_01v8 0.84 0.15 1} {MT1P pfet_01v8 2 0.15 1}
+        {MT2P pfet_01v8 2 0.15 1}} $rings
+    well {MIRP MT1P MT2P}
+    # the unused top gate contacts, grown to metal1's minimum area
+    foreach n {MIRN MT1N MT2N MIRP MT1P MT2P} {
+        r m1 [- [fx $n 0] 0.145] [- [gy $n t] 0.115] [+ [fx $n 0] 0.145] [+ [gy $n t] 0.245]
+    }
+    set ys [+ $y 2.8]
+    set yr [- $y 2.8]
+    set yrb [- $y 3.6]
+    # stripe 0 and stripe 1 of each gate to its buses
+    foreach {n k0 k1} {MT1N a b MT2N f b MT1P a b MT2P f b} {
+        sv $n 0 [+ $y 0.5]
+        vw m2 [+ $y 0.5] $::bus($k0) [sx $n 0] 0.26
+        via2 [sx $n 0] $::bus($k0) v
+        sv $n 1 [- $y 0.5]
+        vw m2 [- $y 0.5] $::bus($k1) [sx $n 1] 0.26
+        via2 [sx $n 1] $::bus($k1) v
+    }
+    # the inverter: stripe 0 to its rail line, stripe 1 is range_b
+    foreach n {MIRN MIRP} {
+        sv $n 0 $y
+        vw m2 $y $ys [sx $n 0] 0.26
+        via1 [sx $n 0] $ys v
+        sv $n 1 $y
+        vw m2 $y $yrb [sx $n 1] 0.26
+    }
+    # rail lines over the rows, tied to each ring
+    hw m1 [- $x0 0.8] [rx MT2N r] $ys 0.3
+    hw m1 [rx MIRP l] [+ [rx MT2P r] 0.8] $ys 0.3
+    foreach n {MIRN MT1N MT2N MIRP MT1P MT2P} {
+        vw m1 [ry $n t] $ys [+ [rx $n l] 0.35] 0.23
+    }
+    # gates
+    hw m1 [- $x0 2.0] [fx MT2P 0] $yr 0.3
+    foreach n {MIRN MT1N MIRP MT2P} {
+        vw m1 [gy $n b] $yr [fx $n 0] 0.23
+    }
+    hw m2 [sx MIRN 1] [fx MT1P 0] $yrb 0.32
+    foreach n {MT2N MT1P} {
+        gv $n b 0
+        vw m2 [gy $n b] $yrb [fx $n 0] 0.26
+    }
+    set ::sw_vss [list [- $x0 0.6] $ys]
+    set ::sw_vdd [list [+ [rx MT2P r] 0.6] $ys]
+    set ::sw_range [list [- $x0 1.8] $yr]
+}
+
+# ---------------------------------------------------------------- top cell
+proc pga_core {} {
+    load pga_core
+    box values 0 0 0 0
+    getcell opamp child 0 0 parent 0 0
+    select clear
+
+    # bank beside the op-amp, its upper sn bar level with the op-amp's inn line
+    set yinn [gy MPA1 t]
+    set ::spine_x 49.6
+    set ::bx 123.5
+    set ::by [- $yinn [* 1.5 $::pitch_y]]
+    set ycap [uy -4]
+    array set ::bus [list f [- $ycap 1.85] b [- $ycap 2.85] a [- $ycap 3.85]]
+    set ::bus_x0 26.5
+    set ::fb_x 200.0
+    bank
+
+    # sn: the spine joins the two bars and the op-amp's inn
+    set ylo [+ [uy -2] 6.3]
+    vw m5 $ylo $yinn $::spine_x 1.6
+    hw m2 46.8 $::spine_x $yinn 0.32
+    stack $::spine_x $yinn 2 5
+
+    switches 28.0 -2.0
+
+    # supplies: vss and vdd rails along the bottom, trunks up the left edge
+    set yvss -8.0
+    set yvdd -10.0
+    set xvss -1.0
+    set xvdd -3.0
+    hw m3 $xvss [+ $::fb_x 2.0] $yvss 0.8
+    hw m3 $xvdd [+ $::fb_x 2.0] $yvdd 0.8
+    vw m3 $yvss 35.05 $xvss 0.8
+    vw m3 $yvdd [- [gy M7 t] 0.8] $xvdd 0.8
+    foreach y {21.5 25.9 35.05} {
+        hw m2 $xvss 0.3 $y 0.32
+        via2 $xvss $y
+    }
+    hw m2 $xvdd 0.3 [- [gy M7 t] 2.32 0.8] 0.32
+    via2 $xvdd [- [gy M7 t] 2.32 0.8]
+    # switch rails and the dummy ring
+    lassign $::sw_vss x y
+    via1 $x $y v
+    vw m2 $y $yvss $x 0.26
+    via2 $x $yvss v
+    lassign $::sw_vdd x y
+    via1 $x $y v
+    vw m2 $y $yvdd $x 0.26
+    via2 $x $yvdd v
+    set y [+ [uy -4] 2.75]
+    via2 [- $::bus_x0 0.15] $y
+    vw m2 $yvss $y [- $::bus_x0 0.15] 0.26
+    via2 [- $::bus_x0 0.15] $yvss v
+
+    # op-amp pins out to the left edge
+    foreach y [list 27.1 [gy MPB1 b] [gy M7 t]] {
+        hw m2 -5.5 0.3 $y 0.32
+    }
+
+    # ports
+    pin vdd m3 $xvdd 20.0
+    pin vss m3 $xvss 10.0
+    pin vdet m3 [+ $::bus_x0 0.5] $::bus(a)
+    pin fb m3 [+ $::bus_x0 0.5] $::bus(f)
+    pin range m1 {*}$::sw_range
+    pin out m2 -5.3 27.1
+    pin vcm m2 -5.3 [gy MPB1 b]
+    pin isnk_amp m2 -5.3 [gy M7 t]
+    save pga_core
+}
+
 # ---------------------------------------------------------------- build
 opamp
+pga_core
 writeall force
 load opamp
 gds write opamp.gds
+load pga_core
+gds write pga_core.gds
 quit -noprompt
