@@ -510,6 +510,241 @@ proc switches {x0 y} {
     set ::sw_range [list [- $x0 1.8] $yr]
 }
 
+# ---------------------------------------------------------------- tap rings and drops
+# a substrate or well tap ring on the centre line x1 y1 x2 y2 (type n or p), metal1 on top
+proc tapring {type x1 y1 x2 y2} {
+    set d [expr {$type eq "n" ? "nsd" : "psd"}]
+    set c [expr {$type eq "n" ? "nsc" : "psc"}]
+    foreach layer [list $d li] {
+        r $layer [- $x1 0.085] [- $y1 0.085] [+ $x2 0.085] [+ $y1 0.085]
+        r $layer [- $x1 0.085] [- $y2 0.085] [+ $x2 0.085] [+ $y2 0.085]
+        r $layer [- $x1 0.085] [- $y1 0.085] [+ $x1 0.085] [+ $y2 0.085]
+        r $layer [- $x2 0.085] [- $y1 0.085] [+ $x2 0.085] [+ $y2 0.085]
+    }
+    r $c [+ $x1 0.3] [- $y1 0.085] [- $x2 0.3] [+ $y1 0.085]
+    r $c [+ $x1 0.3] [- $y2 0.085] [- $x2 0.3] [+ $y2 0.085]
+    r $c [- $x1 0.085] [+ $y1 0.3] [+ $x1 0.085] [- $y2 0.3]
+    r $c [- $x2 0.085] [+ $y1 0.3] [+ $x2 0.085] [- $y2 0.3]
+    r m1 [- $x1 0.115] [- $y1 0.115] [+ $x2 0.115] [+ $y1 0.115]
+    r m1 [- $x1 0.115] [- $y2 0.115] [+ $x2 0.115] [+ $y2 0.115]
+    r m1 [- $x1 0.115] [- $y1 0.115] [+ $x1 0.115] [+ $y2 0.115]
+    r m1 [- $x2 0.115] [- $y1 0.115] [+ $x2 0.115] [+ $y2 0.115]
+    r mcon [+ $x1 0.4] [- $y1 0.085] [- $x2 0.4] [+ $y1 0.085]
+    r mcon [+ $x1 0.4] [- $y2 0.085] [- $x2 0.4] [+ $y2 0.085]
+    r mcon [- $x1 0.085] [+ $y1 0.4] [+ $x1 0.085] [- $y2 0.4]
+    r mcon [- $x2 0.085] [+ $y1 0.4] [+ $x2 0.085] [- $y2 0.4]
+}
+
+# a metal3 drop from a metal4 line at y1 to metal2 at y2
+proc drop {x y1 y2} {
+    via3 $x $y1
+    vw m3 $y1 $y2 $x 0.4
+    via2 $x $y2
+}
+
+# an unused single-finger gate contact (top or bottom), grown to metal1's minimum area
+proc padfill {name side} {
+    set y [gy $name $side]
+    set x [fx $name 0]
+    if {$side eq "t"} {
+        r m1 [- $x 0.145] [- $y 0.115] [+ $x 0.145] [+ $y 0.2]
+    } else {
+        r m1 [- $x 0.145] [- $y 0.2] [+ $x 0.145] [+ $y 0.115]
+    }
+}
+
+# ---------------------------------------------------------------- DC path
+# Under review: sizes and count may change, so it is drawn apart from the rest.
+# One deep n-well holds two isolated p-wells split by an n-well strip: pocket A on vcm
+# (MRA, MEA1-3, MSA) and pocket B on fb (MRB, MEB1-3); MSP sits in the strip. The
+# pMOS stacks MIA and MIB share the n-well ring's vdd well on the left. Wiring above the
+# deep n-well runs in metal4 lines (one per net) with metal3 drops.
+proc dc_path {} {
+    global ch
+    # pMOS current sources on isnk_amp, four in series each
+    set rows {95.5 92.82 90.14 87.46}
+    foreach s {A B} cx {33.745 11.715} {
+        foreach k {1 2 3 4} y $rows {
+            mos MI$s$k pfet_01v8_lvt 0.42 20 1 $cx $y
+        }
+        set a MI${s}1; set d MI${s}4
+        # series links, snaking: vdd at stripe 1 of the first, the output at stripe 1 of the last
+        foreach {n1 n2 i} [list MI${s}1 MI${s}2 0 MI${s}2 MI${s}3 1 MI${s}3 MI${s}4 0] {
+            sv $n1 $i [dv $n1 cy]; sv $n2 $i [dv $n2 cy]
+            vw m2 [dv $n1 cy] [dv $n2 cy] [sx $n1 $i] 0.26
+        }
+        sv $a 1 [dv $a cy]
+        vw m2 [dv $a cy] [ry $a t] [sx $a 1] 0.26
+        sv $d 1 [dv $d cy]
+        # gates on isnk_amp, rings on vdd
+        foreach k {1 2 3 4} {
+            gv MI$s$k t 0
+            rv MI$s$k t [- $cx 3.0]; rv MI$s$k b [- $cx 3.0]
+        }
+        rv $a t [sx $a 1]
+        vw m2 $ch(isnk) [gy MI${s}1 t] $cx 0.26
+        via2 $cx $ch(isnk) v
+        vw m2 [ry $d b] $ch(vdd) [- $cx 3.0] 0.26
+    }
+    r nwell 0.5 85.8 53.0 97.8
+    hw m3 $ch(isnk_x) 33.745 $ch(isnk) 0.4
+    hw m2 $ch(vdd_x) 53.0 $ch(vdd) 0.32
+
+    # deep n-well, its n-well ring and the strip between the pockets
+    set dx0 52.5; set dx1 129.1; set dy0 78.0; set dy1 98.0
+    r dnwell $dx0 $dy0 $dx1 $dy1
+    r nwell [- $dx0 0.5] [- $dy0 0.5] [+ $dx1 0.5] [+ $dy0 1.5]
+    r nwell [- $dx0 0.5] [- $dy1 1.5] [+ $dx1 0.5] [+ $dy1 0.5]
+    r nwell [- $dx0 0.5] [- $dy0 0.5] [+ $dx0 1.5] [+ $dy1 0.5]
+    r nwell [- $dx1 1.5] [- $dy0 0.5] [+ $dx1 0.5] [+ $dy1 0.5]
+    r nwell 88.3 $dy0 93.3 $dy1
+    tapring n [+ $dx0 0.5] [+ $dy0 0.5] [- $dx1 0.5] [- $dy1 0.5]
+    via1 [+ $dx0 0.5] $ch(vdd) v
+
+    # pocket A: MSA over the MEA stack on the left, MRA on the right
+    mos MSA nfet_01v8 0.42 0.15 1 55.99 94.275
+    foreach n {MEA1 MEA2 MEA3 MEB1 MEB2 MEB3} y {91.685 89.095 86.505 91.685 89.095 86.505} \
+        x {60.915 60.915 60.915 100.215 100.215 100.215} {
+        mos $n nfet_01v8 0.42 10 1 $x $y
+    }
+    mos MRA nfet_01v8 13 2 8 77.36 87.985
+    mos MRB nfet_01v8 13 2 8 116.66 87.985
+    padfill MSA b
+
+    foreach s {A B} {
+        set e1 ME${s}1; set e2 ME${s}2; set e3 ME${s}3; set m MR$s
+        set cx [dv $e1 cx]
+        # the stack: stripe 0 of the first is the input, stripe 1 of the last the output
+        foreach {n1 n2 i} [list $e1 $e2 1 $e2 $e3 0] {
+            sv $n1 $i [dv $n1 cy]; sv $n2 $i [dv $n2 cy]
+            vw m2 [dv $n1 cy] [dv $n2 cy] [sx $n1 $i] 0.26
+        }
+        sv $e1 0 [dv $e1 cy]
+        sv $e3 1 [dv $e3 cy]
+        # gates of the stack and of the diode
+        foreach n [list $e1 $e2 $e3] { gv $n t 0 }
+        vw m2 [gy $e3 t] [gy $e1 t] $cx 0.26
+        gbar $m t
+        for {set j 0} {$j < 8} {incr j} { gv $m t $j }
+        hw m2 [fx $m 0] [fx $m 7] [gy $m t] 0.32
+        set ys [- [dv $m cy] 3.0]
+        set yd [+ [dv $m cy] 3.0]
+        for {set i 0} {$i <= 8} {incr i} { sv $m $i [expr {$i % 2 ? $yd : $ys}] }
+        hw m2 [sx $m 0] [sx $m 8] $ys 0.32
+        hw m2 [sx $m 1] [sx $m 7] $yd 0.32
+        vw m2 $yd [gy $m t] [sx $m 1] 0.26
+        via2 $cx [gy $e1 t]
+        hw m3 $cx [sx $m 1] [gy $e1 t] 0.4
+        via2 [sx $m 1] [gy $e1 t]
+        # rings on the pocket's body: the stack's rings down a column to the source line
+        set xr [- $cx 3.0]
+        foreach n [list $e1 $e2 $e3] { rv $n t $xr; rv $n b $xr }
+        vw m2 $ys [ry $e1 t] $xr 0.26
+        hw m2 $xr [sx $m 0] $ys 0.32
+        rv $m b [fx $m 0]
+        vw m2 [ry $m b] $ys [fx $m 0] 0.26
+    }
+    # MEB3's output on fb
+    vw m2 [dv MEB3 cy] [- [dv MRB cy] 3.0] [sx MEB3 1] 0.26
+
+    # sn: the spine up to MEA1's input and MSA's drain
+    set xsn [sx MEA1 0]
+    sv MSA 0 [dv MSA cy]
+    vw m2 [dv MEA1 cy] [dv MSA cy] $xsn 0.26
+    vw m5 [gy MPA1 t] 93.0 $::spine_x 1.6
+    hw m5 $::spine_x $xsn 93.0 1.6
+    stack $xsn 93.0 2 5
+    # MSA: ring on MEA1's, source ms, gate settle
+    r m1 56.3 [ry MEA1 t] 56.6 [ry MSA b]
+    sv MSA 1 [dv MSA cy]
+    hw m2 [sx MSA 1] 57.05 [dv MSA cy] 0.32
+    via2 57.05 [dv MSA cy]
+    vw m3 [dv MSA cy] $ch(ms) 57.05 0.4
+    via3 57.05 $ch(ms)
+    gv MSA t 0
+    via2 [fx MSA 0] [gy MSA t]
+    vw m3 [gy MSA t] $ch(settle) [fx MSA 0] 0.4
+    via3 [fx MSA 0] $ch(settle)
+    # ga from MIA4, gb from MIB4
+    via2 [sx MIA4 1] [dv MIA4 cy]
+    hw m3 [sx MIA4 1] [dv MEA1 cx] [dv MIA4 cy] 0.4
+    via2 [dv MEA1 cx] [dv MIA4 cy]
+    via2 [sx MIB4 1] [dv MIB4 cy]
+    vw m3 [dv MIB4 cy] $ch(gb) [sx MIB4 1] 0.4
+    via3 [sx MIB4 1] $ch(gb)
+    drop [sx MRB 1] $ch(gb) [gy MEB1 t]
+    # vcm onto pocket A's ring column
+    drop [- [dv MEA1 cx] 3.0] $ch(vcm) [ry MEA1 t]
+    # pm from MEA3 to MEB1, under MRA
+    via2 [sx MEA3 1] [dv MEA3 cy]
+    vw m3 82.0 [dv MEA3 cy] [sx MEA3 1] 0.4
+    hw m3 [sx MEA3 1] [sx MEB1 0] 82.0 0.4
+    vw m3 82.0 [dv MEB1 cy] [sx MEB1 0] 0.4
+    via2 [sx MEB1 0] [dv MEB1 cy]
+
+    # MSP in the strip: ms to fb, gate settle_b
+    mos MSP pfet_01v8_lvt 0.84 0.35 1 90.8 93.0
+    padfill MSP b
+    sv MSP 0 93.0; sv MSP 1 93.0
+    hw m2 89.0 [sx MSP 0] 93.0 0.32
+    drop 89.0 $ch(ms) 93.0
+    hw m2 [sx MSP 1] 92.3 93.0 0.32
+    drop 92.3 $ch(fb) 93.0
+    gv MSP t 0
+    drop [fx MSP 0] $ch(settleb) [gy MSP t]
+    # fb onto pocket B's source line
+    drop 126.2 $ch(fb) [- [dv MRB cy] 3.0]
+    hw m2 [sx MRB 8] 126.2 [- [dv MRB cy] 3.0] 0.32
+
+    # metal4 lines
+    hw m4 57.05 89.0 $ch(ms) 0.4
+    hw m4 92.3 $::fb_x $ch(fb) 0.4
+    hw m4 [sx MIB4 1] [sx MRB 1] $ch(gb) 0.4
+    hw m4 $ch(vcm_x) [- [dv MEA1 cx] 3.0] $ch(vcm) 0.4
+    hw m4 [fx MSA 0] $ch(settle_x) $ch(settle) 0.4
+    hw m4 [fx MSP 0] $ch(settleb_x) $ch(settleb) 0.4
+}
+
+# ---------------------------------------------------------------- settle inverter
+# Right of the deep n-well; MISP's well joins the ring's well
+proc settle_inverter {} {
+    global ch
+    mos MISP pfet_01v8 0.84 0.15 1 130.79 93.0
+    mos MISN nfet_01v8 0.42 0.15 1 133.64 93.0
+    r nwell 129.0 [- 93.0 1.515] 131.8 [+ 93.0 1.515]
+    padfill MISP t; padfill MISN t
+    # vdd from the deep n-well's tap ring, vss from the bank's dummy ring below
+    hw m1 128.6 [rx MISP r] [ry MISP t] 0.23
+    sv MISP 0 93.26
+    vw m2 93.26 [ry MISP t] [sx MISP 0] 0.26
+    rv MISP t [sx MISP 0]
+    sv MISN 0 93.0
+    vw m2 93.0 [ry MISN t] [sx MISN 0] 0.26
+    rv MISN t [sx MISN 0]
+    set x [- [rx MISN r] 0.15]
+    rv MISN b $x
+    via2 $x [ry MISN b]
+    vw m3 [ry MISN b] [+ [uy 4] 3.0] $x 0.4
+    # output settle_b over the rings, input settle under them
+    set yo 95.0
+    set yi 90.7
+    sv MISP 1 92.74
+    vw m2 92.74 $yo [sx MISP 1] 0.26
+    sv MISN 1 93.0
+    vw m2 93.0 $yo [sx MISN 1] 0.26
+    hw m2 [sx MISP 1] [sx MISN 1] $yo 0.26
+    via2 $ch(settleb_x) $yo
+    vw m3 $yo $ch(settleb) $ch(settleb_x) 0.4
+    via3 $ch(settleb_x) $ch(settleb)
+    gv MISP b 0; gv MISN b 0
+    vw m2 [gy MISP b] $yi [fx MISP 0] 0.26
+    vw m2 [gy MISN b] $yi [fx MISN 0] 0.26
+    hw m2 [fx MISP 0] [fx MISN 0] $yi 0.26
+    via2 132.4 $yi
+    vw m3 $yi $ch(settle) 132.4 0.4
+    via3 132.4 $ch(settle)
+}
+
 # ---------------------------------------------------------------- top cell
 proc pga_core {} {
     load pga_core
@@ -570,6 +805,23 @@ proc pga_core {} {
         hw m2 -5.5 0.3 $y 0.32
     }
 
+    # lines over the DC path (metal4) and its feeds up the left edge
+    global ch
+    array set ch {ms 99.0 fb 100.0 settleb 101.0 settle 102.0 gb 103.0 vcm 104.0
+        isnk 86.0 vdd 97.3 vcm_x -5.0 isnk_x -2.0 vdd_x -3.0 settle_x 137.0 settleb_x 131.5}
+    dc_path
+    settle_inverter
+    vw m3 [gy MPB1 b] $ch(vcm) $ch(vcm_x) 0.4
+    via2 $ch(vcm_x) [gy MPB1 b]
+    via3 $ch(vcm_x) $ch(vcm)
+    vw m3 [gy M7 t] $ch(isnk) $ch(isnk_x) 0.4
+    via2 $ch(isnk_x) [gy M7 t]
+    vw m3 [- [gy M7 t] 2.32 0.8] $ch(vdd) $xvdd 0.8
+    via2 $xvdd $ch(vdd)
+    # fb up the bank's right side
+    vw m3 $::bus(f) $ch(fb) $::fb_x 0.6
+    via3 $::fb_x $ch(fb)
+
     # ports
     pin vdd m3 $xvdd 20.0
     pin vss m3 $xvss 10.0
@@ -579,6 +831,7 @@ proc pga_core {} {
     pin out m2 -5.3 27.1
     pin vcm m2 -5.3 [gy MPB1 b]
     pin isnk_amp m2 -5.3 [gy M7 t]
+    pin settle m4 [- $ch(settle_x) 0.3] $ch(settle)
     save pga_core
 }
 

@@ -4,7 +4,7 @@ import pya
 
 gds = globals().get("gds", "build/layout/pga_core.gds")
 png = globals().get("png", "doc/plots/pga_core_layout.png")
-width = int(globals().get("width", "1400"))
+width = int(globals().get("width", "1200"))
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = pya.LayoutView()
@@ -15,7 +15,7 @@ view.load_layout(gds, True)
 if os.path.exists(lyp):
     view.load_layer_props(lyp)
 view.max_hier()
-view.zoom_fit()
-box = view.box()
-height = int(width * box.height() / box.width()) + 1
-view.save_image(png, width, height)
+# frame the top cell with a small margin and keep its aspect ratio
+box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+height = max(1, int(round(width * box.height() / box.width())))
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
