@@ -73,5 +73,15 @@ check: deps netlists
 	echo "== signoff/pending (open items)"; cat signoff/pending || fail=1; \
 	exit $$fail
 
+# Layout of pga_core drawn by layout/pga_core.tcl in Magic into build/layout/ (GDS and .mag);
+# its picture for the datasheet by layout/render_png.py (KLayout) into doc/plots/.
+.PHONY: layout layout-png
+layout:
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl </dev/null
+	@test -s build/layout/pga_core.gds || { echo "magic wrote no build/layout/pga_core.gds" >&2; exit 1; }
+
+layout-png: layout
+	klayout -zz -r layout/render_png.py -rd gds=build/layout/pga_core.gds -rd png=doc/plots/pga_core_layout.png
+
 clean:
 	rm -rf build
