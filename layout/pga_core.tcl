@@ -264,7 +264,7 @@ proc opamp {} {
     # M6: sources vss, drain o2, gate n1
     sv M6 0 $yvs; sv M6 2 $yvs
     sv M6 1 [+ $ya 1.0]
-    hw m2 [sx M6 1] 7.15 [+ $ya 1.0] 0.32
+    hw m2 [sx M6 1] [sx M7 1] [+ $ya 1.0] 0.32
     gbar M6 t; gv M6 t 0; gv M6 t 1
     hw m2 [fx M6 0] 24.0 [gy M6 t] 0.32
     rv M6 b [fx M6 0]
@@ -289,7 +289,7 @@ proc opamp {} {
     hw m2 [fx MSF 0] [sx MPN 1] [gy MSF t] 0.32
     # o2 to the follower's gates
     gbar MF t; gv MF t 0; gv MF t 1
-    hw m2 7.15 [fx MF 1] [gy MF t] 0.32
+    hw m2 [sx M7 1] [fx MF 1] [gy MF t] 0.32
     # follower drain to vdd
     sv MF 1 $yl1
     # Rz (MZ): gate vgz, stripe 0 nz, stripe 1 n1; its replica MZR and M6R
@@ -318,9 +318,12 @@ proc opamp {} {
     }
 
     # ---- metal3 between the rows
-    # o2: M7 drains, M6 drain, MF gates, into Cc's bottom plate
-    vw m3 20.0 $yd 7.15 0.4
-    foreach y [list $yd [+ $ya 1.0] [gy MF t]] { via2 7.15 $y }
+    # o2: M7 drains, M6 drain, MF gates, into Cc's bottom plate; it passes the pair
+    # row over the dummy, since o2 over M1's gate closes a loop that the loop-gain
+    # bench does not break (0.65 fF there cost 4.5 dB of its loop gain at 100 Hz)
+    set x [sx M7 1]
+    vw m3 20.0 $yd $x 0.4
+    foreach y [list $yd [+ $ya 1.0] [gy MF t]] { via2 $x $y }
     # nbf
     set x [sx MPN 1]
     vw m3 $yb $yd $x 0.4
