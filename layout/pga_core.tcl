@@ -356,7 +356,9 @@ proc opamp {} {
     vw m3 $yvb $yvs 0.6 0.4
     foreach y [list $yvb $yl1 $yvs] { via2 0.6 $y }
 
-    # ---- pins
+    # ---- pins, and their levels for the top cell
+    array set ::op [list vdd $yvdd isnk $ygl inp [gy MPB1 b] inn [gy MPA1 t] out $yl3 \
+        vss [list $yvb $yl1 $yvs]]
     pin vdd m2 0.4 $yvdd
     pin isnk_amp m2 0.4 $ygl
     pin inp m2 0.4 [gy MPB1 b]
@@ -756,7 +758,7 @@ proc pga_core {} {
     select clear
 
     # bank beside the op-amp, its upper sn bar level with the op-amp's inn line
-    set yinn [gy MPA1 t]
+    set yinn $::op(inn)
     set ::spine_x 49.6
     set ::bx 123.5
     set ::by [- $yinn [* 1.5 $::pitch_y]]
@@ -781,14 +783,13 @@ proc pga_core {} {
     set xvdd -3.0
     hw m3 $xvss [+ $::fb_x 2.0] $yvss 0.8
     hw m3 $xvdd [+ $::fb_x 2.0] $yvdd 0.8
-    vw m3 $yvss 35.05 $xvss 0.8
-    vw m3 $yvdd [- [gy M7 t] 0.8] $xvdd 0.8
-    foreach y {21.5 25.9 35.05} {
+    vw m3 $yvss [lindex $::op(vss) end] $xvss 0.8
+    foreach y $::op(vss) {
         hw m2 $xvss 0.3 $y 0.32
         via2 $xvss $y
     }
-    hw m2 $xvdd 0.3 [- [gy M7 t] 2.32 0.8] 0.32
-    via2 $xvdd [- [gy M7 t] 2.32 0.8]
+    hw m2 $xvdd 0.3 $::op(vdd) 0.32
+    via2 $xvdd $::op(vdd)
     # switch rails and the dummy ring
     lassign $::sw_vss x y
     via1 $x $y v
@@ -804,7 +805,7 @@ proc pga_core {} {
     via2 [- $::bus_x0 0.15] $yvss v
 
     # op-amp pins out to the left edge
-    foreach y [list 27.1 [gy MPB1 b] [gy M7 t]] {
+    foreach y [list $::op(out) $::op(inp) $::op(isnk)] {
         hw m2 -5.5 0.3 $y 0.32
     }
 
@@ -814,12 +815,12 @@ proc pga_core {} {
         isnk 86.0 vdd 97.3 vcm_x -5.0 isnk_x -2.0 vdd_x -3.0 settle_x 137.0 settleb_x 131.5}
     dc_path
     settle_inverter
-    vw m3 [gy MPB1 b] $ch(vcm) $ch(vcm_x) 0.4
-    via2 $ch(vcm_x) [gy MPB1 b]
+    vw m3 $::op(inp) $ch(vcm) $ch(vcm_x) 0.4
+    via2 $ch(vcm_x) $::op(inp)
     via3 $ch(vcm_x) $ch(vcm)
-    vw m3 [gy M7 t] $ch(isnk) $ch(isnk_x) 0.4
-    via2 $ch(isnk_x) [gy M7 t]
-    vw m3 [- [gy M7 t] 2.32 0.8] $ch(vdd) $xvdd 0.8
+    vw m3 $::op(isnk) $ch(isnk) $ch(isnk_x) 0.4
+    via2 $ch(isnk_x) $::op(isnk)
+    vw m3 $yvdd $ch(vdd) $xvdd 0.8
     via2 $xvdd $ch(vdd)
     # fb up the bank's right side
     vw m3 $::bus(f) $ch(fb) $::fb_x 0.6
@@ -831,9 +832,9 @@ proc pga_core {} {
     pin vdet m3 [+ $::bus_x0 0.5] $::bus(a)
     pin fb m3 [+ $::bus_x0 0.5] $::bus(f)
     pin range m1 {*}$::sw_range
-    pin out m2 -5.3 27.1
-    pin vcm m2 -5.3 [gy MPB1 b]
-    pin isnk_amp m2 -5.3 [gy M7 t]
+    pin out m2 -5.3 $::op(out)
+    pin vcm m2 -5.3 $::op(inp)
+    pin isnk_amp m2 -5.3 $::op(isnk)
     pin settle m4 [- $ch(settle_x) 0.3] $ch(settle)
     save pga_core
 }
