@@ -14,7 +14,7 @@ iref ibias 0 pwl(0 {2u*ramp0} 10u 2u)
 * threshold for both ranges, 28 mV below vcm (review R4)
 vvcm vcm_lad 0 pwl(0 {0.45*ramp0} 10u 0.45)
 rvcm vcm_lad vcm 20k
-vvth vth_lad 0 pwl(0 {0.422*ramp0} 10u 0.422)
+vvth vth_lad 0 pwl(0 {0.436*ramp0} 10u 0.436)
 rvth vth_lad vth 20k
 * CMOS drivers of range and settle: 1 kOhm output resistance; the deck sets range_src and settle_src
 rrange range_src range 1k

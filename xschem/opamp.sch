@@ -62,24 +62,24 @@ C {lab_pin.sym} 580 250 0 0 {name=l38 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 280 0 1 {name=l39 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 620 250 0 1 {name=l40 sig_type=std_logic lab=tail}
 T {M2: input pair (inp side), separate instance, matched to M1} 645 205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=M3 W=4 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=M3 W=8 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l41 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 280 500 0 0 {name=l42 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 320 530 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {M3: mirror load diode, 2 uA; long L and 16 um^2 for matching and flicker, low V_GS for the Rz gate headroom} 345 455 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M4 W=4 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {M3: mirror load diode, 2 uA; 8/8 = 64 um^2: its V_th mismatch sets most of the output offset (sigma 2.2 mV at 4/4, 1.1 mV at 8/8); long L for flicker} 345 455 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M4 W=8 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l45 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 580 500 0 0 {name=l46 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 620 530 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {M4: mirror load output; n1 = first-stage output} 645 455 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 500 0 0 {name=M6 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 500 0 0 {name=M6 W=16 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l49 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 880 500 0 0 {name=l50 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 920 530 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {M6: second stage, 4 uA: 2x M4 at 2x M4's current, same type and density, so no systematic offset} 945 455 0 0 0.15 0.15 {}
+T {M6: second stage, 4 uA: 2x M4 at 2x M4's current, same type, L and density, so no systematic offset} 945 455 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=MZ W=2.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 220 0 1 {name=l53 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 880 250 0 0 {name=l54 sig_type=std_logic lab=vgz}
@@ -96,12 +96,12 @@ C {lab_pin.sym} 1180 500 0 0 {name=l60 sig_type=std_logic lab=vgz}
 C {lab_pin.sym} 1220 530 0 1 {name=l61 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1220 500 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {MZR: replica of Rz, diode, same L, 1.6x W; source at V_GS6 like Rz: V_G(Rz) = V_GS6 + V_GS(MZR), below vdd - 0.25 V at ss_cold} 1245 455 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 750 0 0 {name=M6R W=3 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 750 0 0 {name=M6R W=6 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 1 {name=l63 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1180 750 0 0 {name=l64 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1220 780 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 750 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {M6R: lvt replica of M6 at M6's current density (1.5 uA, 3/4): nr = V_GS6, as at Rz's source} 1245 705 0 0 0.15 0.15 {}
+T {M6R: lvt replica of M6 at M6's current density and L (1.5 uA, 6/8): nr = V_GS6, as at Rz's source} 1245 705 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 250 0 0 {name=MF W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 250 0 0 {name=l68 sig_type=std_logic lab=o2}

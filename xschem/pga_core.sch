@@ -8,7 +8,7 @@ T {pga_core: inverting capacitive-feedback PGA, 34 dB (range = 1) and 14 dB (ran
 T {Bank of cap_mim_m3_1 units (one common-centroid array): A = 85, B = 15, F = 2. Top plates (c0) on the summing node sn,} 0 -430 0 0 0.3 0.3 {}
 T {m3 bottom plates (c1) on the driven nets. 34 dB: A + B from vdet, F to fb (100/2). 14 dB: A from vdet, B + F to fb (85/17).} 0 -400 0 0 0.3 0.3 {}
 T {B's free plate nb moves by two transmission gates, to vdet or to fb, never to out. Only gates, top plates, the pseudo-resistor's} 0 -370 0 0 0.3 0.3 {}
-T {and the settle switch's p+ diffusions touch sn, in a well on fb: no junction on sn is biased to a supply, and their junction into fb is the DC path.} 0 -340 0 0 0.3 0.3 {}
+T {and n+ diffusions in an isolated p-well on vcm touch sn: no junction on sn is biased to a supply, and the channel of MEA sets the DC path.} 0 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=vdd}
 C {lab_pin.sym} -300 -250 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {iopin.sym} -300 -210 0 0 {name=p3 lab=vss}
@@ -88,31 +88,13 @@ C {lab_pin.sym} 1420 520 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 550 0 0 {name=l56 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 1420 580 0 1 {name=l57 sig_type=std_logic lab=settle_b}
 C {lab_pin.sym} 1420 550 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {MISP: settle inverter pMOS, 0.84/0.15: drives MSW gate only} 1445 505 0 0 0.15 0.15 {}
+T {MISP: settle inverter pMOS, 0.84/0.15: drives MSC's gate only} 1445 505 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MISN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l59 sig_type=std_logic lab=settle_b}
 C {lab_pin.sym} 1380 700 0 0 {name=l60 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 1420 730 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 700 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {MISN: settle inverter nMOS, minimum 0.42/0.15} 1445 655 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 800 0 0 {name=MRA W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 770 0 1 {name=l63 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 680 800 0 0 {name=l64 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 720 830 0 1 {name=l65 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 720 800 0 1 {name=l66 sig_type=std_logic lab=fb}
-T {MRA: pseudo-resistor half on sn, gate on the middle node pm (V_GS = 0). Well on fb, which the follower holds: the well-to-substrate leakage lands there, and the p+ drain on sn sits at zero bias to it (R7, review case on leakage). No gate area bridges sn to fb. In the models the DC path from sn is this p+ junction into the fb well (about 5.6e10 Ohm at ff_hot, 0.8 of the current, MSW the rest); the channels carry fA} 745 755 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MRB W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 1 {name=l67 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 980 800 0 0 {name=l68 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 1020 830 0 1 {name=l69 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1020 800 0 1 {name=l70 sig_type=std_logic lab=fb}
-T {MRB: pseudo-resistor half on fb, back to back with MRA (shared well on fb); V_GS = 0, long L 4 um so the channels carry fA and the DC path stays the junction (5.6e10 Ohm at ff_hot, f_hp 13.8 Hz <= 30 Hz)} 1045 755 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1050 0 0 {name=MSW W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 1020 0 1 {name=l71 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 680 1050 0 0 {name=l72 sig_type=std_logic lab=settle_b}
-C {lab_pin.sym} 720 1080 0 1 {name=l73 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 720 1050 0 1 {name=l74 sig_type=std_logic lab=fb}
-T {MSW: settle switch (R2): shorts fb to sn while settle = 1; lvt to conduct at 0.45 V (about 4 MOhm at ss_cold); well on fb, so no supply-biased junction on sn; minimum size for little charge injection} 745 1005 0 0 0.15 0.15 {}
 C {capa.sym} 1700 250 0 0 {name=Cw_sn m=1 value=20f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 1700 220 0 1 {name=l75 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1700 280 0 1 {name=l76 sig_type=std_logic lab=vss}
@@ -133,9 +115,93 @@ C {capa.sym} 2300 250 0 0 {name=Cw_vdet m=1 value=40f footprint=1206 device="wir
 C {lab_pin.sym} 2300 220 0 1 {name=l83 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 2300 280 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {Cw_vdet: wire-load estimate (bank plate)} 2325 205 0 0 0.15 0.15 {}
-T {Well-to-substrate junction (review case: leakage offset at every corner). The kit's combined models have no nwell-to-substrate} 600 1250 0 0 0.2 0.2 {}
-T {diode, so its nearest junction, p-substrate to deep n-well, stands in, sized as the shared well is estimated to be drawn.} 600 1275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1300 1050 0 0 {name=DW_FB model=model__parasitic__diode_ps2dn area=22 perim=26 spiceprefix=X}
-C {lab_pin.sym} 1300 1080 0 1 {name=ldw3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 1020 0 1 {name=ldw4 sig_type=std_logic lab=fb}
-T {the well of MRA, MRB and MSW (on fb) to substrate, about 22 um2: fb is held by the follower, so its leakage moves nothing} 1340 1040 0 0 0.15 0.15 {}
+
+T {DC path of sn: a bias-tracked nMOS pseudo-resistor, sn - MEA - pm - MEB - fb, symmetric and saturating. MEA's gate sits V_GS(MRA) above vcm, MEB's V_GS(MRB) above fb,} 0 760 0 0 0.2 0.2 {}
+T {so each half limits one direction of current to I_ref x (W/L)/(W/L)_replica, 2 to 5 pA (f_hp 44 to 134 Hz in the 34 dB range, 8.5x lower in 14 dB). MEA, MRA, MSA and MSC sit in an isolated} 0 785 0 0 0.2 0.2 {}
+T {p-well (deep n-well) tied to vcm, MEB and MRB in one tied to fb. The wells' junctions to the deep n-well are not in the netlist: the kit's pw2dn and ps2dn models give a wrong operating point} 0 810 0 0 0.2 0.2 {}
+T {in ngspice with a biased anode (doc/design-failures.md); their pA land on vcm (20 kOhm) and fb (the follower).} 0 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 950 0 0 {name=MEA W=0.6 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 920 0 1 {name=ln1 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 680 950 0 0 {name=ln2 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 720 980 0 1 {name=ln3 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 720 950 0 1 {name=ln4 sig_type=std_logic lab=vcm}
+T {MEA: half on sn, body vcm; one long device, so only its two diffusions sit at the op-amp offset from the well; 0.6/20 (0.42/20 has no model at ss)} 745 905 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 950 0 0 {name=MEB W=0.6 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 920 0 1 {name=ln5 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 1280 950 0 0 {name=ln6 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1320 980 0 1 {name=ln7 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1320 950 0 1 {name=ln8 sig_type=std_logic lab=fb}
+T {MEB: half on fb, body fb, same size as MEA: the two directions saturate alike} 1345 905 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MRA W=104 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 1 {name=ln9 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 680 1200 0 0 {name=ln10 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 720 1230 0 1 {name=ln11 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 720 1200 0 1 {name=ln12 sig_type=std_logic lab=vcm}
+T {MRA: replica diode, 8 fingers of 13/4 at about 3 nA: MEA runs at its current density times the W/L ratio} 745 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MRB W=104 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1170 0 1 {name=ln13 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1280 1200 0 0 {name=ln14 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1320 1230 0 1 {name=ln15 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1320 1200 0 1 {name=ln16 sig_type=std_logic lab=fb}
+T {MRB: replica on fb; source and body on fb, so gb follows fb with no lag} 1345 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1450 0 0 {name=MIA1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1420 0 1 {name=ln17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1450 0 0 {name=ln18 sig_type=std_logic lab=isnk_amp}
+C {lab_pin.sym} 720 1480 0 1 {name=ln19 sig_type=std_logic lab=ia1}
+C {lab_pin.sym} 720 1450 0 1 {name=ln20 sig_type=std_logic lab=vdd}
+T {MIA1 to MIA4: I_ref source, four lvt 0.42/20 in series mirror about 3 nA from isnk_amp (MPB 8/2 at 2 uA)} 745 1405 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1600 0 0 {name=MIA2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1570 0 1 {name=ln21 sig_type=std_logic lab=ia1}
+C {lab_pin.sym} 680 1600 0 0 {name=ln22 sig_type=std_logic lab=isnk_amp}
+C {lab_pin.sym} 720 1630 0 1 {name=ln23 sig_type=std_logic lab=ia2}
+C {lab_pin.sym} 720 1600 0 1 {name=ln24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1750 0 0 {name=MIA3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1720 0 1 {name=ln25 sig_type=std_logic lab=ia2}
+C {lab_pin.sym} 680 1750 0 0 {name=ln26 sig_type=std_logic lab=isnk_amp}
+C {lab_pin.sym} 720 1780 0 1 {name=ln27 sig_type=std_logic lab=ia3}
+C {lab_pin.sym} 720 1750 0 1 {name=ln28 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1900 0 0 {name=MIA4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1870 0 1 {name=ln29 sig_type=std_logic lab=ia3}
+C {lab_pin.sym} 680 1900 0 0 {name=ln30 sig_type=std_logic lab=isnk_amp}
+C {lab_pin.sym} 720 1930 0 1 {name=ln31 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 720 1900 0 1 {name=ln32 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1450 0 0 {name=MIB1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 1420 0 1 {name=ln33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1450 0 0 {name=ln34 sig_type=std_logic lab=isnk_amp}
+C {lab_pin.sym} 1320 1480 0 1 {name=ln35 sig_type=std_logic lab=ib1}
+C {lab_pin.sym} 1320 1450 0 1 {name=ln36 sig_type=std_logic lab=vdd}
+T {MIB1 to MIB4: I_ref source, four lvt 0.42/20 in series mirror about 3 nA from isnk_amp (MPB 8/2 at 2 uA)} 1345 1405 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1600 0 0 {name=MIB2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 1570 0 1 {name=ln37 sig_type=std_logic lab=ib1}
+C {lab_pin.sym} 1280 1600 0 0 {name=ln38 sig_type=std_logic lab=isnk_amp}
+C {lab_pin.sym} 1320 1630 0 1 {name=ln39 sig_type=std_logic lab=ib2}
+C {lab_pin.sym} 1320 1600 0 1 {name=ln40 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1750 0 0 {name=MIB3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 1720 0 1 {name=ln41 sig_type=std_logic lab=ib2}
+C {lab_pin.sym} 1280 1750 0 0 {name=ln42 sig_type=std_logic lab=isnk_amp}
+C {lab_pin.sym} 1320 1780 0 1 {name=ln43 sig_type=std_logic lab=ib3}
+C {lab_pin.sym} 1320 1750 0 1 {name=ln44 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1900 0 0 {name=MIB4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 1870 0 1 {name=ln45 sig_type=std_logic lab=ib3}
+C {lab_pin.sym} 1280 1900 0 0 {name=ln46 sig_type=std_logic lab=isnk_amp}
+C {lab_pin.sym} 1320 1930 0 1 {name=ln47 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1320 1900 0 1 {name=ln48 sig_type=std_logic lab=vdd}
+T {Settle T-switch: sn - MSA - ms - MSB - fb while settle = 1; MSC holds ms at vcm while settle = 0, so nothing leaks from fb into sn when out rails.} 0 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2250 0 0 {name=MSA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0}
+C {lab_pin.sym} 720 2220 0 1 {name=ln49 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 680 2250 0 0 {name=ln50 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 720 2280 0 1 {name=ln51 sig_type=std_logic lab=ms}
+C {lab_pin.sym} 720 2250 0 1 {name=ln52 sig_type=std_logic lab=vcm}
+T {MSA: minimum, for little charge on sn at release; body vcm; its sn diffusion is shared with MEA, so ad = 0 here} 745 2205 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2250 0 0 {name=MSB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2220 0 1 {name=ln53 sig_type=std_logic lab=ms}
+C {lab_pin.sym} 1280 2250 0 0 {name=ln54 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 1320 2280 0 1 {name=ln55 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1320 2250 0 1 {name=ln56 sig_type=std_logic lab=vss}
+T {MSB: 2/0.15, a few kOhm with MSA: switch pole far above the unity-gain crossover while settling (pm 45 deg or more)} 1345 2205 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2250 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 2220 0 1 {name=ln57 sig_type=std_logic lab=ms}
+C {lab_pin.sym} 1880 2250 0 0 {name=ln58 sig_type=std_logic lab=settle_b}
+C {lab_pin.sym} 1920 2280 0 1 {name=ln59 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1920 2250 0 1 {name=ln60 sig_type=std_logic lab=vcm}
+T {MSC: clamp of ms to vcm while settle = 0; body vcm} 1945 2205 0 0 0.15 0.15 {}
