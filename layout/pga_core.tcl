@@ -149,6 +149,80 @@ proc gv {name side j} { via1 [fx $name $j] [gy $name $side] h }
 proc sv {name i y} { via1 [sx $name $i] $y v }
 proc rv {name side x} { via1 $x [ry $name $side] h }
 
+# a transistor turned a quarter clockwise about its centre (cx, cy): stripe 0 on top,
+# the gate contacts (t and b) on the right and left. Its ring's half sizes are stored
+# turned too, so rx and ry serve it; sy, fy and gx replace sx, fx and gy.
+proc rmos {name dev w l nf cx cy {rings {viagb 100 viagt 100}}} {
+    mos $name $dev $w $l $nf $cx $cy $rings
+    select cell $name
+    rotate 90
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {[u $cx] - ($x1 + $x2) / 2}]
+    set dy [expr {[u $cy] - ($y1 + $y2) / 2}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+    lassign $::D($name) cx cy w l nf p hx hy pch
+    set ::D($name) [list $cx $cy $w $l $nf $p $hy $hx $pch]
+}
+proc sy {name i} {
+    lassign $::D($name) cx cy w l nf p
+    return [expr {$cy + ($nf / 2.0 - $i) * $p}]
+}
+proc fy {name j} {
+    lassign $::D($name) cx cy w l nf p
+    return [expr {$cy + ($nf / 2.0 - $j - 0.5) * $p}]
+}
+proc gx {name side} {
+    lassign $::D($name) cx cy w l nf p hx hy pch
+    set d [expr {$w / 2.0 + ($pch ? 0.32 : 0.275)}]
+    return [expr {$side eq "r" ? $cx + $d : $cx - $d}]
+}
+
+# a hand-drawn row of nMOS on one diffusion, from x0 rightwards on the centre line yc,
+# for devices that share a diffusion. Items: {d LEN W} a contacted stripe; {d LEN W1 W2
+# SPLIT} one whose height steps from W1 to W2 at SPLIT; {g L W SIDE AT OFF} a gate with
+# its contact on side t or b, OFF past the diffusion, at its middle (AT c) or 0.5 from
+# its right end (AT r). ::C(NAME,i) holds item i's x (stripe) or contact (gate).
+proc chain {name x0 yc items} {
+    set x $x0
+    set i 0
+    foreach it $items {
+        if {[lindex $it 0] eq "d"} {
+            lassign $it kind len w1 w2 split
+            if {$w2 eq ""} { set w2 $w1; set split $len }
+            r ndiff $x [- $yc [/ $w1 2.0]] [+ $x $split] [+ $yc [/ $w1 2.0]]
+            r ndiff [+ $x $split] [- $yc [/ $w2 2.0]] [+ $x $len] [+ $yc [/ $w2 2.0]]
+            set h [expr {min($w1, $w2) / 2.0 - 0.06}]
+            set cx [+ $x [/ $len 2.0]]
+            r ndiffc [- $cx 0.085] [- $yc $h] [+ $cx 0.085] [+ $yc $h]
+            r li [- $cx 0.085] [- $yc $h 0.08] [+ $cx 0.085] [+ $yc $h 0.08]
+            r mcon [- $cx 0.085] [- $yc $h] [+ $cx 0.085] [+ $yc $h]
+            r m1 [- $cx 0.115] [- $yc $h 0.06] [+ $cx 0.115] [+ $yc $h 0.06]
+            set ::C($name,$i) $cx
+        } else {
+            lassign $it kind len w side at off
+            set hw [/ $w 2.0]
+            r ndiff $x [- $yc $hw] [+ $x $len] [+ $yc $hw]
+            r poly $x [- $yc $hw 0.13] [+ $x $len] [+ $yc $hw 0.13]
+            set px [expr {$at eq "r" ? $x + $len - 0.5 : $x + $len / 2.0}]
+            set s [expr {$side eq "t" ? 1 : -1}]
+            set py [expr {$yc + $s * ($hw + $off)}]
+            r poly [- $px 0.165] [- $py 0.165] [+ $px 0.165] [+ $py 0.165]
+            r poly [expr {max($x, $px - 0.165)}] [+ $yc [* $s $hw]] \
+                [expr {min($x + $len, $px + 0.165)}] $py
+            r pc [- $px 0.085] [- $py 0.085] [+ $px 0.085] [+ $py 0.085]
+            r li [- $px 0.165] [- $py 0.085] [+ $px 0.165] [+ $py 0.085]
+            r mcon [- $px 0.085] [- $py 0.085] [+ $px 0.085] [+ $py 0.085]
+            r m1 [- $px 0.145] [- $py 0.115] [+ $px 0.145] [+ $py 0.115]
+            set ::C($name,$i) [list $px $py]
+        }
+        set x [+ $x $len]
+        incr i
+    }
+    set ::C($name,end) $x
+}
+
 # a MiM capacitor whose plate (capm) has its lower left corner at (x, y); the bottom
 # plate (metal3) reaches 0.2 past it and 1.66 on the right, where the generator puts a
 # via3 strip up to a metal4 tab of the bottom plate
@@ -159,35 +233,43 @@ proc mim {name w x y} {
 }
 
 # ---------------------------------------------------------------- op-amp
-# Tiers from the bottom: Miller capacitor, second stage and follower, mirror load,
-# input pair in its own well (on tail), pMOS sources. Metal2 runs along the rows,
-# metal3 between them. Pins sit on the left edge, inn on the right (towards the bank).
+# Tiers from the bottom: Miller capacitor with M6 and M6R beside it, second stage and
+# follower, mirror load, input pair in its own well (on tail), pMOS sources. Metal2 runs
+# along the rows, metal3 between them. Pins sit on the left edge, inn on the right
+# (towards the bank).
 
 proc opamp {} {
     load opamp
     # Miller capacitor: top plate nz, bottom plate o2
     mim XCC 19 1.5 1.0
 
-    # second stage, follower and replica (row B)
+    # second stage M6 and its replica M6R right of the capacitor, under row B
+    mos M6 nfet_01v8_lvt 8 8 2 32.86 13.955
+    mos M6R nfet_01v8_lvt 6 8 1 28.715 4.785
+
+    # follower, its sink and Rz with its replica (row B)
     set yb 26.5
     set x [row 1.0 $yb {{MSF nfet_01v8 7 4 2} {MNR nfet_01v8 4 4 1}}]
     row [+ $x 1.5] $yb {{MF nfet_01v8_lvt 5 0.5 2} {MZ nfet_01v8_lvt 2.5 1 1}
-        {MZR nfet_01v8_lvt 4 1 1} {M6R nfet_01v8_lvt 3 4 1}}
+        {MZR nfet_01v8_lvt 4 1 1}}
 
-    # mirror load M3 (a) and M4 (b) as a b b a with dummies, and M6 (row A)
-    set ya 35.6
-    set ml {}
-    foreach n {MLD1 MLA1 MLB1 MLB2 MLA2 MLD2} { lappend ml [list $n nfet_01v8_lvt 2 4 1] }
-    row 1.0 $ya [concat {{M6 nfet_01v8_lvt 4 4 2}} $ml]
+    # mirror load M3 (a) and M4 (b) as a b b a with dummies (row A), 4/8 units turned
+    # a quarter so that the row of six fits the pair's width: drains on top, vss below
+    set ya 36.6
+    set x 3.785
+    foreach n {MLD1 MLA1 MLB1 MLB2 MLA2 MLD2} {
+        rmos $n nfet_01v8_lvt 4 8 1 $x $ya
+        set x [+ $x 6.17]
+    }
 
     # input pair M1 (a, inn) and M2 (b, inp) as a b b a with dummies, n-well on tail
-    set yp 46.7
+    set yp 48.3
     row 1.0 $yp {{MPD1 pfet_01v8_lvt 10 3 1} {MPA1 pfet_01v8_lvt 10 3 2}
         {MPB1 pfet_01v8_lvt 10 3 2} {MPB2 pfet_01v8_lvt 10 3 2}
         {MPA2 pfet_01v8_lvt 10 3 2} {MPD2 pfet_01v8_lvt 10 3 1}}
 
     # pMOS sources on isnk_amp (top row)
-    set yt 57.5
+    set yt 59.1
     row 1.0 $yt {{M7 pfet_01v8_lvt 4 2 4} {MPN pfet_01v8_lvt 3 2 2}
         {MPZ pfet_01v8_lvt 3 2 2} {MPB pfet_01v8_lvt 4 2 2} {MPT pfet_01v8_lvt 4 2 4}}
 
@@ -241,36 +323,51 @@ proc opamp {} {
     gv MPD2 b 0; rv MPD2 b [fx MPD2 0]
     vw m2 [ry MPD2 b] $ytl [fx MPD2 0] 0.26
 
-    # ---- mirror load row
-    set yvs [- $ya 0.55]
-    set yml $ya
-    hw m2 0.3 [sx MLD2 1] $yvs 0.32
-    foreach n {MLD1 MLD2} {
-        sv $n 0 $yvs; sv $n 1 $yvs
-        gv $n b 0
-        vw m2 [gy $n b] $yvs [fx $n 0] 0.26
+    # ---- mirror load row: vss along the lower stripes, nd above the row, n1 on the b drains
+    set yvs [sy MLD1 1]
+    set yml [sy MLD1 0]
+    set ygn [+ [ry MLD1 t] 0.9]
+    hw m2 0.3 [dv MLD2 cx] $yvs 0.32
+    foreach n {MLD1 MLA1 MLB1 MLB2 MLA2 MLD2} { via1 [dv $n cx] $yvs }
+    # dummies: gate and drain to vss, ring to vss
+    foreach n {MLD1 MLD2} side {l r} {
+        set x [dv $n cx]
+        via1 $x $yml
+        vw m2 [ry $n b] $yml $x 0.26
+        rv $n b $x
+        via1 [gx $n $side] $ya v
+        hw m2 [gx $n $side] $x $ya 0.26
     }
-    foreach n {MLA1 MLB1 MLB2 MLA2} { sv $n 0 $yvs; gv $n t 0 }
-    # nd: the four gates and the a drains
-    set ygn [gy MLA1 t]
-    hw m2 [fx MLA1 0] [sx MLA2 1] $ygn 0.32
-    foreach n {MLA1 MLA2} {
-        sv $n 1 [+ $ya 0.55]
-        vw m2 [+ $ya 0.55] $ygn [sx $n 1] 0.26
+    # nd: the a drains and the four gates, each gate from the side away from the b drains
+    foreach n {MLA1 MLA2} { via1 [dv $n cx] $yml; vw m2 $yml $ygn [dv $n cx] 0.26 }
+    foreach n {MLA1 MLB1 MLB2 MLA2} side {l l r r} {
+        set x [gx $n $side]
+        via1 $x [+ $ya 3.5] v
+        vw m2 [+ $ya 3.5] $ygn $x 0.26
     }
+    hw m2 [gx MLA1 l] [gx MLA2 r] $ygn 0.32
     # n1: the b drains
-    sv MLB1 1 $yml; sv MLB2 1 $yml
-    hw m2 24.0 [sx MLB2 1] $yml 0.32
-    # M6: sources vss, drain o2, gate n1
-    sv M6 0 $yvs; sv M6 2 $yvs
-    sv M6 1 [+ $ya 1.0]
-    hw m2 [sx M6 1] [sx M7 1] [+ $ya 1.0] 0.32
+    via1 [dv MLB1 cx] $yml; via1 [dv MLB2 cx] $yml
+    hw m2 [dv MLB1 cx] 24.0 $yml 0.32
+
+    # ---- M6: sources vss, drain o2 into Cc's bottom plate, gates n1; M6R the nr diode
+    set yv0 0.3
+    sv M6 0 10.6; sv M6 2 10.6
+    sv M6R 0 2.5
+    vw m2 10.6 $yv0 [sx M6 0] 0.26
+    vw m2 10.6 $yv0 [sx M6 2] 0.26
+    hw m2 0.3 [sx M6 2] $yv0 0.32
+    rv M6 b [sx M6 2]; rv M6R b [sx M6R 0]
+    sv M6 1 [dv M6 cy]
+    hw m2 23.3 [sx M6 1] [dv M6 cy] 0.32
+    via2 23.3 [dv M6 cy]
+    hw m3 21.9 23.3 [dv M6 cy] 0.4
     gbar M6 t; gv M6 t 0; gv M6 t 1
-    hw m2 [fx M6 0] 24.0 [gy M6 t] 0.32
-    rv M6 b [fx M6 0]
-    vw m2 [ry M6 b] $yvs [fx M6 0] 0.26
-    rv MLD2 b [fx MLD2 0]
-    vw m2 [ry MLD2 b] [gy MLD2 b] [fx MLD2 0] 0.26
+    hw m2 24.0 [fx M6 1] [gy M6 t] 0.32
+    sv M6R 1 6.5
+    vw m2 6.5 [gy M6R t] [sx M6R 1] 0.26
+    gv M6R t 0
+    hw m2 [sx MZR 1] [sx M6R 1] [gy M6R t] 0.32
 
     # ---- second stage row
     set yl1 [- $yb 0.6]
@@ -292,7 +389,7 @@ proc opamp {} {
     hw m2 [sx M7 1] [fx MF 1] [gy MF t] 0.32
     # follower drain to vdd
     sv MF 1 $yl1
-    # Rz (MZ): gate vgz, stripe 0 nz, stripe 1 n1; its replica MZR and M6R
+    # Rz (MZ): gate vgz, stripe 0 nz, stripe 1 n1; its replica MZR, on nr down to M6R
     gv MZ t 0
     set yvg [gy MZR t]
     vw m2 [gy MZ t] $yvg [fx MZ 0] 0.26
@@ -302,28 +399,23 @@ proc opamp {} {
     vw m2 $yl3 $yvg [sx MZR 0] 0.26
     sv MZ 1 $yb
     hw m2 [sx MZ 1] 24.0 $yb 0.32
-    sv MZR 1 $yl1; sv M6R 1 $yl1
-    hw m2 [sx MZR 1] [sx M6R 1] $yl1 0.32
-    gv M6R t 0
-    vw m2 $yl1 [gy M6R t] [fx M6R 0] 0.26
-    sv M6R 0 $yl3; rv M6R t [sx M6R 0]
-    vw m2 $yl3 [ry M6R t] [sx M6R 0] 0.26
+    sv MZR 1 $yl1
     sv MZ 0 $yl3
     # ring ties of the second stage row to a vss line under it
     set yvb 21.5
-    hw m2 0.3 [fx M6R 0] $yvb 0.32
-    foreach n {MSF MNR MF M6R} {
+    hw m2 0.3 [fx MZR 0] $yvb 0.32
+    foreach n {MSF MNR MF MZR} {
         rv $n b [fx $n 0]
         vw m2 $yvb [ry $n b] [fx $n 0] 0.26
     }
 
     # ---- metal3 between the rows
-    # o2: M7 drains, M6 drain, MF gates, into Cc's bottom plate; it passes the pair
+    # o2: M7 drains, MF gates, into Cc's bottom plate (M6 joins it there); it passes the pair
     # row over the dummy, since o2 over M1's gate closes a loop that the loop-gain
     # bench does not break (0.65 fF there cost 4.5 dB of its loop gain at 100 Hz)
     set x [sx M7 1]
     vw m3 20.0 $yd $x 0.4
-    foreach y [list $yd [+ $ya 1.0] [gy MF t]] { via2 $x $y }
+    foreach y [list $yd [gy MF t]] { via2 $x $y }
     # nbf
     set x [sx MPN 1]
     vw m3 $yb $yd $x 0.4
@@ -337,8 +429,11 @@ proc opamp {} {
     vw m3 $yl1 $yvdd $x 0.4
     foreach y [list $yl1 $yvdd] { via2 $x $y }
     # n1: pair b drains, M4 drains, M6 gates, MZ
-    vw m3 $yb $yn1 24.0 0.4
+    vw m3 [gy M6 t] $yn1 24.0 0.4
     foreach y [list $yn1 $yml [gy M6 t] $yb] { via2 24.0 $y }
+    # nr: MZR's source down to M6R
+    vw m3 [gy M6R t] $yl1 [sx MZR 1] 0.4
+    foreach y [list [gy M6R t] $yl1] { via2 [sx MZR 1] $y }
     # nd: pair a drains to the mirror's gates
     vw m3 $ygn $ynd 30.0 0.4
     foreach y [list $ynd $ygn] { via2 30.0 $y }
@@ -352,13 +447,14 @@ proc opamp {} {
     hw m3 15.0 [sx MZ 0] 21.9 0.4
     via3 15.0 21.9
     vw m4 19.5 21.9 15.0 0.4
-    # vss: the three vss lines joined at the left edge
+    # vss: the four vss lines joined at the left edge
     vw m3 $yvb $yvs 0.6 0.4
     foreach y [list $yvb $yl1 $yvs] { via2 0.6 $y }
+    vw m2 $yv0 $yvb 0.45 0.26
 
     # ---- pins, and their levels for the top cell
     array set ::op [list vdd $yvdd isnk $ygl inp [gy MPB1 b] inn [gy MPA1 t] out $yl3 \
-        vss [list $yvb $yl1 $yvs]]
+        vss [list $yv0 $yvb $yl1 $yvs]]
     pin vdd m2 0.4 $yvdd
     pin isnk_amp m2 0.4 $ygl
     pin inp m2 0.4 [gy MPB1 b]
@@ -559,15 +655,16 @@ proc padfill {name side} {
 }
 
 # ---------------------------------------------------------------- DC path
-# Under review: sizes and count may change, so it is drawn apart from the rest.
 # One deep n-well holds two isolated p-wells split by an n-well strip: pocket A on vcm
-# (MRA, MEA1-3, MSA) and pocket B on fb (MRB, MEB1-3); MSP sits in the strip. The
-# pMOS stacks MIA and MIB share the n-well ring's vdd well on the left. Wiring above the
-# deep n-well runs in metal4 lines (one per net) with metal3 drops.
+# (MSC, MSA and MEA on one diffusion, then MRA) and pocket B on fb (MEB, then MRB). The
+# pMOS stacks MIA and MIB share a vdd well on the left with the settle inverter's pMOS.
+# Metal4 lines above it (one per net) reach it with metal3 drops; sn comes up from the
+# bank's upper bar in metal5 and drops to its stripe from below, while the settle lines
+# leave MSA and MSC's gate contacts upwards.
 proc dc_path {} {
     global ch
     # pMOS current sources on isnk_amp, four in series each
-    set rows {95.5 92.82 90.14 87.46}
+    set rows {97.1 94.42 91.74 89.06}
     foreach s {A B} cx {33.745 11.715} {
         foreach k {1 2 3 4} y $rows {
             mos MI$s$k pfet_01v8_lvt 0.42 20 1 $cx $y
@@ -591,44 +688,45 @@ proc dc_path {} {
         via2 $cx $ch(isnk) v
         vw m2 [ry $d b] $ch(vdd) [- $cx 3.0] 0.26
     }
-    r nwell 0.5 85.8 53.0 97.8
+    r nwell 0.5 87.4 53.0 99.4
     hw m3 $ch(isnk_x) 33.745 $ch(isnk) 0.4
     hw m2 $ch(vdd_x) 53.0 $ch(vdd) 0.32
 
     # deep n-well, its n-well ring and the strip between the pockets
-    set dx0 52.5; set dx1 129.1; set dy0 78.0; set dy1 98.0
+    set dx0 52.5; set dx1 181.5; set dy0 79.6; set dy1 99.6
     r dnwell $dx0 $dy0 $dx1 $dy1
     r nwell [- $dx0 0.5] [- $dy0 0.5] [+ $dx1 0.5] [+ $dy0 1.5]
     r nwell [- $dx0 0.5] [- $dy1 1.5] [+ $dx1 0.5] [+ $dy1 0.5]
     r nwell [- $dx0 0.5] [- $dy0 0.5] [+ $dx0 1.5] [+ $dy1 0.5]
     r nwell [- $dx1 1.5] [- $dy0 0.5] [+ $dx1 0.5] [+ $dy1 0.5]
-    r nwell 88.3 $dy0 93.3 $dy1
+    r nwell 115.14 $dy0 120.14 $dy1
     tapring n [+ $dx0 0.5] [+ $dy0 0.5] [- $dx1 0.5] [- $dy1 0.5]
     via1 [+ $dx0 0.5] $ch(vdd) v
 
-    # pocket A: MSA over the MEA stack on the left, MRA on the right
-    mos MSA nfet_01v8 0.42 0.15 1 55.99 94.275
-    foreach n {MEA1 MEA2 MEA3 MEB1 MEB2 MEB3} y {91.685 89.095 86.505 91.685 89.095 86.505} \
-        x {60.915 60.915 60.915 100.215 100.215 100.215} {
-        mos $n nfet_01v8 0.42 10 1 $x $y
+    # pocket A: MSC, MSA and MEA on one diffusion (vcm, ms, sn, pm). MSA and MEA share
+    # the sn stripe, which steps from MSA's 0.42 to MEA's 0.6 away from both gates.
+    # MSA and MSC's gate contacts sit 0.39 up, clear of the stripes for their vias.
+    set yc 85.0
+    chain A 55.625 $yc {{d 0.29 0.42} {g 0.15 0.42 t c 0.39} {d 0.45 0.42}
+        {g 0.15 0.42 t c 0.39} {d 0.5 0.42 0.6 0.2} {g 20 0.6 t r 0.275} {d 0.29 0.6}}
+    # pocket B: MEB drawn as MEA (pm, fb)
+    chain B 121.765 $yc {{d 0.29 0.6} {g 20 0.6 t r 0.275} {d 0.29 0.6}}
+    foreach c {A B} x0 {55.625 121.765} {
+        set x1 $::C($c,end)
+        r pwell [- $x0 0.7] [- $yc 1.27] [+ $x1 0.7] [+ $yc 1.785]
+        tapring p [- $x0 0.425] [- $yc 1.085] [+ $x1 0.425] [+ $yc 1.6]
     }
-    mos MRA nfet_01v8 13 2 8 77.36 87.985
-    mos MRB nfet_01v8 13 2 8 116.66 87.985
-    padfill MSA b
+    mos MRA nfet_01v8 13 4 8 96.21 89.6
+    mos MRB nfet_01v8 13 4 8 161.1 89.6
+    # the vcm and fb ends to their rings, the rings to the replicas' rings, in li
+    r li 55.2 [- $yc 0.085] $::C(A,0) [+ $yc 0.085]
+    r li 77.88 [- $yc 0.085] 78.48 [+ $yc 0.085]
+    r li $::C(B,2) [- $yc 0.085] 143.37 [+ $yc 0.085]
 
-    foreach s {A B} {
-        set e1 ME${s}1; set e2 ME${s}2; set e3 ME${s}3; set m MR$s
-        set cx [dv $e1 cx]
-        # the stack: stripe 0 of the first is the input, stripe 1 of the last the output
-        foreach {n1 n2 i} [list $e1 $e2 1 $e2 $e3 0] {
-            sv $n1 $i [dv $n1 cy]; sv $n2 $i [dv $n2 cy]
-            vw m2 [dv $n1 cy] [dv $n2 cy] [sx $n1 $i] 0.26
-        }
-        sv $e1 0 [dv $e1 cy]
-        sv $e3 1 [dv $e3 cy]
-        # gates of the stack and of the diode
-        foreach n [list $e1 $e2 $e3] { gv $n t 0 }
-        vw m2 [gy $e3 t] [gy $e1 t] $cx 0.26
+    # replica diodes: sources and rings on the pocket's body, drains and gates joined
+    # to the long device's gate contact
+    foreach s {A B} e {5 1} {
+        set m MR$s
         gbar $m t
         for {set j 0} {$j < 8} {incr j} { gv $m t $j }
         hw m2 [fx $m 0] [fx $m 7] [gy $m t] 0.32
@@ -636,118 +734,114 @@ proc dc_path {} {
         set yd [+ [dv $m cy] 3.0]
         for {set i 0} {$i <= 8} {incr i} { sv $m $i [expr {$i % 2 ? $yd : $ys}] }
         hw m2 [sx $m 0] [sx $m 8] $ys 0.32
-        hw m2 [sx $m 1] [sx $m 7] $yd 0.32
         vw m2 $yd [gy $m t] [sx $m 1] 0.26
-        via2 $cx [gy $e1 t]
-        hw m3 $cx [sx $m 1] [gy $e1 t] 0.4
-        via2 [sx $m 1] [gy $e1 t]
-        # rings on the pocket's body: the stack's rings down a column to the source line
-        set xr [- $cx 3.0]
-        foreach n [list $e1 $e2 $e3] { rv $n t $xr; rv $n b $xr }
-        vw m2 $ys [ry $e1 t] $xr 0.26
-        hw m2 $xr [sx $m 0] $ys 0.32
         rv $m b [fx $m 0]
         vw m2 [ry $m b] $ys [fx $m 0] 0.26
+        lassign $::C($s,$e) px py
+        via1 $px $py v
+        vw m2 $py $yd $px 0.26
+        hw m2 $px [sx $m 7] $yd 0.32
     }
-    # MEB3's output on fb
-    vw m2 [dv MEB3 cy] [- [dv MRB cy] 3.0] [sx MEB3 1] 0.26
 
-    # sn: the spine up to MEA1's input and MSA's drain
-    set xsn [sx MEA1 0]
-    sv MSA 0 [dv MSA cy]
-    vw m2 [dv MEA1 cy] [dv MSA cy] $xsn 0.26
-    vw m5 [gy MPA1 t] 93.0 $::spine_x 1.6
-    hw m5 $::spine_x $xsn 93.0 1.6
-    stack $xsn 93.0 2 5
-    # MSA: ring on MEA1's, source ms, gate settle
-    r m1 56.3 [ry MEA1 t] 56.6 [ry MSA b]
-    sv MSA 1 [dv MSA cy]
-    hw m2 [sx MSA 1] 57.05 [dv MSA cy] 0.32
-    via2 57.05 [dv MSA cy]
-    vw m3 [dv MSA cy] $ch(ms) 57.05 0.4
-    via3 57.05 $ch(ms)
-    gv MSA t 0
-    via2 [fx MSA 0] [gy MSA t]
-    vw m3 [gy MSA t] $ch(settle) [fx MSA 0] 0.4
-    via3 [fx MSA 0] $ch(settle)
-    # ga from MIA4, gb from MIB4
-    via2 [sx MIA4 1] [dv MIA4 cy]
-    hw m3 [sx MIA4 1] [dv MEA1 cx] [dv MIA4 cy] 0.4
-    via2 [dv MEA1 cx] [dv MIA4 cy]
+    # pm: MEA's end to MEB's, in metal3 over MRA
+    foreach x [list $::C(A,6) $::C(B,0)] {
+        via1 $x $yc v
+        vw m2 $yc 84.0 $x 0.26
+        via2 $x 84.0
+    }
+    hw m3 $::C(A,6) $::C(B,0) 84.0 0.4
+
+    # sn: down from its stripe to the bank's metal5
+    set x $::C(A,4)
+    via1 $x $yc v
+    vw m2 $yc 82.7 $x 0.26
+    stack $x 82.7 2 5
+    vw m5 $::op(inn) 82.7 $x 1.6
+    # ms: down from its stripe, then left to MSB
+    set x $::C(A,2)
+    via1 $x $yc v
+    vw m2 $yc 83.8 $x 0.26
+    # settle_b from MSC and settle from MSA, up to their lines
+    lassign $::C(A,1) x y
+    via1 $x $y v
+    vw m2 $y $ch(sb_y) $x 0.26
+    lassign $::C(A,3) x y
+    via1 $x $y v
+    vw m2 $y $ch(s_y) $x 0.26
+
+    # vcm onto pocket A's source line, fb onto pocket B's, gb down to MRB's drains
+    drop [sx MRA 0] $ch(vcm) [- [dv MRA cy] 3.0]
+    drop 179.8 $ch(fb) [- [dv MRB cy] 3.0]
+    hw m2 [sx MRB 8] 179.8 [- [dv MRB cy] 3.0] 0.32
     via2 [sx MIB4 1] [dv MIB4 cy]
     vw m3 [dv MIB4 cy] $ch(gb) [sx MIB4 1] 0.4
     via3 [sx MIB4 1] $ch(gb)
-    drop [sx MRB 1] $ch(gb) [gy MEB1 t]
-    # vcm onto pocket A's ring column
-    drop [- [dv MEA1 cx] 3.0] $ch(vcm) [ry MEA1 t]
-    # pm from MEA3 to MEB1, under MRA
-    via2 [sx MEA3 1] [dv MEA3 cy]
-    vw m3 82.0 [dv MEA3 cy] [sx MEA3 1] 0.4
-    hw m3 [sx MEA3 1] [sx MEB1 0] 82.0 0.4
-    vw m3 82.0 [dv MEB1 cy] [sx MEB1 0] 0.4
-    via2 [sx MEB1 0] [dv MEB1 cy]
-
-    # MSP in the strip: ms to fb, gate settle_b
-    mos MSP pfet_01v8_lvt 0.84 0.35 1 90.8 93.0
-    padfill MSP b
-    sv MSP 0 93.0; sv MSP 1 93.0
-    hw m2 89.0 [sx MSP 0] 93.0 0.32
-    drop 89.0 $ch(ms) 93.0
-    hw m2 [sx MSP 1] 92.3 93.0 0.32
-    drop 92.3 $ch(fb) 93.0
-    gv MSP t 0
-    drop [fx MSP 0] $ch(settleb) [gy MSP t]
-    # fb onto pocket B's source line
-    drop 126.2 $ch(fb) [- [dv MRB cy] 3.0]
-    hw m2 [sx MRB 8] 126.2 [- [dv MRB cy] 3.0] 0.32
+    drop [sx MRB 1] $ch(gb) [+ [dv MRB cy] 3.0]
+    # ga from MIA4 to MEA's gate
+    hw m2 [sx MIA4 1] [lindex $::C(A,5) 0] [dv MIA4 cy] 0.32
 
     # metal4 lines
-    hw m4 57.05 89.0 $ch(ms) 0.4
-    hw m4 92.3 $::fb_x $ch(fb) 0.4
+    hw m4 48.8 $::fb_x $ch(fb) 0.4
     hw m4 [sx MIB4 1] [sx MRB 1] $ch(gb) 0.4
-    hw m4 $ch(vcm_x) [- [dv MEA1 cx] 3.0] $ch(vcm) 0.4
-    hw m4 [fx MSA 0] $ch(settle_x) $ch(settle) 0.4
-    hw m4 [fx MSP 0] $ch(settleb_x) $ch(settleb) 0.4
+    hw m4 $ch(vcm_x) [sx MRA 0] $ch(vcm) 0.4
 }
 
-# ---------------------------------------------------------------- settle inverter
-# Right of the deep n-well; MISP's well joins the ring's well
-proc settle_inverter {} {
+# ---------------------------------------------------------------- settle switch
+# MSB in the substrate left of the deep n-well, between ms and fb, with the settle
+# inverter beside it; the inverter's pMOS sits in the stacks' vdd well. vss comes from
+# the bank's dummy ring below.
+proc settle_switch {} {
     global ch
-    mos MISP pfet_01v8 0.84 0.15 1 130.79 93.0
-    mos MISN nfet_01v8 0.42 0.15 1 133.64 93.0
-    r nwell 129.0 [- 93.0 1.515] 131.8 [+ 93.0 1.515]
-    padfill MISP t; padfill MISN t
-    # vdd from the deep n-well's tap ring, vss from the bank's dummy ring below
-    hw m1 128.6 [rx MISP r] [ry MISP t] 0.23
-    sv MISP 0 93.26
-    vw m2 93.26 [ry MISP t] [sx MISP 0] 0.26
+    mos MSB nfet_01v8 2 0.15 1 50.3 83.0
+    mos MISN nfet_01v8 0.42 0.15 1 47.2 82.6
+    mos MISP pfet_01v8 0.84 0.15 1 47.2 93.0
+    padfill MSB b; padfill MISN b; padfill MISP t
+    # ms to MSB's drain; its source up to the fb line
+    sv MSB 1 83.8
+    hw m2 [sx MSB 1] $::C(A,2) 83.8 0.32
+    sv MSB 0 82.2
+    hw m2 48.8 [sx MSB 0] 82.2 0.32
+    via2 48.8 82.2
+    vw m3 82.2 $ch(fb) 48.8 0.4
+    via3 48.8 $ch(fb)
+    # MSB's gate up to the settle line in metal3, over ms and settle_b
+    via1 [fx MSB 0] [gy MSB t]
+    via2 [fx MSB 0] [gy MSB t]
+    vw m3 [gy MSB t] $ch(s_y) [fx MSB 0] 0.4
+    via2 [fx MSB 0] $ch(s_y)
+    # inverter: sources to vss below and vdd above, drains joined in metal3 (settle_b),
+    # gates joined in metal3 (settle) from contacts drawn out to the left in metal1
+    set yv 80.5
+    sv MISN 0 [dv MISN cy]
+    vw m2 $yv [dv MISN cy] [sx MISN 0] 0.26
+    rv MISN b [sx MISN 0]
+    rv MSB b 50.9
+    vw m2 $yv [ry MSB b] 50.9 0.26
+    hw m2 [sx MISN 0] 52.3 $yv 0.32
+    via2 52.3 $yv
+    vw m3 $yv [+ [uy 4] 5.4] 52.3 0.4
+    sv MISP 0 [dv MISP cy]
+    vw m2 [dv MISP cy] $ch(vdd) [sx MISP 0] 0.26
     rv MISP t [sx MISP 0]
-    sv MISN 0 93.0
-    vw m2 93.0 [ry MISN t] [sx MISN 0] 0.26
-    rv MISN t [sx MISN 0]
-    set x [- [rx MISN r] 0.15]
-    rv MISN b $x
-    via2 $x [ry MISN b]
-    vw m3 [ry MISN b] [+ [uy 4] 3.0] $x 0.4
-    # output settle_b over the rings, input settle under them
-    set yo 95.0
-    set yi 90.7
-    sv MISP 1 92.74
-    vw m2 92.74 $yo [sx MISP 1] 0.26
-    sv MISN 1 93.0
-    vw m2 93.0 $yo [sx MISN 1] 0.26
-    hw m2 [sx MISP 1] [sx MISN 1] $yo 0.26
-    via2 $ch(settleb_x) $yo
-    vw m3 $yo $ch(settleb) $ch(settleb_x) 0.4
-    via3 $ch(settleb_x) $ch(settleb)
-    gv MISP b 0; gv MISN b 0
-    vw m2 [gy MISP b] $yi [fx MISP 0] 0.26
-    vw m2 [gy MISN b] $yi [fx MISN 0] 0.26
-    hw m2 [fx MISP 0] [fx MISN 0] $yi 0.26
-    via2 132.4 $yi
-    vw m3 $yi $ch(settle) 132.4 0.4
-    via3 132.4 $ch(settle)
+    foreach n {MISN MISP} {
+        sv $n 1 [dv $n cy]
+        via2 [sx $n 1] [dv $n cy] v
+    }
+    vw m3 [dv MISN cy] [dv MISP cy] [sx MISN 1] 0.4
+    via2 [sx MISN 1] $ch(sb_y)
+    set xg 45.8
+    foreach n {MISN MISP} side {t b} {
+        hw m1 $xg [fx $n 0] [gy $n $side] 0.23
+        via1 $xg [gy $n $side]
+        via2 $xg [gy $n $side]
+    }
+    vw m3 $ch(s_pin) [gy MISP b] $xg 0.4
+    via2 $xg $ch(s_y)
+    via2 $xg $ch(s_pin)
+    # the settle lines to the chain, and settle out to the left edge
+    hw m2 $xg [lindex $::C(A,3) 0] $ch(s_y) 0.26
+    hw m2 [sx MISN 1] [lindex $::C(A,1) 0] $ch(sb_y) 0.26
+    hw m2 -5.5 $xg $ch(s_pin) 0.32
 }
 
 # ---------------------------------------------------------------- top cell
@@ -764,7 +858,7 @@ proc pga_core {} {
     set ::by [- $yinn [* 1.5 $::pitch_y]]
     set ycap [uy -4]
     array set ::bus [list f [- $ycap 1.85] b [- $ycap 2.85] a [- $ycap 3.85]]
-    set ::bus_x0 26.5
+    set ::bus_x0 43.5
     set ::fb_x 200.0
     bank
 
@@ -774,7 +868,7 @@ proc pga_core {} {
     hw m2 46.8 $::spine_x $yinn 0.32
     stack $::spine_x $yinn 2 5
 
-    switches 28.0 -2.0
+    switches 45.0 -2.0
 
     # supplies: vss and vdd rails along the bottom, trunks up the left edge
     set yvss -8.0
@@ -809,12 +903,12 @@ proc pga_core {} {
         hw m2 -5.5 0.3 $y 0.32
     }
 
-    # lines over the DC path (metal4) and its feeds up the left edge
+    # lines over the DC path (metal4), its feeds up the left edge, the settle lines
     global ch
-    array set ch {ms 99.0 fb 100.0 settleb 101.0 settle 102.0 gb 103.0 vcm 104.0
-        isnk 86.0 vdd 97.3 vcm_x -5.0 isnk_x -2.0 vdd_x -3.0 settle_x 137.0 settleb_x 131.5}
+    array set ch {fb 101.0 gb 102.0 vcm 103.0 isnk 87.6 vdd 98.9 vcm_x -5.0 isnk_x -2.0
+        vdd_x -3.0 s_y 87.1 sb_y 86.4 s_pin 78.0}
     dc_path
-    settle_inverter
+    settle_switch
     vw m3 $::op(inp) $ch(vcm) $ch(vcm_x) 0.4
     via2 $ch(vcm_x) $::op(inp)
     via3 $ch(vcm_x) $ch(vcm)
@@ -835,7 +929,7 @@ proc pga_core {} {
     pin out m2 -5.3 $::op(out)
     pin vcm m2 -5.3 $::op(inp)
     pin isnk_amp m2 -5.3 $::op(isnk)
-    pin settle m4 [- $ch(settle_x) 0.3] $ch(settle)
+    pin settle m2 -5.3 $ch(s_pin)
     save pga_core
 }
 
