@@ -233,10 +233,10 @@ proc mim {name w x y} {
 }
 
 # ---------------------------------------------------------------- op-amp
-# Tiers from the bottom: Miller capacitor with M6 and M6R beside it, second stage and
-# follower, mirror load, input pair in its own well (on tail), pMOS sources. Metal2 runs
-# along the rows, metal3 between them. Pins sit on the left edge, inn on the right
-# (towards the bank).
+# Tiers from the bottom: Miller capacitor with the second stage (M6, M6R) beside it,
+# follower and Rz, mirror load, input pair in its own well (on tail), pMOS sources.
+# Metal2 runs along the rows, metal3 between them. Pins sit on the left edge, inn on
+# the right (towards the bank).
 
 proc opamp {} {
     load opamp
