@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) xschem/
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*" >&2; exit 1; }
 
 # One bench at one corner, for designing: make gain CORNER=ss_cold
-$(BENCHES) $(BLOCK_BENCHES): netlists
+$(BENCHES) $(BLOCK_BENCHES): netlists layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Python packages that the measurement code, its tests and the demo import.
@@ -37,7 +37,7 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # The main job: the whole chain decodes the pattern at typical in both ranges; writes build/demo/decode_tt.png.
-demo: deps netlists
+demo: deps netlists layout
 	$(PYTHON) -m sulwick.demo
 
 # Each block's shortest bench once at the crossing corners (bench/crossings.toml), outside CI.
@@ -53,13 +53,13 @@ crossings: deps netlists
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # What CI runs: the tests, signoff run on every configuration in signoff/, then the pending list
 # (printed whatever came before). SIGNOFF OPEN exits 0 (all that fails is pending); FAIL and ERROR,
 # or a last line that is not a verdict, fail the check.
-check: deps netlists
+check: deps netlists layout
 	@set -u; fail=0; \
 	$(PYTHON) -m pytest -q tests || fail=1; \
 	for config in signoff/*.toml; do \
@@ -77,7 +77,7 @@ check: deps netlists
 # its picture for the datasheet by layout/render_png.py (KLayout) into doc/plots/.
 .PHONY: layout layout-png
 layout:
-	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl </dev/null
+	magic -dnull -noconsole -rcfile $${PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl </dev/null
 	@test -s build/layout/pga_core.gds || { echo "magic wrote no build/layout/pga_core.gds" >&2; exit 1; }
 
 layout-png: layout

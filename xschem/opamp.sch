@@ -120,27 +120,3 @@ C {lab_pin.sym} 1180 1000 0 0 {name=l76 sig_type=std_logic lab=nbf}
 C {lab_pin.sym} 1220 1030 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1000 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {MNR: nMOS diode of the sink mirror, 1.5 uA from MPN} 1245 955 0 0 0.15 0.15 {}
-C {capa.sym} 1800 250 0 0 {name=Cw_n1 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1800 220 0 1 {name=l79 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1800 280 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {Cw_n1: wire-load estimate} 1825 205 0 0 0.15 0.15 {}
-C {capa.sym} 1950 250 0 0 {name=Cw_o2 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1950 220 0 1 {name=l81 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1950 280 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {Cw_o2: wire-load estimate} 1975 205 0 0 0.15 0.15 {}
-C {capa.sym} 2100 250 0 0 {name=Cw_nz m=1 value=2f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2100 220 0 1 {name=l83 sig_type=std_logic lab=nz}
-C {lab_pin.sym} 2100 280 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {Cw_nz: wire-load estimate} 2125 205 0 0 0.15 0.15 {}
-C {capa.sym} 2250 250 0 0 {name=Cw_tail m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2250 220 0 1 {name=l85 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2250 280 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {Cw_tail: wire-load estimate} 2275 205 0 0 0.15 0.15 {}
-C {capa.sym} 2400 250 0 0 {name=Cw_vgz m=1 value=1f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2400 220 0 1 {name=l87 sig_type=std_logic lab=vgz}
-C {lab_pin.sym} 2400 280 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {Cw_vgz: wire-load estimate} 2425 205 0 0 0.15 0.15 {}
-C {capa.sym} 2550 250 0 0 {name=Cw_out m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2550 220 0 1 {name=l89 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2550 280 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {Cw_out: wire-load estimate} 2575 205 0 0 0.15 0.15 {}

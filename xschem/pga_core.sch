@@ -95,26 +95,6 @@ C {lab_pin.sym} 1380 700 0 0 {name=l60 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 1420 730 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 700 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {MISN: settle inverter nMOS, minimum 0.42/0.15} 1445 655 0 0 0.15 0.15 {}
-C {capa.sym} 1700 250 0 0 {name=Cw_sn m=1 value=20f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1700 220 0 1 {name=l75 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1700 280 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {Cw_sn: wire-load estimate (bank plate)} 1725 205 0 0 0.15 0.15 {}
-C {capa.sym} 1850 250 0 0 {name=Cw_nb m=1 value=15f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1850 220 0 1 {name=l77 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1850 280 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {Cw_nb: wire-load estimate (bank plate)} 1875 205 0 0 0.15 0.15 {}
-C {capa.sym} 2000 250 0 0 {name=Cw_fb m=1 value=10f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2000 220 0 1 {name=l79 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 2000 280 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {Cw_fb: wire-load estimate} 2025 205 0 0 0.15 0.15 {}
-C {capa.sym} 2150 250 0 0 {name=Cw_pm m=1 value=1f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2150 220 0 1 {name=l81 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 2150 280 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {Cw_pm: wire-load estimate} 2175 205 0 0 0.15 0.15 {}
-C {capa.sym} 2300 250 0 0 {name=Cw_vdet m=1 value=40f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2300 220 0 1 {name=l83 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} 2300 280 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {Cw_vdet: wire-load estimate (bank plate)} 2325 205 0 0 0.15 0.15 {}
 
 T {DC path of sn: a bias-tracked nMOS pseudo-resistor, sn - MEA - pm - MEB - fb, symmetric and saturating. MEA's gate sits V_GS(MRA) above vcm, MEB's V_GS(MRB) above fb,} 0 760 0 0 0.2 0.2 {}
 T {so each half limits one direction of current to I_ref x (W/L)/(W/L)_replica, 2 to 5 pA (f_hp 44 to 134 Hz in the 34 dB range, 8.5x lower in 14 dB). MEA, MRA, MSA and MSC sit in an isolated} 0 785 0 0 0.2 0.2 {}
