@@ -4,6 +4,7 @@
 * The gain is taken against vcm, (v(out) - v(vcm)) / (v(vdet) - v(vcm)): a baseband signal at rfin also
 * reaches the vcm pin through R_b and the replica M_R (vcm has 20 kOhm behind it), and the PGA amplifies
 * vdet against vcm. The 10 MHz carrier of real use is filtered on that path; this bench's 5 kHz is not.
+* A small-tone transient, Fourier over whole periods, not .ac: see bench/pga_ac.sp.
 .param ramp0=1
 .include host.inc
 .include rf.inc
@@ -16,8 +17,9 @@ vsettle settle_src 0 0
 venv env 0 0
 
 .control
+save v(out) v(vcm) v(xdut.vdet) v(vdd) v(xdut.xpga.xamp_tail)
 op
-let tail_vsd_v = v(vdd) - v(xdut.xpga.xamp.tail)
+let tail_vsd_v = v(vdd) - v(xdut.xpga.xamp_tail)
 let vddv = v(vdd)
 set vddv = "$&vddv"
 echo "tail_vsd_v = $&tail_vsd_v"
@@ -28,8 +30,23 @@ foreach tag 34 14
   else
     alter vrange dc = 0
   end
-  ac lin 1 5k 5k
-  let g = db(mag(v(out) - v(vcm)) / mag(v(xdut.vdet) - v(vcm)))
+  if $tag = 34
+    alter @vrfac[sin] = [ 0 20e-3 5e3 ]
+  else
+    alter @vrfac[sin] = [ 0 160e-3 5e3 ]
+  end
+  tran 1u 1.2m 0 1u
+  let wsin = sin(2*pi*5e3*time)
+  let wcos = cos(2*pi*5e3*time)
+  let os = (v(out) - v(vcm)) * wsin
+  let oc = (v(out) - v(vcm)) * wcos
+  let is = (v(xdut.vdet) - v(vcm)) * wsin
+  let ic = (v(xdut.vdet) - v(vcm)) * wcos
+  meas tran aos integ os from=0.4m to=1.2m
+  meas tran aoc integ oc from=0.4m to=1.2m
+  meas tran ais integ is from=0.4m to=1.2m
+  meas tran aic integ ic from=0.4m to=1.2m
+  let g = 20 * log10(sqrt((aos^2 + aoc^2) / (ais^2 + aic^2)))
   echo "gain{$tag}_db = $&g"
 end
 .endc

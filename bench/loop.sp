@@ -2,7 +2,8 @@
 * source between the follower's output `out` (low impedance) and the feedback network `fb` (high
 * impedance), so T = -v(out)/v(fb) (Middlebrook's voltage injection). Loaded by the comparator and
 * 1 pF. Prints phase margin, the loop gain at 300 Hz (about A0*beta, proving the break is whole), the
-* triode nulling resistor's value and its gate's headroom below vdd - 0.25 V (review R5).
+* triode nulling resistor's gate headroom below vdd - 0.25 V (review R5), and the phase and gain margins
+* of the unity-gain loop that settle closes.
 .param ramp0=1
 .include host.inc
 .include rf.inc
@@ -19,11 +20,9 @@ venv env 0 0
 .control
 alter @vrfac[acmag] = 0
 op
-let rz_ohm = 1 / @m.xdut.xpga.xamp.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
-let rz_gate_headroom_v = v(vdd) - 0.25 - v(xdut.xpga.xamp.vgz)
+let rz_gate_headroom_v = v(vdd) - 0.25 - v(xdut.xpga.xamp_vgz)
 let vddv = v(vdd)
 set vddv = "$&vddv"
-echo "rz_ohm = $&rz_ohm"
 echo "rz_gate_headroom_v = $&rz_gate_headroom_v"
 * each range in turn: 34 dB (range = vdd), then 14 dB (range = 0)
 foreach tag 34 14
@@ -50,5 +49,25 @@ foreach tag 34 14
 end
 * the 14 dB range's, where a break inside the loop (review R1) would show
 echo "t_lf_db = $tlf_last"
+* settle held: fb reaches sn through the T-switch, a unity-gain loop
+alter vrange dc = $vddv
+alter vsettle dc = $vddv
+op
+ac dec 40 1k 100meg
+let tl = -v(out) / v(fb)
+let tdb = db(tl)
+let tph = cph(tl) * 180 / pi
+meas ac fcs when tdb=0 cross=1
+meas ac phs find tph at=fcs
+meas ac ph30k find tph at=30k
+meas ac f180 when tph=-180 cross=1
+meas ac t180 find tdb at=f180
+* T is an integrator at 30 kHz in this loop: count the phase from there
+let turns = floor((ph30k + 90) / 360 + 0.5)
+let pm_settle_deg = 180 + phs - 360 * turns
+let gm_settle_db = -t180
+echo "pm_settle_deg = $&pm_settle_deg"
+echo "gm_settle_db = $&gm_settle_db"
+echo "fc_settle_hz = $&fcs"
 .endc
 .end

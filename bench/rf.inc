@@ -12,10 +12,10 @@
 * end of settle; doc/design-failures.md).
 * The generator: v(amp) * v(env) * sin(2 pi 10 MHz t); env (0..1) is the deck's OOK envelope with 100 ns
 * edges, amp a DC source that the deck sets so that the gate amplitude is the row's (printed as
-* vg_pk_mv). vrfac carries the AC probe that finds the network's gain at 10 MHz.
+* vg_pk_mv). vrfac carries the AC probe that finds the network's gain at 10 MHz, and the gain bench's 5 kHz tone.
 vamp amp 0 0.02
 brf rf_emf 0 v = v(amp) * v(env) * sin(2 * 3.14159265358979 * 10e6 * time)
-vrfac rf_gen rf_emf dc 0 ac 1
+vrfac rf_gen rf_emf dc 0 ac 1 sin(0 0 5k)
 rsrc rf_gen rf_a 50
 lmatch rf_a rf_b 3.98u
 rlq rf_b rf_m 6.25
