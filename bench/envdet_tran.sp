@@ -1,6 +1,7 @@
 Sulwick envelope detector with its bias block: rest level, conversion, envelope fall, vcm pin current
-* bias and envdet together; ibias 2 uA sunk to vss; vcm 0.45 V through 20 kOhm; vdet loaded by
-* 5.5 pF to 0.45 V (the PGA's 34 dB bank to its virtual ground). rfin is driven from 50 Ohm through a
+* bias and envdet together; ibias 2 uA sunk to vss; vcm 0.45 V through 20 kOhm; vdet loaded by the PGA
+* itself in the 34 dB range, with the comparator and 1 pF on its output: at 10 MHz the summing node is
+* no AC ground, so an ideal 5.5 pF load reads the conversion about 25 % high. rfin is driven from 50 Ohm through a
 * 10 pF DC block by a 10 MHz carrier whose envelope is gated with 100 ns edges: 20 mV peak at the gate
 * from 5 to 15 us, 100 mV peak from 20 to 30 us. The source amplitudes are set from an .ac run at 10 MHz
 * so that the amplitude AT THE GATE is 20 and 100 mV; the gate amplitude is measured again in the
@@ -11,16 +12,19 @@ Sulwick envelope detector with its bias block: rest level, conversion, envelope 
 vdd vdd 0 {vdd}
 iref ibias 0 2u
 xbias vdd 0 ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
-* stand-ins for the op-amp's and comparator's pMOS diodes at the other two sinks
-vamp isnk_amp 0 {vdd-0.65}
-vcmp isnk_cmp 0 {vdd-0.65}
 
 xdet vdd 0 rfin vcm 0 isrc_rep isnk_rep isnk_det vdet envdet
 
 vvcm vcm_src 0 0.45
 rvcm vcm_src vcm 20k
-cpga vdet pga_vg 5.5p
-vpga pga_vg 0 0.45
+* the PGA and comparator as the detector's load
+xpga vdd 0 vdet vcm range 0 isnk_amp out out pga_core
+xcmp vdd 0 out vth isnk_cmp dout comparator
+vrange range 0 {vdd}
+vvth vth_src 0 0.436
+rvth vth_src vth 20k
+cload out 0 1p
+cdout dout 0 10f
 
 * carrier: envelope (PWL, 100 ns edges) times a 10 MHz sine, 50 Ohm source, 10 pF DC block
 venv env 0 pwl(0 0 5u 0 5.1u {a20} 15u {a20} 15.1u 0 20u 0 20.1u {a100} 30u {a100} 30.1u 0)
