@@ -9,10 +9,10 @@ PYTHON  ?= python3
 CONFIG  := signoff/sulwick.toml
 LEAVES  := bias envdet opamp pga_core comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := gain loop thd noise decode34 decode14 powerup supply settle_on nosettle rangeswitch traffic
+BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic overload
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc
 
-.PHONY: all deps netlists demo test check crossings signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists demo test check crossings spans mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists
 
@@ -49,6 +49,16 @@ crossings: deps netlists
 	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c"; done; done | \
 	  xargs -P 8 -L 1 sh -c 'signoff sim bench/crossings.toml $$0 --corner $$1 --samples 0 \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; head -n 1 build/crossings/$$0.$$1.log'
+
+# Each range's ends after traffic long enough for steady state (bench/spans.toml), outside CI.
+# Results: build/spans.log, recorded in doc/spans.md.
+spans: deps netlists layout
+	signoff run bench/spans.toml > build/spans.log 2>&1; tail -n 30 build/spans.log
+
+# 30 mismatch samples of the offsets and the hysteresis at each corner (bench/mismatch.toml), outside CI.
+# Results: build/mismatch.log, recorded in doc/mismatch.md.
+mismatch: deps netlists layout
+	signoff run bench/mismatch.toml > build/mismatch.log 2>&1; tail -n 30 build/mismatch.log
 
 test: deps
 	$(PYTHON) -m pytest -q tests

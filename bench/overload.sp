@@ -24,13 +24,13 @@ let gain = mag(v(rfin))
 let ampv = $target / gain / 5
 set ampv = "$&ampv"
 alter vamp dc = $ampv
-tran 4n 161u 0 4n
+tran 4n 161u 0 20n
 meas tran vgmax max v(rfin) from=150u to=160u
 meas tran vgmin min v(rfin) from=150u to=160u
 let ampv = $ampv * $target / ((vgmax - vgmin) / 2)
 set ampv = "$&ampv"
 alter vamp dc = $ampv
-tran 4n 2.775m 0 4n
+tran 4n 2.775m 0 20n
 meas tran bmax max v(rfin) from=150u to=160u
 meas tran bmin min v(rfin) from=150u to=160u
 meas tran vgmax max v(rfin) from=2.36m to=2.37m

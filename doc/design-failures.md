@@ -69,6 +69,37 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     MRA's drain junction, 0.2 pA through MSW's, fA through the channels). Kept: wells on fb (THD
     -64 dBc against -50, rest offset 0.22 mV); the traffic margin stays open in signoff/pending.
 
+## The DC path, overload and threshold (second build)
+
+18. **The junction DC path blinded the receiver after traffic and after an overload** (review B1, B3).
+    After 100 ms of 1010 data the ones ended on vth at ff_hot and ss_hot (8 errors); a 100 mV burst
+    of 300 us left out railed for 127 to 225 ms. Cause: the p+ junction from sn into the fb well
+    conducts one way, and while out is railed low it discharges sn in microseconds. Fix: the DC path
+    became a bias-tracked nMOS pseudo-resistor, symmetric and saturating at 2 to 5 pA, in isolated
+    p-wells on vcm and fb (doc/in-use-design-note.md); vth moved to vcm - 14 mV for the rested and the
+    drifted state. Shown by the traffic and overload rows.
+19. **A pMOS half on sn could not be biased over the corners.** With its source on sn at 0.45 V,
+    pfet_01v8 needs its gate below vss at ss_cold (V_SG about 0.8 V for tens of pA/sq at -40 C), and
+    pfet_01v8_lvt already passes 1.4 nA/sq at V_SG = 0 at ff_hot (scratch runs of single devices).
+    Fix: nMOS halves, whose gates sit 0.18 to 0.43 V above their sources.
+20. **The kit's well diodes gave a wrong operating point.** A 100 um^2 pw2dn from a node held at
+    0.45 V through 20 kOhm to a 1.8 V cathode moved that node by 41 mV, while the diode itself reported
+    1.3 pA; ps2dn does the same once its anode is biased (9 % of the anode voltage). The isolated
+    p-wells' junctions to the deep n-well are left out of the netlist: their pA land on vcm and fb.
+21. **The settle switch was open at ss_cold** (architecture review N1). An lvt pMOS with its body on
+    vdd and 0.45 V of gate drive measured 595 MOhm at ss_cold. Fix: the T-switch, two nMOS with a
+    clamp of the middle node to vcm while settle is low; settle-mode phase margin 42 to 54 deg, gain
+    margin 6.3 to 10.7 dB (loop, all corners, extracted).
+22. **At 85 C the element multiplied the op-amp offset at out by up to 3** (review N2). With each
+    half a stack of three devices, seven n+ diffusions sat at the op-amp offset from the vcm well,
+    whose conductance at 85 C rivals the element's (2 mV of offset gave 6.5 mV at ss_hot, pga_ac with a
+    series source). Fix: one long device a half, MSA sharing MEA's diffusion on sn, and the op-amp
+    mirror at 8/8 um: offset gain 1.0 to 1.4, out offset sigma 1.1 to 1.6 mV over 30 samples
+    (schematic, scratch mismatch runs).
+23. **The operating point failed at ss_cold** with the pA element: gmin and source stepping failed
+    and the transient operating point left sn at 6 V. Fix: rshunt = 1e15 Ohm (0.45 fA at 0.45 V, three
+    orders below the element's least current) in every run.
+
 ## Benches (measurement slips, not circuit faults)
 
 15. **The loop bench read a phase margin of 8 deg.** The RF port's AC probe was left on beside the
@@ -79,3 +110,20 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     taken as (out - vcm)/(vdet - vcm), the PGA's own gain (gain, tt: 33.88 dB).
 17. **Values kept with `let` vanished** once the next analysis opened a new plot. Fix: constants kept
     as ngspice variables, figures echoed right after their analysis.
+
+24. **The 4-bit droop read three times too high.** At tt the ones drooped 18 mV over 150 us with
+    4 ns steps, 25 mV with 2 ns, and 6 mV with abstol = 1e-15 A (decode34, tt). Cause: with ngspice's
+    default abstol of 1e-12 A the pA currents of the DC path are below the solver's tolerance, and the
+    error grows with the number of steps. Fix: abstol = 1e-15 A in every run (it costs no time here).
+25. **gain34 moved by 1 dB with gmin at ff_hot** (33.09 to 34.10 dB from .ac at 5 kHz, schematic),
+    while a 1 mV transient gave 33.95 dB in every case. The .ac linearises the pseudo-resistor's pA
+    middle node at zero bias. Fix: both gain benches take the gain from a small-tone transient,
+    Fourier over whole periods (gain34 33.90 to 33.96 dB, extracted, all corners).
+26. **settle_on gave 2 errors at ss_hot with vth at vcm - 14 mV.** dout was still high 5.5 us after the
+    carrier stopped at 40 us, when the bench began to judge (45 us). The carrier was really on until
+    then: the chain's latency and the PGA's return take that long. Fix: dout is judged from 48 us, still
+    before the pattern at 50 us.
+27. **The traffic bench took 9.5 min a corner** with the whole chain idling beside the PGA at 0.2 us
+    steps. Fix: 0.5 us steps in the long record (the bits are 50 us) and 20 ns maximum steps where the
+    chain measures the conversion; the overload bench's 2.8 ms at 20 ns gives the same figures as at
+    4 ns within 0.25 mV (overload, ff_hot) in 4 min instead of 25.
