@@ -1,33 +1,90 @@
-* Sulwick thd: THD of the PGA output at 0.4 Vpp, 5 kHz, 14 dB range (review R10). The tone enters vdet
-* through the detector's output resistance at rest (1/gm of M_D in weak inversion: n*Ut/1 uA, about
-* 36 kOhm) beside C_det (2 pF). Fixed step T/4096 with matching maxstep and reltol 1e-6; 6 periods to
-* settle, 4 recorded; the run is repeated at a quarter amplitude. Post: python3 -m sulwick.thd.
+* Sulwick thd: THD of the PGA output at 0.4 Vpp, 5 kHz, 14 dB range, at the baseline's steady state
+* The tone enters vdet through the detector's output resistance at rest (1/gm of M_D in weak inversion:
+* n*Ut/1 uA, about 36 kOhm) beside C_det (2 pF). Under a large tone the pseudo-resistor's middle node
+* pumps charge into the summing node, so the tone's baseline settles some 70 to 100 mV below vcm over a
+* second (doc/design-failures.md). The deck places the baseline with the settle pulse (vdet offset by
+* doff while settle is high; out then sits 5 doff away once the offset is removed), finds the baseline
+* at which the period means stop moving by two secant steps on short runs, and records there: fixed step
+* T/4096, reltol 1e-6, whole periods, coherent DFT (review R10). The same at a quarter amplitude.
+* Post: python3 -m sulwick.thd.
+.param doff=0 sset=0 amp=0
 .include pga_alone.inc
-vsettle settle_src 0 0
 vrange range_src 0 0
-vsig sig 0 dc 0.45 ac 1 sin(0.45 0.02 5k)
+vsettle settle_src 0 pwl(0 {vdd*sset} 20u {vdd*sset} 20.01u 0)
+vsig sig0 0 dc 0.45 ac 1 sin(0.45 {amp} 5k 25u)
+voff sig sig0 pwl(0 {doff} 22u {doff} 23u 0)
 rdet sig vdet 36k
 cdet vdet 0 2p
 
 .control
-save v(out)
+save v(out) v(vcm)
 op
 ac lin 1 5k 5k
 let g = mag(v(out))
 let a_full = 0.2 / g
-let a_quarter = a_full / 4
 set a_full = "$&a_full"
-set a_quarter = "$&a_quarter"
-option reltol=1e-6 vntol=1e-9 abstol=1e-15
-alter @vsig[sin] = [ 0.45 $a_full 5k ]
-tran 48.828125n 2m 0 48.828125n
+echo "vin_pk_v = $a_full"
+option reltol=1e-6 vntol=1e-9
+alterparam sset = 1
 set wr_singlescale
 set wr_vecnames
-wrdata thd_full.txt v(out)
-alter @vsig[sin] = [ 0.45 $a_quarter 5k ]
-tran 48.828125n 2m 0 48.828125n
-wrdata thd_quarter.txt v(out)
+foreach div 1 4
+  let amp = $a_full / $div
+  set amp = "$&amp"
+  alterparam amp = $amp
+  * short runs: drift a period (periods 2 to 6) at two offsets, then two secant steps
+  set d0 = 0
+  set d1 = -0.016
+  set r0 = 0
+  set r1 = 0
+  set dnext = 0
+  foreach step 0 1 2 3
+    if $step = 0
+      set dnow = $d0
+    end
+    if $step = 1
+      set dnow = $d1
+    end
+    if $step > 1
+      set dnow = $dnext
+    end
+    alterparam doff = $dnow
+    reset
+    tran 0.78125u 1.425m 0 0.78125u
+    meas tran p2 avg v(out) from=0.425m to=0.625m
+    meas tran p6 avg v(out) from=1.225m to=1.425m
+    let drift = (p6 - p2) / 4
+    if $step = 0
+      set r0 = "$&drift"
+    end
+    if $step = 1
+      set r1 = "$&drift"
+    end
+    if $step > 1
+      set d0 = $d1
+      set r0 = $r1
+      set d1 = $dnow
+      set r1 = "$&drift"
+    end
+    if $step > 0
+      let dn = $d1 - $r1 * ($d1 - $d0) / ($r1 - $r0)
+      set dnext = "$&dn"
+    end
+  end
+  alterparam doff = $dnext
+  reset
+  tran 48.828125n 2.025m 0 48.828125n
+  meas tran bl avg v(out) from=1.225m to=2.025m
+  meas tran vc avg v(vcm) from=1.225m to=2.025m
+  let baseline_mv = (bl - vc) * 1000
+  if $div = 1
+    echo "baseline_full_mv = $&baseline_mv"
+    wrdata thd_full.txt v(out)
+  else
+    echo "baseline_quarter_mv = $&baseline_mv"
+    wrdata thd_quarter.txt v(out)
+  end
+end
 echo "f0=5000 periods=4 settle_periods=6" > thd.par
-echo "vin_pk_v = $a_full"
 .endc
 .end

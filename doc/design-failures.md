@@ -127,3 +127,11 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     steps. Fix: 0.5 us steps in the long record (the bits are 50 us) and 20 ns maximum steps where the
     chain measures the conversion; the overload bench's 2.8 ms at 20 ns gives the same figures as at
     4 ns within 0.25 mV (overload, ff_hot) in 4 min instead of 25.
+28. **The THD record's baseline still moved 1.6 mV over four periods at ff_hot** (extracted), and
+    thd.py refused it. Cause: the pseudo-resistor's middle node pm charges from fb through MEB within
+    microseconds when out rises, but falls only at the limited current, partly into sn through MEA. Under
+    a 0.4 Vpp tone at 5 kHz that pumps about 2.7 pA into sn, and the tone's baseline settles some 70 to
+    100 mV below vcm over a second (drift against a baseline set by a settle pulse, ff_hot, tt, ss_hot).
+    Fix of the bench: thd finds the baseline at which the period means stop moving, by two secant steps
+    on short runs, and records there (ff_hot: baseline -76 mV, THD -68.8 dBc, drift 0.015 mV over the
+    record). The same pump moves the data's baseline 3 to 8 mV toward the ones after 20 mV traffic.
