@@ -24,7 +24,7 @@ def main():
     out_dir.mkdir(parents=True, exist_ok=True)
     results = {}
     for bench, label in BENCHES:
-        print(f"== {bench}: {label}, typical (tt, 1.8 V, 27 C), schematic")
+        print(f"== {bench}: {label}, typical (tt, 1.8 V, 27 C), extracted pga_core")
         done = subprocess.run(["signoff", "sim", "signoff/sulwick.toml", bench, "--corner", "tt", "--samples", "0"])
         if done.returncode:
             print(f"signoff sim {bench} failed", file=sys.stderr)
@@ -62,7 +62,7 @@ def plot(results, path):
                 ax.legend(loc="lower right", fontsize=7)
             ax.set_ylabel(name, fontsize=8)
             ax.grid(alpha=0.3)
-        axes[0][col].set_title(f"{bench}: {label} (schematic, tt)", fontsize=9)
+        axes[0][col].set_title(f"{bench}: {label} (tt, extracted pga_core)", fontsize=9)
         axes[-1][col].set_xlabel("time [us]")
     fig.tight_layout()
     fig.savefig(path, dpi=90)

@@ -1,0 +1,264 @@
+Design review record
+====================
+
+Four reviews of Sulwick found the faults below. Each was found by reviewers who saw only the
+requirements and the plan, or only the built design. For each fault the table gives the failing
+case, its severity, the fix, and the row, run or test that shows the fix.
+
+Where a figure comes from a run, the run is named. **CI run** means ``signoff run
+signoff/sulwick.toml`` in ``make check`` of 2026-12-25, on a clean clone. Its chain benches simulate
+the extracted pga_core (C-only) with the other blocks as schematics. ``sim`` means a ``signoff sim`` run
+of that day. ``make mismatch``, ``make spans`` and ``make crossings`` are the recorded design runs
+outside CI (doc/mismatch.md, doc/spans.md, doc/crossings.md).
+
+First review of the plan (R1 to R10)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - R1
+     - The loop bench broke the wrong loop in the 14 dB range. B's feedback switch landed on out, so
+       15 of 17 feedback units stayed inside the break.
+     - blocks a row
+     - B's feedback-side TG lands on fb, where the whole feedback network hangs.
+     - The loop bench prints the 300 Hz loop gain in each range, about A0 times beta. The CI run gives
+       39.1 to 40.4 dB in the 34 dB range and 56.6 to 59.1 dB in the 14 dB range. The gap between
+       the ranges is the ratio of their feedback factors.
+   * - R2
+     - Power-up left the PGA railed for 0.1 s to hours.
+     - blocks a row
+     - A settle pin shorts the feedback network. The pin is now a T-switch (N1).
+     - Locked row startup_decode, every corner.
+   * - R3
+     - A 14 to 34 dB range change multiplied the offsets by 7.5.
+     - risks a margin
+     - A settle pulse after each range change.
+     - Project rows rangeswitch_decode (every corner) and rangeswitch_decode_mismatch (8 samples).
+   * - R4
+     - The two ranges did not overlap with one threshold.
+     - blocks a row
+     - One vth for both ranges, vcm - 14 mV, placed for the rested and the drifted state (B1, B4).
+     - Span rows at 20 and 100 mV (34 dB) and 70 and 100 mV (14 dB). ``make spans`` after traffic.
+       The amplitude sweep on the model is left for the next issue (signoff/pending: amplitude_sweep).
+   * - R5
+     - The triode Rz's gate could not be biased at ss_cold.
+     - blocks a row
+     - Rz, its replica and the M6 replica are lvt, fed by a plain pMOS source.
+     - Project row rz_headroom: 0.117 V at ss_cold (CI run).
+   * - R6
+     - The pMOS pairs had no tail headroom at ss_cold.
+     - blocks a row
+     - Both pairs are lvt with long-L tails.
+     - Project row tail_vsd: 0.459 V at ss_cold (CI run).
+   * - R7
+     - Leakage times the pseudo-resistance set out's DC.
+     - blocks a row
+     - No junction on sn is biased to a supply. The pseudo-resistor's halves sit in isolated p-wells on
+       vcm and fb.
+     - Project row vout_rest. The hot-corner junction term is N2.
+   * - R8
+     - The vcm pin sank the replica's 1 uA.
+     - risks a margin
+     - isnk_rep returns M_R's current on chip. Every bench drives vcm and vth through 20 kOhm. The
+       pseudo-resistor's replica adds about 3 nA on vcm.
+     - The supply bench prints i_vcm_na.
+   * - R9
+     - The comparator's offset budget could not close.
+     - risks a margin
+     - The comparator Cin budget is 0.3 pF. The margins are derived from the measured spreads.
+     - Locked row decode_34db_20mv_mismatch. ``make mismatch``: comparator centre sigma 1.49 to
+       1.51 mV.
+   * - R10
+     - THD over-closed, so the model agreement would measure solver error.
+     - risks a margin
+     - THD is taken on a grid of T/4096 with reltol 1e-6, a coherent DFT, and a quarter-amplitude run
+       for the orders. thd.py holds the floor rule.
+     - The thd bench prints floor_margin_db. The model's fit is left for the next issue.
+
+Second review (five cases, first build)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - S1
+     - A settle pulse released with the carrier on stored the wrong baseline. This gave 8 errors at
+       tt.
+     - blocks a row
+     - While settle is high, and 0.1 us after, the detector's gate holds the replica's bias.
+     - Project row decode_34db_settle_carrier_on, every corner. dout is judged from 48 us, 8 us after
+       the carrier stops (design failure 26).
+   * - S2
+     - Sustained balanced data moved the baseline onto vth.
+     - blocks a row
+     - The new DC path (B1).
+     - B1.
+   * - S3
+     - Leakage offset was budgeted at the wrong corner, and no decode ran from DC.
+     - blocks a row
+     - The wells moved. Now they are isolated p-wells (R7).
+     - Project rows vout_rest and decode_34db_no_settle, every corner.
+   * - S4
+     - Only one row was held on the extracted core.
+     - blocks a row
+     - pga_core is drawn (layout/pga_core.tcl). signoff/pga_core.toml holds gain34, gain14, pm34 and
+       pm14 on the extracted netlist at every corner. Every chain bench simulates the extracted core.
+     - signoff/pga_core.toml in the CI run. The planted layout fault is caught by LVS.
+   * - S5
+     - A 10 pF DC block did not settle in 20 us.
+     - blocks a row
+     - The pin table bounds the DC block to 3 pF.
+     - Locked row startup_decode.
+
+Review of the first build (B1 to B8)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - B1
+     - Sustained traffic blinded the receiver at the hot corners: 100 ms of 1010, then the 20 mV
+       pattern, gave 8 errors. The junction DC path settled the baseline beyond the data's mean.
+     - blocks a row
+     - A bias-tracked, saturating nMOS pseudo-resistor (doc/in-use-design-note.md). vth moved to
+       vcm - 14 mV.
+     - Project rows decode_34db_after_traffic, after_traffic_ones_margin and
+       after_traffic_zeros_margin (13.7 mV or more), every corner. The bench prints the baseline's
+       change over the last 5 ms of traffic: under 0.12 mV in ``make spans``.
+   * - B2
+     - The traffic row's detector stand-in was 25 % too strong: 1.64 mV from a block run into an ideal
+       AC ground, against 1.28 mV in the chain at ff_hot.
+     - blocks a row
+     - The traffic bench measures the conversion in the whole chain at the same corner, in the same
+       run (bench/traffic.sh). envdet_tran is loaded by the PGA itself.
+     - The traffic bench prints conv_mv: 1.32 mV at ff_hot (``make spans``). envdet_tran gives
+       1.33 mV at ff_hot (sim).
+   * - B3
+     - An overload blinded the receiver for 0.1 to 0.2 s. A 100 mV, 300 us burst railed out, and the
+       pattern after it gave 8 errors.
+     - blocks a row
+     - The pseudo-resistor's current is bounded, so a burst moves little charge. The settle T-switch
+       leaks nothing into sn when out rails.
+     - Project row overload_recovery, every corner: 0 errors. Out is 11.6 to 22.1 mV above vcm
+       0.5 ms after the burst, and 6.3 to 7.8 mV above it at 2 ms (CI run).
+   * - B4
+     - The 14 dB range did not reach its stated start, and the stated spans left a gap.
+     - risks a margin
+     - The spans are measured and restated: 34 dB from 20 to 100 mV, 14 dB from 70 to 100 mV.
+     - Project rows decode_34db_100mv, decode_14db_70mv and their margin rows. ``make spans``
+       (doc/spans.md) covers all four ends after traffic: every margin is 19.4 mV or more.
+   * - B5
+     - The measurement code accepted bad input, and 20 of 33 mutations survived its tests.
+     - risks a margin
+     - Each bad input fails or counts as an error. The tests use unequal values in both orders.
+     - 176 pytest cases in tests/. A hand mutation run killed 109 of 113 mutants. The four survivors
+       change nothing measurable (grid density, a tolerance, an unreachable guard).
+   * - B6
+     - The leaf schematics cannot be read as drawings.
+     - cosmetic
+     - Not built yet: the next issue redraws them.
+     - signoff/pending: schematics_drawn.
+   * - B7
+     - The review table was not where the specification puts it.
+     - cosmetic
+     - This file. doc/ is the one documentation folder.
+     - doc/design_review.rst.
+   * - B8
+     - The THD row measured the DC path's transient, not the PGA's distortion.
+     - blocks a row
+     - The thd bench finds the baseline at which the period means stop moving, and records there.
+       thd.py refuses a record whose period means move by more than 0.1 % of the tone.
+     - The thd bench prints baseline_full_mv and mean_drift_mv. A test with a moving record fails.
+
+Architecture review of the DC path note (N1 to N9)
+--------------------------------------------------
+
+A fresh reviewer was given only the specification, the plan and the first version of
+doc/in-use-design-note.md. The reviewer worked cases on their own ngspice decks: the note's element
+and switches on the kit's models, with a behavioural op-amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - N1
+     - The note's settle switch, an lvt pMOS with its body on vdd, measured 595 MOhm at ss_cold. sn was
+       still 10 mV off after 20 us.
+     - blocks a row
+     - A T-switch: two nMOS, with ms clamped to vcm while settle is low.
+     - Locked row startup_decode and project row rangeswitch_decode at ss_cold: 0 errors (CI run).
+       The first pattern after power-up has thin zeros margins (signoff/pending: startup_margin).
+   * - N2
+     - At 85 C the junctions in the vcm well raised the op-amp offset at out by 2.2 to 2.6 times.
+     - risks a margin
+     - One long device a half. MSA shares MEA's diffusion on sn. The op-amp mirror is 8/8 um.
+     - ``make mismatch``: out offset sigma 1.56 to 2.17 mV over 30 samples. The margin rows hold
+       13.7 mV, derived from that spread. Still missed: the plan's 2 mV at ss_hot (signoff/pending:
+       offset_budget).
+   * - N3
+     - The 14 dB range could not start at 60 mV after traffic. The ones sat 4.3 to 4.8 mV from the
+       trip point.
+     - risks a margin
+     - The 14 dB range starts at 70 mV.
+     - Project row decode_14db_70mv. ``make spans`` after 300 ms of traffic: ones 29.2 mV and zeros
+       47.2 mV or more from vth.
+   * - N4
+     - The THD tone's baseline drifted for about a second.
+     - risks a margin
+     - The thd bench records at the steady baseline (B8). The built circuit's drift is larger than the
+       review found (design failure 28).
+     - thd bench (CI run): the baseline settles 76 to 91 mV below vcm, and THD there is -68.8 to
+       -75.7 dBc. The period means move 0.015 mV or less over the record.
+   * - N5
+     - The stability of the loop that settle closes was not shown.
+     - risks a margin
+     - The loop bench measures it.
+     - Project rows settle_pm (35 deg or more) and settle_gm (4 dB or more), every corner: 42.4 to
+       53.9 deg and 6.3 to 10.7 dB (CI run).
+   * - N6
+     - The note's overload figures contradicted each other.
+     - risks a margin
+     - The figures were rerun on the built chain at every corner.
+     - Project row overload_recovery. The bench prints rec05_mv, rec1_mv and rec2_mv: out is 6.3 to
+       7.8 mV above vcm 2 ms after the burst (CI run).
+   * - N7
+     - The element's imbalance depended on ngspice's gmin.
+     - risks a margin
+     - gmin = 1e-15 S and abstol = 1e-15 A in every run, with rshunt = 1e15 Ohm for the operating
+       point.
+     - The [spice] options of both configurations. Design failures 23 and 24.
+   * - N8
+     - The note's threshold arithmetic overstated its margin.
+     - cosmetic
+     - The margins are derived from the measured spreads.
+     - doc/mismatch.md.
+   * - N9
+     - The implied long runs did not fit CI.
+     - risks a margin
+     - The traffic bench runs the chain and the long record apart. The thd bench finds its steady
+       baseline by secant steps on short runs. The 300 ms span runs are a make target.
+     - CI run: 1166 s on 8 cores, against the 30-minute aim.

@@ -135,3 +135,10 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     Fix of the bench: thd finds the baseline at which the period means stop moving, by two secant steps
     on short runs, and records there (ff_hot: baseline -76 mV, THD -68.8 dBc, drift 0.015 mV over the
     record). The same pump moves the data's baseline 3 to 8 mV toward the ones after 20 mV traffic.
+29. **The first pattern after power-up has thin zeros margins** (powerup, CI run): the zeros sit 5.9
+    to 11.7 mV above vth, while every other bench keeps 13.7 mV or more. The zeros keep falling through
+    the pattern (4 to 8.6 mV below vcm at tt). Cause: the replica gates ga and gb carry 3.5 pF each
+    (MRA and MRB, 104/4 um) and charge at I_ref, 3 nA, which takes about a millisecond; until then the
+    two halves are not at their bias. Not fixed yet: the row (0 errors) is met, and the margin stands in
+    signoff/pending (startup_margin).
+
