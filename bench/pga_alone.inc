@@ -1,4 +1,4 @@
-* The PGA with its bias and its load, without the detector (thd and noise benches): the deck drives
+* The PGA with its bias and its load, without the detector (thd, noise and the traffic record): the deck drives
 * vdet. The bias block's outputs that feed the detector are held at their working voltages by sources.
 .param ramp0=1
 .include host.inc

@@ -5,7 +5,7 @@ import pya
 gds = globals().get("gds", "build/layout/pga_core.gds")
 png = globals().get("png", "doc/plots/pga_core_layout.png")
 width = int(globals().get("width", "1200"))
-lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -7,8 +7,8 @@ E {}
 T {pga_core: inverting capacitive-feedback PGA, 34 dB (range = 1) and 14 dB (range = 0), around opamp.} 0 -460 0 0 0.3 0.3 {}
 T {Bank of cap_mim_m3_1 units (one common-centroid array): A = 85, B = 15, F = 2. Top plates (c0) on the summing node sn,} 0 -430 0 0 0.3 0.3 {}
 T {m3 bottom plates (c1) on the driven nets. 34 dB: A + B from vdet, F to fb (100/2). 14 dB: A from vdet, B + F to fb (85/17).} 0 -400 0 0 0.3 0.3 {}
-T {B's free plate nb moves by two transmission gates, to vdet or to fb, never to out. Only gates, top plates, the pseudo-resistor's} 0 -370 0 0 0.3 0.3 {}
-T {and n+ diffusions in an isolated p-well on vcm touch sn: no junction on sn is biased to a supply, and the channel of MEA sets the DC path.} 0 -340 0 0 0.3 0.3 {}
+T {B's free plate nb moves by two transmission gates, to vdet or to fb, never to out. Only gates, top plates and the n+ diffusion} 0 -370 0 0 0.3 0.3 {}
+T {that MEA and MSA share, in an isolated p-well on vcm, touch sn: no junction on sn is biased to a supply, and the channel of MEA sets the DC path.} 0 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=vdd}
 C {lab_pin.sym} -300 -250 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {iopin.sym} -300 -210 0 0 {name=p3 lab=vss}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1320 2220 0 1 {name=ln53 sig_type=std_logic lab=ms}
 C {lab_pin.sym} 1280 2250 0 0 {name=ln54 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 1320 2280 0 1 {name=ln55 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1320 2250 0 1 {name=ln56 sig_type=std_logic lab=vss}
-T {MSB: 2/0.15, a few kOhm with MSA: switch pole far above the unity-gain crossover while settling (pm 45 deg or more)} 1345 2205 0 0 0.15 0.15 {}
+T {MSB: 2/0.15, a few kOhm with MSA: switch pole far above the unity-gain crossover while settling (phase margin 42 deg or more)} 1345 2205 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 2250 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 2220 0 1 {name=ln57 sig_type=std_logic lab=ms}
 C {lab_pin.sym} 1880 2250 0 0 {name=ln58 sig_type=std_logic lab=settle_b}
