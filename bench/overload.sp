@@ -12,16 +12,20 @@ vsettle settle_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 venv env 0 pwl(0 0 50u 0 50.1u {burst} 350u {burst} 350.1u 0 2.35m 0 2.3501m 1 2.55m 1 2.5501m 0)
 vtgt tgt 0 {vgpk*burst}
 rtgt tgt 0 1meg
+vbst bst 0 {burst}
+rbst bst 0 1meg
 
 .control
-save v(dout) v(out) v(vth) v(vcm) v(rfin) v(vdd) v(tgt)
+save v(dout) v(out) v(vth) v(vcm) v(rfin) v(vdd) v(tgt) v(bst)
 op
 let target = v(tgt)
 set target = "$&target"
+let bst = v(bst)
+set bst = "$&bst"
 * generator for burst x vgpk at the gate: linear network gain, then one correction from the burst itself
 ac lin 1 10meg 10meg
 let gain = mag(v(rfin))
-let ampv = $target / gain / 5
+let ampv = $target / gain / $bst
 set ampv = "$&ampv"
 alter vamp dc = $ampv
 tran 4n 161u 0 20n

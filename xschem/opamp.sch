@@ -67,7 +67,7 @@ C {lab_pin.sym} 320 470 0 1 {name=l41 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 280 500 0 0 {name=l42 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 320 530 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {M3: mirror load diode, 2 uA; 8/8 = 64 um^2: its V_th mismatch sets most of the output offset (sigma 2.2 mV at 4/4, 1.1 mV at 8/8); long L for flicker} 345 455 0 0 0.15 0.15 {}
+T {M3: mirror load diode, 2 uA; 8/8 = 64 um^2: its V_th mismatch sets most of the output offset (sigma at out 2.2 mV at 4/4, 1.1 mV at 8/8: scratch schematic runs at tt); long L for flicker} 345 455 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M4 W=8 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l45 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 580 500 0 0 {name=l46 sig_type=std_logic lab=nd}

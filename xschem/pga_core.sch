@@ -111,7 +111,7 @@ C {lab_pin.sym} 1320 920 0 1 {name=ln5 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1280 950 0 0 {name=ln6 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1320 980 0 1 {name=ln7 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1320 950 0 1 {name=ln8 sig_type=std_logic lab=fb}
-T {MEB: half on fb, body fb, same size as MEA: the two directions saturate alike} 1345 905 0 0 0.15 0.15 {}
+T {MEB: half on fb, body fb, same size as MEA: the two directions saturate alike at DC (under large swings pm pumps charge into sn: doc/design-failures.md)} 1345 905 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MRA W=104 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 1 {name=ln9 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 680 1200 0 0 {name=ln10 sig_type=std_logic lab=ga}
@@ -184,4 +184,4 @@ C {lab_pin.sym} 1920 2220 0 1 {name=ln57 sig_type=std_logic lab=ms}
 C {lab_pin.sym} 1880 2250 0 0 {name=ln58 sig_type=std_logic lab=settle_b}
 C {lab_pin.sym} 1920 2280 0 1 {name=ln59 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1920 2250 0 1 {name=ln60 sig_type=std_logic lab=vcm}
-T {MSC: clamp of ms to vcm while settle = 0; body vcm} 1945 2205 0 0 0.15 0.15 {}
+T {MSC: clamp of ms to vcm while settle = 0; body vcm; minimum, as it only holds a DC level} 1945 2205 0 0 0.15 0.15 {}

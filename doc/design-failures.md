@@ -95,7 +95,7 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     whose conductance at 85 C rivals the element's (2 mV of offset gave 6.5 mV at ss_hot, pga_ac with a
     series source). Fix: one long device a half, MSA sharing MEA's diffusion on sn, and the op-amp
     mirror at 8/8 um: offset gain 1.0 to 1.4, out offset sigma 1.1 to 1.6 mV over 30 samples
-    (schematic, scratch mismatch runs).
+    (schematic, scratch mismatch runs); on the extracted core 1.56 to 2.17 mV (make mismatch).
 23. **The operating point failed at ss_cold** with the pA element: gmin and source stepping failed
     and the transient operating point left sn at 6 V. Fix: rshunt = 1e15 Ohm (0.45 fA at 0.45 V, three
     orders below the element's least current) in every run.

@@ -35,7 +35,7 @@ MRA, MRB: nfet 104/4, 8 fingers; I_ref about 3 nA each, four pfet_01v8_lvt 0.42/
 - The halves are nMOS because a pMOS half on `sn` would need its gate below vss at ss_cold.
 - Each half is one long device, so only two diffusions sit at the op-amp's offset from the vcm well.
   MSA shares MEA's diffusion on `sn`. At 85 C those junctions still raise the offset at out by up to
-  1.4 times the op-amp's (N2).
+  1.4 times the op-amp's (N2; schematic, a series offset source in pga_ac).
 - Replica B's source and body are `fb`, so `gb` follows `fb` with no lag.
 
 ## Settle switch
@@ -61,7 +61,7 @@ worst corner (doc/mismatch.md). The rows hold every margin to it.
   - about 190 mV after 100 mV traffic in the 34 dB range, where out clips;
   - 70 to 100 mV under the THD row's 0.4 Vpp tone at 5 kHz, settling over about a second.
   The THD bench records at that steady baseline (design failure 28).
-- **Overload recovery.** Out is 6 to 7 mV above vcm 2 ms after a 100 mV, 300 us burst, and the 20 mV
+- **Overload recovery.** Out is 6.3 to 7.8 mV above vcm 2 ms after a 100 mV, 300 us burst, and the 20 mV
   pattern then decodes at every corner (overload).
 - **Spans.** The 34 dB range decodes from 20 to 100 mV, with out clipping above about 40 mV. The
   14 dB range decodes from 70 to 100 mV. Both hold from rest and after traffic long enough for steady
