@@ -1,13 +1,11 @@
-Sulwick bias block: output currents, own current, replica pair difference, r_out and compliance
-* The 2 uA reference is sunk from ibias to vss (it counts in the supply current).
-* Each output is held at its typical voltage by a source through which its current is read:
-* isrc_rep at 0.9 V (replica drain), isnk_rep and isnk_det at 0.45 V (vcm, vdet),
-* isnk_amp and isnk_cmp at vdd - 0.65 V (pMOS diodes of the op-amp and comparator).
+Sulwick bias_dc: the bias block alone
 
 vdd vdd 0 {vdd}
+* reference, counted in the supply current
 iref ibias 0 2u
 xbias vdd 0 ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
 
+* outputs at the replica drain, vcm, vdet and the pMOS diodes
 vsrc isrc_rep 0 dc 0.9
 vrep isnk_rep 0 dc 0.45
 vdet isnk_det 0 dc 0.45
@@ -15,6 +13,7 @@ vamp isnk_amp 0 dc {vdd-0.65}
 vcmp isnk_cmp 0 dc {vdd-0.65}
 
 .control
+* currents at the operating point
 op
 let isrc = i(vsrc)
 let isnkrep = -i(vrep)
@@ -45,20 +44,20 @@ echo "vsd_pmain_v = $&vsd_pmain_v"
 echo "vbnc_v = $&vbnc_v"
 echo "vbpc_v = $&vbpc_v"
 
-* r_out of the isnk_det sink: dV/dI between 0.45 V and 0.55 V
+* r_out of the isnk_det sink
 alter vdet dc = 0.55
 op
 let rout_snk_mohm = 0.1/(-i(vdet) - op1.isnkdet)/1e6
 echo "rout_snk_mohm = $&rout_snk_mohm"
 
-* r_out of the isrc_rep source: dV/dI between 0.9 V and 1.0 V
+* r_out of the isrc_rep source
 alter vdet dc = 0.45
 alter vsrc dc = 1.0
 op
 let rout_src_mohm = 0.1/(op1.isrc - i(vsrc))/1e6
 echo "rout_src_mohm = $&rout_src_mohm"
 
-* compliance: every sink at 0.3 V, the source at vdd - 0.45 V
+* compliance at 0.3 V and vdd - 0.45 V
 let vtop = v(vdd) - 0.45
 alter vsrc dc = $&vtop
 alter vrep dc = 0.3

@@ -1,6 +1,6 @@
-* Sulwick decode14: whole chain, pattern at 20 kb/s, 100 mV peak at the detector gate, 14 dB range
+* Sulwick decode14: the pattern at 100 mV peak, 14 dB range
 .param vgpk=0.100 ramp0=1 pre_on=0 tpre=10u twatch=21u
-* 14 dB range; settle high from the start to 20 us
+* 14 dB range, settle to 20 us
 vrange range_src 0 0
 vsettle settle_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 .include decode.inc

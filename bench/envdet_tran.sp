@@ -1,23 +1,19 @@
-Sulwick envelope detector with its bias block: rest level, conversion, envelope fall, vcm pin current
-* bias and envdet together; ibias 2 uA sunk to vss; vcm 0.45 V through 20 kOhm; vdet loaded by the PGA
-* itself in the 34 dB range, with the comparator and 1 pF on its output: at 10 MHz the summing node is
-* no AC ground, so an ideal 5.5 pF load reads the conversion about 25 % high. rfin is driven from 50 Ohm through a
-* 10 pF DC block by a 10 MHz carrier whose envelope is gated with 100 ns edges: 20 mV peak at the gate
-* from 5 to 15 us, 100 mV peak from 20 to 30 us. The source amplitudes are set from an .ac run at 10 MHz
-* so that the amplitude AT THE GATE is 20 and 100 mV; the gate amplitude is measured again in the
-* transient and printed (vg_pk_mv for the 20 mV burst, vg100_pk_mv for the 100 mV burst).
+Sulwick envdet_tran: the envelope detector with its bias block, loaded by the PGA
 
 .param a20=0.02 a100=0.1
 
 vdd vdd 0 {vdd}
+* reference, sunk to vss
 iref ibias 0 2u
 xbias vdd 0 ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
 
 xdet vdd 0 rfin vcm 0 isrc_rep isnk_rep isnk_det vdet envdet
 
+* vcm through 20 kOhm
 vvcm vcm_src 0 0.45
 rvcm vcm_src vcm 20k
-* the PGA and comparator as the detector's load
+* The PGA itself loads vdet in the 34 dB range. At 10 MHz its summing node is no AC ground, so an
+* ideal 5.5 pF load reads the conversion about 25 % high.
 xpga vdd 0 vdet vcm range 0 isnk_amp out out pga_core
 xcmp vdd 0 out vth isnk_cmp dout comparator
 vrange range 0 {vdd}
@@ -26,7 +22,7 @@ rvth vth_src vth 20k
 cload out 0 1p
 cdout dout 0 10f
 
-* carrier: envelope (PWL, 100 ns edges) times a 10 MHz sine, 50 Ohm source, 10 pF DC block
+* 10 MHz carrier, 20 mV then 100 mV at the gate, 100 ns edges
 venv env 0 pwl(0 0 5u 0 5.1u {a20} 15u {a20} 15.1u 0 20u 0 20.1u {a100} 30u {a100} 30.1u 0)
 brf src1 0 v = v(env)*sin(2*3.14159265358979*10e6*time)
 vac src src1 dc 0 ac 1
@@ -34,18 +30,19 @@ rs src a 50
 cdc a rfin 10p
 
 .control
-* gate amplitude per volt of source amplitude at 10 MHz
+* source amplitudes for 20 and 100 mV at the gate
 ac lin 1 10meg 10meg
 let h = mag(v(rfin))
 let a20v = 0.02/h
 let a100v = 0.1/h
-* rfin's own capacitance to ground from the 10 pF divider (the 50 Ohm and R_B are negligible here)
+* rfin's capacitance from the 10 pF divider
 let cin_rfin_ff = 10e-12*(1/h - 1)*1e15
 echo "cin_rfin_ff = $&cin_rfin_ff"
 alterparam a20 = $&a20v
 alterparam a100 = $&a100v
 reset
 
+* rest, conversion and gate amplitude of each burst
 tran 1n 34u 0 2n
 meas tran vdet0 avg v(vdet) from=4u to=5u
 meas tran vcm0 avg v(vcm) from=4u to=5u
@@ -73,9 +70,8 @@ echo "vg100_pk_mv = $&vg100_pk_mv"
 echo "i_vcm_na = $&i_vcm_na"
 echo "vrfin_v = $&vrfin_v"
 
-* envelope fall after the 100 mV burst: vdet averaged over one carrier period (100 ns boxcar),
-* 90 % to 10 % of the step from the burst level back to rest; the boxcar falls monotonically, so
-* each crossing time is the count of samples above its level from 29.5 us on.
+* Envelope fall after the 100 mV burst, 90 % to 10 % of vdet's mean over one carrier period. The mean
+* falls monotonically, so each crossing time is the count of samples above its level from 29.5 us on.
 linearize v(vdet)
 let x = v(vdet) - tran1.base
 let n = length(x)

@@ -1,10 +1,4 @@
-* Sulwick gain: closed-loop gain v(out)/v(vdet) at 5 kHz in each range, the chain at rest, driven by a
-* small signal at the RF port through the L-match, DC block and detector (real source), loaded by the
-* comparator and 1 pF. Also prints the op-amp tail's source-drain voltage (review R6).
-* The gain is taken against vcm, (v(out) - v(vcm)) / (v(vdet) - v(vcm)): a baseband signal at rfin also
-* reaches the vcm pin through R_b and the replica M_R (vcm has 20 kOhm behind it), and the PGA amplifies
-* vdet against vcm. The 10 MHz carrier of real use is filtered on that path; this bench's 5 kHz is not.
-* A small-tone transient, Fourier over whole periods, not .ac: see bench/pga_ac.sp.
+* Sulwick gain: closed-loop gain of the chain at 5 kHz in each range
 .param ramp0=1
 .include host.inc
 .include rf.inc
@@ -19,11 +13,12 @@ venv env 0 0
 .control
 save v(out) v(vcm) v(xdut.vdet) v(vdd) v(xdut.xpga.xamp_tail)
 op
+* op-amp tail headroom
 let tail_vsd_v = v(vdd) - v(xdut.xpga.xamp_tail)
 let vddv = v(vdd)
 set vddv = "$&vddv"
 echo "tail_vsd_v = $&tail_vsd_v"
-* each range in turn: 34 dB (range = vdd), then 14 dB (range = 0)
+* 34 dB range, then 14 dB
 foreach tag 34 14
   if $tag = 34
     alter vrange dc = $vddv
@@ -35,6 +30,8 @@ foreach tag 34 14
   else
     alter @vrfac[sin] = [ 0 160e-3 5e3 ]
   end
+  * A small-tone transient, because the .ac gain at 5 kHz moves with gmin. The tone at rfin also
+  * reaches the vcm pin through R_b and M_R, so the gain is taken as (out - vcm) / (vdet - vcm).
   tran 1u 1.2m 0 1u
   let wsin = sin(2*pi*5e3*time)
   let wcos = cos(2*pi*5e3*time)

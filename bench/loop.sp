@@ -1,17 +1,13 @@
-* Sulwick loop: loop gain of the PGA in each range, the loop broken at fb (review R1) by a series
-* source between the follower's output `out` (low impedance) and the feedback network `fb` (high
-* impedance), so T = -v(out)/v(fb) (Middlebrook's voltage injection). Loaded by the comparator and
-* 1 pF. Prints phase margin, the loop gain at 300 Hz (about A0*beta, proving the break is whole), the
-* triode nulling resistor's gate headroom below vdd - 0.25 V (review R5), and the phase and gain margins
-* of the unity-gain loop that settle closes.
+* Sulwick loop: loop gain of the PGA in the chain, each range and with settle held
 .param ramp0=1
 .include host.inc
 .include rf.inc
 .include ../netlist/sulwick.spice
 
 xdut vdd 0 rfin vcm vth ibias range settle dout out fb sulwick_chain
+* Loop broken by a series source from the follower's low-impedance out to the high-impedance fb,
+* so T = -v(out)/v(fb). The RF port's AC probe is turned off below: vinj must be the only AC source.
 vinj fb out dc 0 ac 1
-* the RF port's AC probe stays off: vinj is the only AC source
 
 vrange range_src 0 {vdd}
 vsettle settle_src 0 0
@@ -20,11 +16,12 @@ venv env 0 0
 .control
 alter @vrfac[acmag] = 0
 op
+* Rz gate headroom below vdd - 0.25 V
 let rz_gate_headroom_v = v(vdd) - 0.25 - v(xdut.xpga.xamp_vgz)
 let vddv = v(vdd)
 set vddv = "$&vddv"
 echo "rz_gate_headroom_v = $&rz_gate_headroom_v"
-* each range in turn: 34 dB (range = vdd), then 14 dB (range = 0)
+* 34 dB range, then 14 dB
 foreach tag 34 14
   if $tag = 34
     alter vrange dc = $vddv
@@ -47,9 +44,9 @@ foreach tag 34 14
   echo "t_lf{$tag}_db = $&tlf"
   set tlf_last = "$&tlf"
 end
-* the 14 dB range's, where a break inside the loop (review R1) would show
+* T at 300 Hz in the 14 dB range, where a break inside the loop would show
 echo "t_lf_db = $tlf_last"
-* settle held: fb reaches sn through the T-switch, a unity-gain loop
+* settle held, a unity-gain loop
 alter vrange dc = $vddv
 alter vsettle dc = $vddv
 op

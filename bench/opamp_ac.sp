@@ -1,21 +1,23 @@
-* opamp_ac: open-loop AC of the Sulwick op-amp, block alone, loaded by 1 pF + 0.3 pF (comparator)
-* isnk_amp by an ideal 2 uA sink (the bias block's current); inp at vcm = 0.45 V through 20 kOhm;
-* DC feedback from out to inn through 1 GH, so out sits at its operating point; AC drives inn through 1 F.
-* rz_ohm is 1/gds of Rz at its operating point (V_DS = 0); rz_gm6 = Rz*gm6 shows the tracking.
+* Sulwick opamp_ac: open-loop gain of the op-amp alone
 vdd vdd 0 {vdd}
 vss vss 0 0
+* bias block's sink
 ibias isnk vss 2u
+* inp at vcm through 20 kOhm
 vcm vcm_src 0 0.45
 rcm vcm_src inp 20k
 xdut vdd vss inp inn isnk out opamp
+* DC feedback through 1 GH holds out at its operating point, AC drives inn through 1 F
 lfb out inn 1e9
 cbig inn acs 1
 vac acs 0 dc 0 ac 1
+* 1 pF and the comparator
 cload out 0 1.3p
 .control
 op
 let i_opamp_ua = -i(vdd)*1e6
 let tail_vsd_v = v(vdd) - v(xdut.tail)
+* Rz as 1/gds at V_DS = 0, and its tracking of M6
 let gds_z = @m.xdut.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
 let rz_ohm = 1/gds_z
 let gm6 = @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]
@@ -34,6 +36,7 @@ echo "out_dc_v = $&out_dc_v"
 echo "n1_dc_v = $&n1_dc_v"
 echo "o2_dc_v = $&o2_dc_v"
 echo "i_follower_ua = $&i_follower_ua"
+* open loop
 ac dec 40 1 1e9
 let t = -v(out)/v(inn)
 let tmag = abs(t)

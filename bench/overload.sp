@@ -1,4 +1,4 @@
-* Sulwick overload: 100 mV for 300 us in the 34 dB range, then the 20 mV pattern 2 ms after the burst ends
+* Sulwick overload: 100 mV for 300 us, then the 20 mV pattern 2 ms after, 34 dB range
 .param ramp0=1 vgpk=0.020 burst=5
 .include host.inc
 .include rf.inc
@@ -8,8 +8,9 @@ xdut vdd 0 rfin vcm vth ibias range settle dout out out sulwick_chain
 
 vrange range_src 0 {vdd}
 vsettle settle_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-* burst at burst x vgpk from 50 to 350 us; pattern 11110000 from 2.35 ms
+* burst x vgpk from 50 to 350 us, then 11110000 from 2.35 ms
 venv env 0 pwl(0 0 50u 0 50.1u {burst} 350u {burst} 350.1u 0 2.35m 0 2.3501m 1 2.55m 1 2.5501m 0)
+* constants for the control section
 vtgt tgt 0 {vgpk*burst}
 rtgt tgt 0 1meg
 vbst bst 0 {burst}
@@ -22,7 +23,7 @@ let target = v(tgt)
 set target = "$&target"
 let bst = v(bst)
 set bst = "$&bst"
-* generator for burst x vgpk at the gate: linear network gain, then one correction from the burst itself
+* generator from the network gain, then one correction from the burst
 ac lin 1 10meg 10meg
 let gain = mag(v(rfin))
 let ampv = $target / gain / $bst
@@ -34,6 +35,7 @@ meas tran vgmin min v(rfin) from=150u to=160u
 let ampv = $ampv * $target / ((vgmax - vgmin) / 2)
 set ampv = "$&ampv"
 alter vamp dc = $ampv
+* record
 tran 4n 2.775m 0 20n
 meas tran bmax max v(rfin) from=150u to=160u
 meas tran bmin min v(rfin) from=150u to=160u
@@ -43,7 +45,7 @@ let vg_burst_mv = (bmax - bmin) / 2 * 1000
 let vg_pk_mv = (vgmax - vgmin) / 2 * 1000
 echo "vg_burst_mv = $&vg_burst_mv"
 echo "vg_pk_mv = $&vg_pk_mv"
-* out against vcm 0.5, 1 and 2 ms after the burst (means over 10 us)
+* recovery of out 0.5, 1 and 2 ms after the burst
 meas tran o05 avg v(out) from=0.84m to=0.85m
 meas tran o1 avg v(out) from=1.34m to=1.35m
 meas tran o2 avg v(out) from=2.33m to=2.34m
@@ -57,6 +59,7 @@ echo "rec05_mv = $&rec05_mv"
 echo "rec1_mv = $&rec1_mv"
 echo "rec2_mv = $&rec2_mv"
 echo "out_burst_v = $&out_burst_v"
+* decode record
 meas tran vddend find v(vdd) at=2.77m
 echo "pattern=11110000 vdd=$&vddend t0=2.35e-3 tbit=50e-6 twatch=370e-6 one_low=1" > decode.par
 set wr_singlescale

@@ -1,23 +1,22 @@
-* pga_ac: closed-loop gain and loop gain of the Sulwick PGA core, block alone
-* isnk_amp by an ideal 2 uA sink (the bias block's current); vcm 0.45 V through 20 kOhm;
-* vdet from a 0.45 V source through 20 kOhm with 2 pF (C_det) standing for the detector; out joined to fb through
-* the 0 V source vbrk (series injection point of the loop gain, at the follower's low impedance);
-* load on out: 1 pF + 0.3 pF (comparator); range and settle from ideal CMOS-level sources.
-* The gains come from a transient with a small 5 kHz tone, Fourier over whole periods: the .ac value at
-* 5 kHz moves by up to 1 dB with gmin at ff_hot, because the pseudo-resistor's pA middle node is linearised
-* at zero bias, while the transient agrees with the capacitor ratio (doc/design-failures.md).
+* Sulwick pga_ac: closed-loop gain and loop gain of the PGA core alone
 vdd vdd 0 {vdd}
 vss vss 0 0
+* bias block's sink
 ibias isnk vss 2u
+* vcm through 20 kOhm
 vcms vcm_src 0 0.45
 rcm vcm_src vcm 20k
+* the detector, 20 kOhm and C_det
 vsig det_src 0 dc 0.45 ac 0 sin(0.45 0 5k)
 rdet det_src vdet 20k
 cdet vdet 0 2p
+* CMOS-level range and settle
 vrange range 0 {vdd}
 vsettle settle 0 0
 xdut vdd vss vdet vcm range settle isnk out fb pga_core
+* loop-gain injection at the follower's low impedance
 vbrk fb out dc 0 ac 0
+* 1 pF and the comparator
 cload out 0 1p
 ccmp out 0 0.3p
 .control
@@ -25,6 +24,7 @@ save v(out) v(vdet) v(vcm) v(fb) v(vdd)
 op
 let vddv = v(vdd)
 set vddv = "$&vddv"
+* rest offset
 let vout_rest_mv = (v(out) - v(vcm))*1000
 echo "vout_rest_mv = $&vout_rest_mv"
 foreach tag 34 14
@@ -35,7 +35,9 @@ foreach tag 34 14
     alter vrange dc = 0
     alter @vsig[sin] = [ 0.45 4e-3 5e3 ]
   end
-  * small tone: 2 periods to settle, 4 recorded, 200 points a period
+  * The gain comes from a small tone, 2 periods to settle and 4 recorded, 200 points a period.
+  * The .ac gain at 5 kHz moves by up to 1 dB with gmin at ff_hot, because the pseudo-resistor's
+  * pA middle node is linearised at zero bias.
   tran 1u 1.2m 0 1u
   let wsin = sin(2*pi*5e3*time)
   let wcos = cos(2*pi*5e3*time)
@@ -50,7 +52,7 @@ foreach tag 34 14
   let gain = sqrt((aos^2 + aoc^2) / (ais^2 + aic^2))
   let gdb = 20 * log10(gain)
   echo "gain{$tag}_db = $&gdb"
-  * loop gain: injection at fb
+  * loop gain
   alter @vsig[sin] = [ 0.45 0 5e3 ]
   alter @vbrk[acmag] = 1
   op

@@ -1,7 +1,6 @@
-* Sulwick powerup: supply, reference, vcm and vth ramp from 0 V in 10 us (uic); settle is held for
-* 20 us after the ramp, then the pattern at 20 mV peak in the 34 dB range
+* Sulwick powerup: supplies ramp from 0 V in 10 us, then the pattern at 20 mV peak, 34 dB range
 .param vgpk=0.020 ramp0=0 pre_on=0 tpre=10u twatch=31u
-* range and settle follow the host's supply up; settle falls 20 us after the ramp
+* range and settle follow the supply up, settle falls 20 us after the ramp
 vrange range_src 0 pwl(0 0 10u {vdd})
 vsettle settle_src 0 pwl(0 0 10u {vdd} 30u {vdd} 30.01u 0)
 .include decode.inc

@@ -1,7 +1,4 @@
-* Sulwick supply: the whole chain idle (no carrier, settle low, 34 dB range). Supply current averaged
-* over a transient (not the .op, which can leave the comparator's latch undecided), the PGA output's
-* rest offset from vcm (review R7: leakage times the pseudo-resistance) at the DC operating point, and
-* the current in the vcm pin (review R8).
+* Sulwick supply: the chain idle, 34 dB range
 .param ramp0=1
 .include host.inc
 .include rf.inc
@@ -14,11 +11,13 @@ vsettle settle_src 0 0
 venv env 0 0
 
 .control
+* rest offset and vcm pin current
 op
 let vout_rest_mv = abs(v(out) - v(vcm)) * 1000
 let i_vcm_na = (v(vcm_lad) - v(vcm)) / 20e3 * 1e9
 echo "vout_rest_mv = $&vout_rest_mv"
 echo "i_vcm_na = $&i_vcm_na"
+* supply current from a transient, because the .op can leave the comparator's latch undecided
 tran 100n 200u
 meas tran iavg avg i(vsup) from=100u to=200u
 meas tran doutmax max v(dout) from=100u to=200u

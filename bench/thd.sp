@@ -1,16 +1,12 @@
 * Sulwick thd: THD of the PGA output at 0.4 Vpp, 5 kHz, 14 dB range, at the baseline's steady state
-* The tone enters vdet through the detector's output resistance at rest (1/gm of M_D in weak inversion:
-* n*Ut/1 uA, about 36 kOhm) beside C_det (2 pF). Under a large tone the pseudo-resistor's middle node
-* pumps charge into the summing node, so the tone's baseline settles some 70 to 100 mV below vcm over a
-* second (doc/design-failures.md). The deck places the baseline with the settle pulse (vdet offset by
-* doff while settle is high; out then sits 5 doff away once the offset is removed), finds the baseline
-* at which the period means stop moving by two secant steps on short runs, and records there: fixed step
-* T/4096, reltol 1e-6, whole periods, coherent DFT (review R10). The same at a quarter amplitude.
-* Post: python3 -m sulwick.thd.
 .param doff=0 sset=0 amp=0
 .include pga_alone.inc
 vrange range_src 0 0
+* A large tone makes the pseudo-resistor's middle node pump charge into the summing node, so the
+* baseline settles some 70 to 100 mV below vcm over a second. The settle pulse places it instead:
+* vdet is offset by doff while settle is high, and out then sits 5 doff away.
 vsettle settle_src 0 pwl(0 {vdd*sset} 20u {vdd*sset} 20.01u 0)
+* the detector at rest, n Ut / 1 uA (about 36 kOhm) beside C_det
 vsig sig0 0 dc 0.45 ac 1 sin(0.45 {amp} 5k 25u)
 voff sig sig0 pwl(0 {doff} 22u {doff} 23u 0)
 rdet sig vdet 36k
@@ -19,20 +15,24 @@ cdet vdet 0 2p
 .control
 save v(out) v(vcm)
 op
+* tone for 0.4 Vpp at out
 ac lin 1 5k 5k
 let g = mag(v(out))
 let a_full = 0.2 / g
 set a_full = "$&a_full"
 echo "vin_pk_v = $a_full"
+* reltol 1e-6 and a step of T/4096 keep solver error out of the THD
 option reltol=1e-6 vntol=1e-9
 alterparam sset = 1
 set wr_singlescale
 set wr_vecnames
+* full and quarter amplitude
 foreach div 1 4
   let amp = $a_full / $div
   set amp = "$&amp"
   alterparam amp = $amp
-  * short runs: drift a period (periods 2 to 6) at two offsets, then two secant steps
+  * doff at which the period means stop moving: drift a period (periods 2 to 6)
+  * at two offsets, then two secant steps on short runs
   set d0 = 0
   set d1 = -0.016
   set r0 = 0
@@ -71,6 +71,7 @@ foreach div 1 4
       set dnext = "$&dn"
     end
   end
+  * record on the grid of sulwick.thd's DFT
   alterparam doff = $dnext
   reset
   tran 48.828125n 2.025m 0 48.828125n

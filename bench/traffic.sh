@@ -1,13 +1,10 @@
 #!/bin/sh
-# Command bench of the traffic rows: run the whole chain for the detector's conversion at the corner,
-# then the PGA alone for the long record with that conversion, then the decoder. Two runs, because the
-# chain idling beside the PGA made one 100 ms run five times slower.
-# Argument: the deck that sets vgpk, ttraffic and the range and settle lines (bench/traffic*.sp).
 set -eu
 root=$(pwd)
 deck=$root/$1
 cd "$SIGNOFF_DIR"
 
+# deck from the row's .param, vrange and vsettle lines
 run() {
   { echo "* Sulwick $2"; cat "$SIGNOFF_HEADER"; echo ".include $SIGNOFF_NETLIST"
     grep -E '^(\.param|vrange|vsettle)' "$deck"; echo "$3"; echo ".include $root/bench/$1"; echo ".end"; } > "$2.sp"
@@ -17,6 +14,8 @@ run() {
   fi
 }
 
+# Two runs, because the chain idling beside the PGA made one 100 ms run five times slower:
+# the conversion in the whole chain, then the long record of the PGA alone.
 run traffic_conv.inc conversion ""
 conv=$(sed -n 's/^conv_mv = //p' conversion.log)
 [ -n "$conv" ] || { echo "conversion.log: no conv_mv" >&2; exit 1; }

@@ -1,11 +1,11 @@
-* Conversion of the detector at the corner, with the PGA as its load: the whole chain receives one
-* 4-bit carrier burst at the row's amplitude; vdet's mean with the carrier on less its mean before.
 .include host.inc
 .include rf.inc
 .include ../netlist/sulwick.spice
 
 xdut vdd 0 rfin vcm vth ibias range settle dout out out sulwick_chain
+* one 4-bit burst
 venv env 0 pwl(0 0 50u 0 50.1u 1 250u 1 250.1u 0)
+* constant for the control section
 vtgt tgt 0 {vgpk}
 rtgt tgt 0 1meg
 
@@ -14,7 +14,7 @@ save v(rfin) v(xdut.vdet) v(tgt)
 op
 let target = v(tgt)
 set target = "$&target"
-* carrier amplitude at the gate: linear network gain, then one correction from a first burst
+* generator from the network gain, then one correction from a first burst
 ac lin 1 10meg 10meg
 let gain = mag(v(rfin))
 let ampv = $target / gain
@@ -26,6 +26,7 @@ meas tran vgmin min v(rfin) from=110u to=120u
 let ampv = $ampv * $target / ((vgmax - vgmin) / 2)
 set ampv = "$&ampv"
 alter vamp dc = $ampv
+* conversion: vdet with the carrier on less before
 tran 4n 260u 0 20n
 meas tran vgmax max v(rfin) from=110u to=120u
 meas tran vgmin min v(rfin) from=110u to=120u

@@ -1,12 +1,13 @@
-* The long record: the PGA, comparator and bias block receive balanced data and then the pattern, the
-* detector entering as its Thevenin equivalent: the conversion measured in the whole chain at the same
-* corner (bench/traffic_conv.inc) behind 36 kOhm (n Ut / 1 uA at rest) with C_det. At baseband the
-* PGA's input is a capacitor, so vdet's DC step is the equivalent source's.
 .include pga_alone.inc
 
+* The detector as its Thevenin equivalent, the conversion measured in the chain at the same corner
+* behind 36 kOhm (n Ut / 1 uA) with C_det. At baseband the PGA's input is a capacitor, so vdet's DC
+* step is the source's.
+* Balanced data to ttraffic, then the pattern.
 bsig sig 0 v = 0.45 + {conv} * (time < 50u ? 0 : (time < {ttraffic} ? 1 - (floor(time/50u) - 2*floor(time/100u)) : ((time >= {ttraffic + 50u} && time < {ttraffic + 250u}) ? 1 : 0)))
 rdet sig vdet 36k
 cdet vdet 0 2p
+* constant for the control section
 vtt tt 0 {ttraffic}
 rtt tt 0 1meg
 
@@ -18,6 +19,7 @@ set ttv = "$&ttv"
 let tstop = $ttv + 0.475e-3
 set tstop = "$&tstop"
 tran 0.5u $tstop 0 0.5u
+* baseline at the end of the traffic, and its drift over the last 5 ms
 let tb1 = $ttv - 5.1e-3
 let tb2 = $ttv - 5e-3
 let te1 = $ttv - 0.1e-3
@@ -29,6 +31,7 @@ let baseline_mv = (blast - vcmend) * 1000
 let baseline_drift_mv = (blast - bfirst) * 1000
 echo "baseline_mv = $&baseline_mv"
 echo "baseline_drift_mv = $&baseline_drift_mv"
+* for sulwick.decode
 let tend = $tstop - 5u
 meas tran vddend find v(vdd) at=$&tend
 let t0 = $ttv + 50e-6
