@@ -5,7 +5,7 @@ import numpy as np
 
 from sulwick import records
 
-# dout is a logic level below 10 % and above 90 % of vdd
+# logic levels of dout, fractions of vdd
 LOW_FRACTION = 0.1
 HIGH_FRACTION = 0.9
 
@@ -23,7 +23,6 @@ def edges(t, v, level):
 
 
 def logic_level(value, vdd):
-    """1 above HIGH_FRACTION of vdd, 0 below LOW_FRACTION of vdd, else "x"."""
     if value > HIGH_FRACTION * vdd:
         return 1
     if value < LOW_FRACTION * vdd:
@@ -89,7 +88,7 @@ def eye(t, out, vth, t0, tbit, bits, latency, one_low=True):
         if not np.any(inside):
             raise records.RecordError(f"no sample in the centre of bit {k}")
         piece = out[inside]
-        # the level nearest the threshold is the worst one
+        # worst level, nearest the threshold
         worst_one = piece.max() if one_low else piece.min()
         worst_zero = piece.min() if one_low else piece.max()
         (ones if bit else zeros).append(worst_one if bit else worst_zero)

@@ -1,9 +1,3 @@
-"""make demo: the whole chain decodes the pattern at typical in both ranges.
-
-Runs the decode34 and decode14 benches at the tt corner through `signoff sim` (the project's sign-off
-tool supplies the models and the cells), prints the sent and decoded bits with the error count and eye,
-and writes build/demo/decode_tt.png with the envelope, vdet, out (with vth) and dout of both runs.
-"""
 import subprocess
 import sys
 from pathlib import Path

@@ -8,14 +8,14 @@ from sulwick import records
 F_LOW = 200.0
 F_HIGH = 40e3
 GRID = 4000
-# every step between neighbouring points that touches the band is at most a tenth of a decade
+# widest step in the band, a tenth of a decade
 POINTS_PER_DECADE = 10
-# The 34 dB range's gain at 5 kHz in V/V must lie within 32 to 36 dB (its row is 33 to 35 dB). A gain
-# written in dB (32 to 36) would read as 30.1 to 31.1 dB, outside the window.
+# Gain window at 5 kHz, 1 dB wider than the 34 dB row. A gain written in dB (32 to 36) reads as
+# 30.1 to 31.1 dB, outside it.
 F_GAIN_CHECK = 5e3
 GAIN_DB_LOW, GAIN_DB_HIGH = 32.0, 36.0
-# Every point of the output density within the band must lie within 1e-9 to 1e-4 V/sqrt(Hz). The
-# square of a density of 1e-8 to 1e-5 (a spectrum written in V^2/Hz) is 1e-16 to 1e-10, below it.
+# Output density window in V/sqrt(Hz). A density of 1e-8 to 1e-5 written in V^2/Hz (1e-16 to 1e-10)
+# falls below it.
 DENSITY_LOW, DENSITY_HIGH = 1e-9, 1e-4
 
 
@@ -45,7 +45,6 @@ def check_grid(name, f, f_low, f_high):
 
 
 def check_gain(f_gain, gain):
-    """Refuse a gain with a value <= 0 or outside GAIN_DB_LOW..GAIN_DB_HIGH at F_GAIN_CHECK."""
     gain = np.asarray(gain, float)
     if np.any(gain <= 0):
         raise records.RecordError(f"gain has a value <= 0 (least {gain.min():.4g}): it must be |v(out)/v(vdet)| in V/V, not dB")
@@ -57,7 +56,6 @@ def check_gain(f_gain, gain):
 
 
 def check_density(f_noise, s_out, f_low, f_high):
-    """Refuse an output density within the band outside DENSITY_LOW..DENSITY_HIGH V/sqrt(Hz)."""
     f, s = np.asarray(f_noise, float), np.asarray(s_out, float)
     inside = s[(f >= f_low * (1 - 1e-9)) & (f <= f_high * (1 + 1e-9))]
     low, high = float(inside.min()), float(inside.max())

@@ -14,11 +14,7 @@ def run_dir():
 
 
 def read(path, wanted):
-    """Columns of a wrdata record as {name: list of floats}, for the names in wanted.
-
-    The first column is returned under the name "scale" as well as its own. Rows must all have the
-    header's width, hold finite numbers, and the scale must rise strictly.
-    """
+    """Columns of a wrdata record as {name: list of floats}, the first also as "scale"."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: record is missing")
@@ -54,7 +50,7 @@ def read(path, wanted):
 
 
 def read_params(path):
-    """A bench's parameter line `key=value key=value ...` (echoed by the deck) as {key: float}."""
+    """A bench's parameter line `key=value key=value ...` as {key: float}."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: parameter file is missing")

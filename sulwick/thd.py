@@ -7,10 +7,10 @@ from sulwick import records
 
 POINTS_PER_PERIOD = 4096
 HARMONICS = 9
-# the full record's THD must lie this far above its numerical floor
+# least margin of the THD over the numerical floor
 FLOOR_MARGIN_DB = 20.0
-# Bound on the spread of the period means, as a fraction of the fundamental's peak-to-peak: a
-# baseline that moves more is the DC path still settling, a transient and not distortion.
+# Spread of the period means, as a fraction of the fundamental's peak-to-peak. A baseline that moves
+# more is the DC path still settling, not distortion.
 DRIFT_FRACTION = 1e-3
 
 
@@ -31,7 +31,7 @@ def harmonics(t, v, f0, periods, settle_periods, points=POINTS_PER_PERIOD, count
     start = t[-1] - span
     grid = start + np.arange(n) * (span / n)
     samples = np.interp(grid, t, v)
-    # period means, then the quadratic through them removed (a line for 2 periods)
+    # remove the quadratic through the period means
     means = samples.reshape(periods, points).mean(axis=1)
     centres = (np.arange(periods) + 0.5) / f0 - span / 2
     trend = np.polyfit(centres, means, min(2, periods - 1))
@@ -50,7 +50,7 @@ def figures(t, v, f0, periods, settle_periods, count=HARMONICS):
     """THD, HD2, HD3 and the floor in dBc, the fundamental's peak-to-peak and the period means' spread in V."""
     amplitudes, floor, means = harmonics(t, v, f0, periods, settle_periods, count=count)
     a1 = amplitudes[0]
-    if not a1 > 1e-9:                       # below 1 nV there is no tone to refer to
+    if not a1 > 1e-9:                       # no tone below 1 nV
         raise records.RecordError("the record has no fundamental")
     drift = float(means.max() - means.min())
     bound = DRIFT_FRACTION * 2 * a1

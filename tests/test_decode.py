@@ -1,4 +1,3 @@
-"""Bit decoding: edges, latency, logic levels, idle faults, the eye on both sides, and every printed figure."""
 import numpy as np
 import pytest
 
@@ -65,7 +64,7 @@ def test_no_edge_at_all_is_eight_errors(level):
 
 
 def test_glitch_between_samples_is_an_error():
-    # a 2 us drop in bit 2, away from its centre: sampling alone would miss it
+    # a 2 us drop in bit 2 that sampling alone would miss
     high = [(T0 + 2 * US, T0 + 2 * TB + 12 * US), (T0 + 2 * TB + 14 * US, T0 + 4 * TB + 2 * US)]
     n, _, sampled = errors(logic(high))
     assert sampled == BITS and n == 1
@@ -95,7 +94,7 @@ def test_first_edge_in_the_wrong_direction_gives_no_latency():
 
 
 def test_idle_pulses_count_one_each():
-    # two pulses before the pattern and one after it
+    # two pulses before, one after
     pulses = [(32 * US, 34 * US), (36 * US, 37.5 * US), (466 * US, 470 * US)]
     n, latency, sampled = errors(logic(pulses + pattern()))
     assert sampled == BITS and n == 3 and latency == pytest.approx(2 * US, abs=60e-9)

@@ -1,4 +1,3 @@
-"""Noise integration: known integrals, gain division, and refused grids, gains and units."""
 import math
 import shutil
 
@@ -47,7 +46,7 @@ def test_gain_on_its_own_grid_is_interpolated():
 
 
 def test_only_the_band_is_integrated():
-    # ten times the density outside 200 Hz to 40 kHz adds nothing
+    # ten times the density outside the band
     s_out = np.where((F >= 199) & (F <= 40.2e3), 1e-7, 1e-6) * G
     vn = noise.integrate(F, s_out, F, G * np.ones_like(F))
     assert vn == pytest.approx(1e-7 * math.sqrt(40e3 - 200), rel=5e-3)

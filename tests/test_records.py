@@ -1,4 +1,3 @@
-"""Reading records: every flawed record is refused with a message that names the flaw."""
 import pytest
 
 from sulwick import records

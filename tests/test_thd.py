@@ -1,4 +1,3 @@
-"""THD by coherent DFT: known harmonics, floor and drift, refused records, and every printed figure."""
 import math
 import shutil
 
@@ -9,7 +8,7 @@ from sulwick import records, thd
 from conftest import CASES, printed, write_record
 
 F0 = 5e3
-P, SETTLE = 4, 6                 # as the bench: 6 periods to settle, 4 recorded
+P, SETTLE = 4, 6                 # as the bench
 
 
 def record(a1, hd=None, total=P + SETTLE, step=4096, offset=0.45, extra=None):

@@ -1,14 +1,15 @@
 # Test cases
 
-Hand-written inputs for the measurement tests, each one flaw.
+Each file here holds one flaw that a measurement test must refuse.
 
-Records refused by `tests/test_records.py`: `garbled.txt` (a corrupt number), `short_row.txt` (a row
-with a field missing), `no_header.txt` (no wr_vecnames header), `time_backwards.txt` (the scale does
-not rise), `nan.txt` (a non-finite value).
+| file | flaw | test |
+| --- | --- | --- |
+| `garbled.txt` | a corrupt number | `test_records.py` |
+| `short_row.txt` | a row with a field missing | `test_records.py` |
+| `no_header.txt` | no wr_vecnames header | `test_records.py` |
+| `time_backwards.txt` | a scale that does not rise | `test_records.py` |
+| `nan.txt` | a value that is not finite | `test_records.py` |
+| `noise_three_points.txt` | an output noise spectrum of three points over three decades | `test_noise.py` |
+| `thd_no_settle.par` | a THD parameter file without `settle_periods` | `test_thd.py` |
 
-`noise_three_points.txt`: an output noise spectrum of three points over three decades, refused by
-`tests/test_noise.py` for too few points a decade.
-
-`thd_no_settle.par`: a THD parameter file without `settle_periods`, refused by `tests/test_thd.py`.
-
-Records that the tests make themselves are written under `run/` at test time and are not committed.
+The tests write their own records under `run/`, which is not committed.
