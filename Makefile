@@ -9,12 +9,12 @@ PYTHON  ?= python3
 CONFIG  := signoff/sulwick.toml
 LEAVES  := bias envdet opamp pga_core comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic overload
-BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc
+BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic overload model_thd
+BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc pga_hd dcpath
 
-.PHONY: all deps netlists demo test check crossings spans mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists model demo test check crossings spans spots mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -28,8 +28,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) xschem/
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*" >&2; exit 1; }
 
+# Verilog-A model of the chain
+model: build/model/sulwick.osdi
+
+build/model/sulwick.osdi: model/sulwick.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # One bench at one corner, for designing: make gain CORNER=ss_cold
-$(BENCHES) $(BLOCK_BENCHES): netlists layout
+$(BENCHES) $(BLOCK_BENCHES): netlists layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Python packages that the measurement code, its tests and the demo import.
@@ -60,16 +67,26 @@ spans: deps netlists layout
 mismatch: deps netlists layout
 	signoff run bench/mismatch.toml > build/mismatch.log 2>&1; tail -n 30 build/mismatch.log
 
+# Decode spot runs at 35, 45 and 60 mV in both ranges at each corner (bench/spots.toml), outside CI.
+# One run folder for each range and corner; four jobs at once. Results: build/spots/*.log, recorded in doc/spots.md.
+SPOT_CORNERS := tt ss_cold ss_hot ff_hot
+spots: deps netlists layout
+	@mkdir -p build/spots
+	@for b in decode34 decode14; do for c in $(SPOT_CORNERS); do echo "$$b $$c"; done; done | \
+	  xargs -P 4 -L 1 sh -c 'signoff sim bench/spots.toml $$0 --corner $$1 --samples 0 -j 1 \
+	    --out build/spots/$$0.$$1 > build/spots/$$0.$$1.log 2>&1; status=$$?; \
+	    grep -E "^(decode|row)" build/spots/$$0.$$1.log; exit $$status'
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CONFIG)
 
 # What CI runs: the tests, signoff run on every configuration in signoff/, then the pending list
 # (printed whatever came before). SIGNOFF OPEN exits 0 (all that fails is pending); FAIL and ERROR,
 # or a last line that is not a verdict, fail the check.
-check: deps netlists layout
+check: deps netlists layout model
 	@set -u; fail=0; \
 	$(PYTHON) -m pytest -q tests || fail=1; \
 	for config in signoff/*.toml; do \

@@ -1,0 +1,173 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sulwick import fit, records, thd
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "sulwick.osdi"
+TONE_DECK = ROOT / "model" / "pga_tone.sp"
+PERIOD = 1 / fit.TONE_HZ
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def ngspice(deck, folder, name):
+    """Run one deck in `folder`; any ngspice error or a transient operating point fails."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if line.startswith("Error") or "Transient op finished" in line]
+    if status != 0 or bad:
+        raise records.RecordError(f"{log}: ngspice failed ({status}): {' / '.join(bad[:3]) or text[-300:]}")
+    return log
+
+
+# TRANSISTOR RUNS
+
+def transistor_deck(bench, header, netlist):
+    """A bench deck with signoff's corner header and cells; its includes made absolute."""
+    lines = (ROOT / "bench" / bench).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {ROOT / 'bench' / match.group(1)}"
+        body.append(line)
+    return "\n".join([lines[0], Path(header).read_text(), f".include {netlist}", *body]) + "\n"
+
+
+def run_blocks(folder, header, netlist):
+    logs = {}
+    for name in [*fit.RUN_FIGURES, "thd"]:
+        logs[name] = ngspice(transistor_deck(f"{name}.sp", header, netlist), folder, name)
+    return logs
+
+
+# MODEL RUNS
+
+def tone_deck(vdd, rng, amp, doff, tstop, tstep):
+    text = TONE_DECK.read_text()
+    line = f".param vdd={vdd:g} rng={rng:g} amp={amp:.9g} doff={doff:.9g} sset=1 tstop={tstop:.9g} tstep={tstep:.9g}"
+    text, count = re.subn(r"^\.param .*$", line, text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise records.RecordError(f"{TONE_DECK}: no .param line")
+    return text
+
+
+def tone(folder, vdd, amp, doff=0.0, periods=6.125, step=PERIOD / 1024):
+    """The model's 14 dB tone run: (t, out, vcm)."""
+    ngspice(tone_deck(vdd, 0, amp, doff, periods * PERIOD, step), folder, "tone")
+    rec = records.read(Path(folder) / "tone.txt", ["v(out)", "v(vcm)"])
+    return np.array(rec["scale"]), np.array(rec["v(out)"]), np.array(rec["v(vcm)"])
+
+
+def write_cards(folder, params, vdd):
+    (Path(folder) / "sulwick_fit.spice").write_text(fit.cards(params, vdd))
+
+
+def fit_coupling(folder, params, vdd, transistor, amplitudes):
+    """The model's middle-node and gate coupling from the transistors' tone runs at two amplitudes."""
+    def simulate(cpv, cpf, kgate):
+        params["pga"].update(cpv=cpv, cpf=cpf, kgate=kgate)
+        write_cards(folder, params, vdd)
+        out = {}
+        for tag, amp in amplitudes.items():
+            t, v, c = tone(folder, vdd, amp)
+            out[tag] = fit.tone_figures(t, v, c)
+        return out
+
+    found, residual = fit.coupling(transistor, simulate)
+    params["pga"].update(found)
+    write_cards(folder, params, vdd)
+    return found, residual
+
+
+def model_thd(folder, vdd, amp):
+    """The model at the THD row's condition: baseline found as bench/thd.sp finds it, then the record."""
+    def drift(doff):
+        t, v, c = tone(folder, vdd, amp, doff, periods=7.125, step=PERIOD / 256)
+        means = [np.mean(v[(t >= a) & (t < a + PERIOD)]) for a in (0.425e-3, 1.225e-3)]
+        return (means[1] - means[0]) / 4
+
+    d0, d1 = 0.0, -0.016
+    r0, r1 = drift(d0), drift(d1)
+    for _ in range(2):
+        d0, d1, r0 = d1, d1 - r1 * (d1 - d0) / (r1 - r0), r1
+        r1 = drift(d1)
+    dnext = d1 - r1 * (d1 - d0) / (r1 - r0)
+    t, v, c = tone(folder, vdd, amp, dnext, periods=10.125, step=PERIOD / 4096)
+    figures = thd.figures(t, v, 5e3, 4, 6)
+    late = t >= 1.225e-3
+    figures["baseline_mv"] = float(np.mean(v[late] - c[late]) * 1e3)
+    return figures
+
+
+def run(argv=None):
+    folder = records.run_dir()
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise records.RecordError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise records.RecordError("SIGNOFF_VDD is not set")
+    if not OSDI.is_file():
+        raise records.RecordError(f"{OSDI}: compiled model is missing (make model)")
+    shutil.copy(OSDI, Path(folder) / "sulwick.osdi")
+
+    logs = run_blocks(folder, header, netlist)
+    fig = {name: fit.read_figures(logs[name], wanted) for name, wanted in fit.RUN_FIGURES.items()}
+
+    params = {"envdet": fit.envdet(fig["envdet_tran"]), "comparator": fit.comparator(fig["comparator_dc"]),
+              "pga": {**fit.gains(fig["pga_ac"]), **fit.rails(fig["pga_hd"])}}
+    recoveries = []
+    for side in ("hi", "lo"):
+        rec = records.read(Path(folder) / f"dcpath_{side}.txt", ["v(out)", "v(vcm)"])
+        recoveries.append((np.array(rec["scale"]), np.array(rec["v(out)"]) - np.array(rec["v(vcm)"])))
+    dc, dc_rms = fit.dcpath(recoveries, fit.NF * fit.CUNIT, 60e-6)
+    params["pga"].update(dc)
+
+    transistor, amplitudes = {}, {}
+    for tag in ("lo", "hi"):
+        rec = records.read(Path(folder) / f"hd_{tag}.txt", ["v(out)", "v(vcm)"])
+        transistor[tag] = fit.tone_figures(rec["scale"], rec["v(out)"], rec["v(vcm)"])
+        amplitudes[tag] = fig["pga_hd"][f"vin_{tag}_pk_v"]
+    found, residual = fit_coupling(folder, params, vdd, transistor, amplitudes)
+
+    # the transistors' THD at the row's condition, and the model's
+    thd_params = records.read_params(Path(folder) / "thd.par")
+    full = {}
+    for name in ("thd_full.txt",):
+        rec = records.read(Path(folder) / name, ["v(out)"])
+        full = thd.figures(rec["scale"], rec["v(out)"], *records.need(thd_params, folder / "thd.par",
+                                                                      "f0", "periods", "settle_periods"))
+    vin = fit.read_figures(logs["thd"], ["vin_pk_v"])["vin_pk_v"]
+    model = model_thd(folder, vdd, vin)
+
+    report = [f"run {name}: {logs[name]}" for name in fit.RUN_FIGURES]
+    report += [f"{block}: " + " ".join(f"{key}={value:.6g}" for key, value in sorted(values.items()))
+               for block, values in params.items()]
+    (Path(folder) / "fit.txt").write_text("\n".join(report) + "\n")
+    return {
+        "thd_dbc": full["thd_dbc"],
+        "model_thd_dbc": model["thd_dbc"],
+        "model_hd2_dbc": model["hd2_dbc"],
+        "model_hd3_dbc": model["hd3_dbc"],
+        "model_baseline_mv": model["baseline_mv"],
+        "model_out_pp_v": model["fund_pp_v"],
+        "delta_db": abs(model["thd_dbc"] - full["thd_dbc"]),
+        "dcpath_fit_rms": dc_rms,
+        "tone_fit_rms_db": float(np.sqrt(np.mean(residual ** 2))),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(records.main_wrapper(run, sys.argv[1:]))
