@@ -1,5 +1,3 @@
-# Sulwick pga_core layout; writes build/layout/pga_core.gds, opamp.gds and the .mag files.
-
 namespace path ::tcl::mathop
 set outdir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $outdir
@@ -8,8 +6,8 @@ cd $outdir
 snap internal
 drc off
 
-# ---------------------------------------------------------------- drawing primitives
-# Coordinates are microns; Magic's internal unit here is 5 nm.
+# ---------------------------------------------------------------- DRAWING PRIMITIVES
+# Coordinates in microns. Magic's internal unit is 5 nm here.
 
 proc u {v} { return [expr {int(round($v * 200.0))}] }
 
@@ -73,10 +71,10 @@ proc pin {name layer x y} {
     port make
 }
 
-# ---------------------------------------------------------------- generated devices
-# mos places a kit transistor with its guard ring centred on (cx, cy). The ring's
-# centre line lies nf*(l+0.29)/2 + 0.57 from the centre sideways and w/2 + 0.785
-# (nfet) or w/2 + 0.83 (pfet) up and down, so rings of neighbours can share a side.
+# ---------------------------------------------------------------- GENERATED DEVICES
+# a kit transistor with its guard ring centred on (cx, cy). The ring's centre line lies
+# nf*(l+0.29)/2 + 0.57 out sideways and w/2 + 0.785 (nfet) or w/2 + 0.83 (pfet) up and
+# down, so rings of neighbours can share a side.
 
 proc mos {name dev w l nf cx cy {rings {viagb 100 viagt 100}}} {
     set p [+ $l 0.29]
@@ -88,8 +86,8 @@ proc mos {name dev w l nf cx cy {rings {viagb 100 viagt 100}}} {
     select clear
     set ::D($name) [list $cx $cy $w $l $nf $p $hx $hy $pch]
 }
-# a row of transistors from x0 to the right, rings 0.6 apart (abutted rings of
-# unequal height make overlapping contacts that Magic refuses)
+# A row of transistors from x0 to the right, rings 0.6 apart. Abutted rings of unequal
+# height make overlapping contacts that Magic refuses.
 proc row {x0 y items {rings {viagb 100 viagt 100}}} {
     set x $x0
     foreach it $items {
@@ -149,9 +147,8 @@ proc gv {name side j} { via1 [fx $name $j] [gy $name $side] h }
 proc sv {name i y} { via1 [sx $name $i] $y v }
 proc rv {name side x} { via1 $x [ry $name $side] h }
 
-# a transistor turned a quarter clockwise about its centre (cx, cy): stripe 0 on top,
-# the gate contacts (t and b) on the right and left. Its ring's half sizes are stored
-# turned too, so rx and ry serve it; sy, fy and gx replace sx, fx and gy.
+# a transistor turned a quarter clockwise about (cx, cy), stripe 0 on top, gate contacts
+# t and b on the right and left; rx and ry serve it, sy, fy and gx replace sx, fx and gy
 proc rmos {name dev w l nf cx cy {rings {viagb 100 viagt 100}}} {
     mos $name $dev $w $l $nf $cx $cy $rings
     select cell $name
@@ -179,11 +176,10 @@ proc gx {name side} {
     return [expr {$side eq "r" ? $cx + $d : $cx - $d}]
 }
 
-# a hand-drawn row of nMOS on one diffusion, from x0 rightwards on the centre line yc,
-# for devices that share a diffusion. Items: {d LEN W} a contacted stripe; {d LEN W1 W2
-# SPLIT} one whose height steps from W1 to W2 at SPLIT; {g L W SIDE AT OFF} a gate with
-# its contact on side t or b, OFF past the diffusion, at its middle (AT c) or 0.5 from
-# its right end (AT r). ::C(NAME,i) holds item i's x (stripe) or contact (gate).
+# nMOS that share one diffusion, from x0 rightwards on the centre line yc. Items:
+# {d LEN W} a contacted stripe, {d LEN W1 W2 SPLIT} one that steps from W1 to W2 at SPLIT,
+# {g L W SIDE AT OFF} a gate contacted on side t or b, OFF past the diffusion, at its
+# middle (AT c) or 0.5 from its right end (AT r). ::C(NAME,i) holds item i's x or contact.
 proc chain {name x0 yc items} {
     set x $x0
     set i 0
@@ -223,20 +219,18 @@ proc chain {name x0 yc items} {
     set ::C($name,end) $x
 }
 
-# a MiM capacitor whose plate (capm) has its lower left corner at (x, y); the bottom
-# plate (metal3) reaches 0.2 past it and 1.66 on the right, where the generator puts a
-# via3 strip up to a metal4 tab of the bottom plate
+# a MiM capacitor, capm's lower left corner at (x, y); the metal3 bottom plate reaches
+# 0.2 past it, and 1.66 on the right for the generator's via3 strip to a metal4 tab
 proc mim {name w x y} {
     box values [u [- $x 0.2]] [u [- $y 0.2]] [u [- $x 0.2]] [u [- $y 0.2]]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
     select clear
 }
 
-# ---------------------------------------------------------------- op-amp
-# Tiers from the bottom: Miller capacitor with the second stage (M6, M6R) beside it,
-# follower and Rz, mirror load, input pair in its own well (on tail), pMOS sources.
-# Metal2 runs along the rows, metal3 between them. Pins sit on the left edge, inn on
-# the right (towards the bank).
+# ---------------------------------------------------------------- OP-AMP
+# Tiers from the bottom: Miller capacitor and second stage, follower and Rz, mirror
+# load, input pair, pMOS sources. Metal2 along the rows, metal3 between them. Pins on
+# the left edge, inn on the right towards the bank.
 
 proc opamp {} {
     load opamp
@@ -254,7 +248,7 @@ proc opamp {} {
         {MZR nfet_01v8_lvt 4 1 1}}
 
     # mirror load M3 (a) and M4 (b) as a b b a with dummies (row A), 4/8 units turned
-    # a quarter so that the row of six fits the pair's width: drains on top, vss below
+    # a quarter so that the row of six fits the pair's width
     set ya 36.6
     set x 3.785
     foreach n {MLD1 MLA1 MLB1 MLB2 MLA2 MLD2} {
@@ -323,7 +317,7 @@ proc opamp {} {
     gv MPD2 b 0; rv MPD2 b [fx MPD2 0]
     vw m2 [ry MPD2 b] $ytl [fx MPD2 0] 0.26
 
-    # ---- mirror load row: vss along the lower stripes, nd above the row, n1 on the b drains
+    # ---- mirror load row
     set yvs [sy MLD1 1]
     set yml [sy MLD1 0]
     set ygn [+ [ry MLD1 t] 0.9]
@@ -350,7 +344,7 @@ proc opamp {} {
     via1 [dv MLB1 cx] $yml; via1 [dv MLB2 cx] $yml
     hw m2 [dv MLB1 cx] 24.0 $yml 0.32
 
-    # ---- M6: sources vss, drain o2 into Cc's bottom plate, gates n1; M6R the nr diode
+    # ---- M6 and the nr diode M6R
     set yv0 0.3
     sv M6 0 10.6; sv M6 2 10.6
     sv M6R 0 2.5
@@ -410,9 +404,9 @@ proc opamp {} {
     }
 
     # ---- metal3 between the rows
-    # o2: M7 drains, MF gates, into Cc's bottom plate (M6 joins it there); it passes the pair
-    # row over the dummy, since o2 over M1's gate closes a loop that the loop-gain
-    # bench does not break (0.65 fF there cost 4.5 dB of its loop gain at 100 Hz)
+    # o2, into Cc's bottom plate. It passes the pair row over the dummy, since o2 over M1's
+    # gate closes a loop that the loop-gain bench does not break (0.65 fF there cost 4.5 dB
+    # of its loop gain at 100 Hz).
     set x [sx M7 1]
     vw m3 20.0 $yd $x 0.4
     foreach y [list $yd [gy MF t]] { via2 $x $y }
@@ -464,12 +458,11 @@ proc opamp {} {
     save opamp
 }
 
-# ---------------------------------------------------------------- capacitor bank
-# 15 x 7 units of 5.5 x 5.5 um inside a ring of dummies (17 x 9 in all). Column c runs
-# -8..8 and row g -4..4 from the bank's centre (bx, by). Group A (vdet) 85, B (nb) 15
-# and F (fb) 2 units; the three spare core places are dummies too. B and F are point
-# symmetric about the centre and the spares sum to zero, so the centroids of A, B and F
-# all fall on the centre.
+# ---------------------------------------------------------------- CAPACITOR BANK
+# 15 x 7 units of 5.5 x 5.5 um inside a ring of dummies, column c -8..8 and row g -4..4
+# from the centre (bx, by). A (vdet) 85, B (nb) 15 and F (fb) 2 units, the three spares
+# dummies too. B and F are point symmetric and the spares sum to zero, so the centroids
+# of A, B and F all fall on the centre.
 set ::pitch_x 8.56
 set ::pitch_y 7.1
 set ::spare {{-7 3} {7 0} {0 -3}}
@@ -555,10 +548,8 @@ proc bank {} {
     r m3 [- $::bus_x0 0.3] [+ $y 2.25] $x [+ $y 3.25]
 }
 
-# ---------------------------------------------------------------- range switches
-# Transmission gates nb-vdet (range) and nb-fb (range_b) with the range inverter, in one
-# row under the buses: sources and drains go up to the buses in metal2, gates down to
-# the range (metal1) and range_b (metal2) lines. Gate contacts only at the bottom.
+# ---------------------------------------------------------------- RANGE SWITCHES
+# transmission gates nb-vdet and nb-fb with the range inverter, in one row under the buses
 proc switches {x0 y} {
     set rings {viagb 0 viagt 100}
     set x [row $x0 $y {{MIRN nfet_01v8 0.42 0.15 1} {MT1N nfet_01v8 2 0.15 1}
@@ -611,7 +602,7 @@ proc switches {x0 y} {
     set ::sw_range [list [- $x0 1.8] $yr]
 }
 
-# ---------------------------------------------------------------- tap rings and drops
+# ---------------------------------------------------------------- TAP RINGS AND DROPS
 # a substrate or well tap ring on the centre line x1 y1 x2 y2 (type n or p), metal1 on top
 proc tapring {type x1 y1 x2 y2} {
     set d [expr {$type eq "n" ? "nsd" : "psd"}]
@@ -654,13 +645,10 @@ proc padfill {name side} {
     }
 }
 
-# ---------------------------------------------------------------- DC path
-# One deep n-well holds two isolated p-wells split by an n-well strip: pocket A on vcm
-# (MSC, MSA and MEA on one diffusion, then MRA) and pocket B on fb (MEB, then MRB). The
-# pMOS stacks MIA and MIB share a vdd well on the left with the settle inverter's pMOS.
-# Metal4 lines above it (one per net) reach it with metal3 drops; sn comes up from the
-# bank's upper bar in metal5 and drops to its stripe from below, while the settle lines
-# leave MSA and MSC's gate contacts upwards.
+# ---------------------------------------------------------------- DC PATH
+# One deep n-well holds two isolated p-wells split by an n-well strip, pocket A on vcm and
+# pocket B on fb. Metal4 lines above reach it with metal3 drops, sn comes up from the
+# bank in metal5.
 proc dc_path {} {
     global ch
     # pMOS current sources on isnk_amp, four in series each
@@ -703,9 +691,9 @@ proc dc_path {} {
     tapring n [+ $dx0 0.5] [+ $dy0 0.5] [- $dx1 0.5] [- $dy1 0.5]
     via1 [+ $dx0 0.5] $ch(vdd) v
 
-    # pocket A: MSC, MSA and MEA on one diffusion (vcm, ms, sn, pm). MSA and MEA share
-    # the sn stripe, which steps from MSA's 0.42 to MEA's 0.6 away from both gates.
-    # MSA and MSC's gate contacts sit 0.39 up, clear of the stripes for their vias.
+    # pocket A: MSC, MSA and MEA on one diffusion (vcm, ms, sn, pm). The sn stripe steps
+    # from MSA's 0.42 to MEA's 0.6 away from both gates. MSA and MSC's gate contacts sit
+    # 0.39 up, clear of the stripes for their vias.
     set yc 85.0
     chain A 55.625 $yc {{d 0.29 0.42} {g 0.15 0.42 t c 0.39} {d 0.45 0.42}
         {g 0.15 0.42 t c 0.39} {d 0.5 0.42 0.6 0.2} {g 20 0.6 t r 0.275} {d 0.29 0.6}}
@@ -786,10 +774,9 @@ proc dc_path {} {
     hw m4 $ch(vcm_x) [sx MRA 0] $ch(vcm) 0.4
 }
 
-# ---------------------------------------------------------------- settle switch
-# MSB in the substrate left of the deep n-well, between ms and fb, with the settle
-# inverter beside it; the inverter's pMOS sits in the stacks' vdd well. vss comes from
-# the bank's dummy ring below.
+# ---------------------------------------------------------------- SETTLE SWITCH
+# MSB between ms and fb, left of the deep n-well, with the settle inverter beside it;
+# vss comes from the bank's dummy ring below
 proc settle_switch {} {
     global ch
     mos MSB nfet_01v8 2 0.15 1 50.3 83.0
@@ -809,8 +796,7 @@ proc settle_switch {} {
     via2 [fx MSB 0] [gy MSB t]
     vw m3 [gy MSB t] $ch(s_y) [fx MSB 0] 0.4
     via2 [fx MSB 0] $ch(s_y)
-    # inverter: sources to vss below and vdd above, drains joined in metal3 (settle_b),
-    # gates joined in metal3 (settle) from contacts drawn out to the left in metal1
+    # inverter, its output settle_b and input settle joined in metal3
     set yv 80.5
     sv MISN 0 [dv MISN cy]
     vw m2 $yv [dv MISN cy] [sx MISN 0] 0.26
@@ -844,7 +830,7 @@ proc settle_switch {} {
     hw m2 -5.5 $xg $ch(s_pin) 0.32
 }
 
-# ---------------------------------------------------------------- top cell
+# ---------------------------------------------------------------- TOP CELL
 proc pga_core {} {
     load pga_core
     box values 0 0 0 0
@@ -903,7 +889,7 @@ proc pga_core {} {
         hw m2 -5.5 0.3 $y 0.32
     }
 
-    # lines over the DC path (metal4), its feeds up the left edge, the settle lines
+    # DC path, its feeds and the settle switch
     global ch
     array set ch {fb 101.0 gb 102.0 vcm 103.0 isnk 87.6 vdd 98.9 vcm_x -5.0 isnk_x -2.0
         vdd_x -3.0 s_y 87.1 sb_y 86.4 s_pin 78.0}
@@ -933,7 +919,7 @@ proc pga_core {} {
     save pga_core
 }
 
-# ---------------------------------------------------------------- build
+# ---------------------------------------------------------------- BUILD
 opamp
 pga_core
 writeall force

@@ -1,4 +1,3 @@
-# Renders a GDS to a PNG with the kit's layer colours: klayout -zz -r render_png.py -rd gds=IN -rd png=OUT
 import os
 import pya
 
@@ -15,7 +14,7 @@ view.load_layout(gds, True)
 if os.path.exists(lyp):
     view.load_layer_props(lyp)
 view.max_hier()
-# frame the top cell with a small margin and keep its aspect ratio
+# top cell with a 2 um margin, aspect kept
 box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
 height = max(1, int(round(width * box.height() / box.width())))
 view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
