@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic overload model_thd
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc pga_hd dcpath
 
-.PHONY: all deps netlists model demo test check crossings spans spots mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists model demo test check crossings spans spots sweeps mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists model
 
@@ -76,6 +76,16 @@ spots: deps netlists layout
 	  xargs -P 4 -L 1 sh -c 'signoff sim bench/spots.toml $$0 --corner $$1 --samples 0 -j 1 \
 	    --out build/spots/$$0.$$1 > build/spots/$$0.$$1.log 2>&1; status=$$?; \
 	    grep -E "^(decode|row)" build/spots/$$0.$$1.log; exit $$status'
+
+# The model's long records at each corner (sulwick/sweep.py), outside CI: each corner's fit by the model_thd
+# bench, then the amplitude sweep, the pattern after 1 s of traffic, and recovery against overload.
+# Results: build/sweeps/records/sweep.csv and two plots in doc/plots/, recorded in doc/model-records.md.
+sweeps: deps netlists layout model
+	@mkdir -p build/sweeps
+	@for c in tt ss_cold ss_hot ff_hot; do echo $$c; done | \
+	  xargs -P 4 -I{} sh -c 'signoff sim $(CONFIG) model_thd --corner {} --samples 0 -j 1 \
+	    --out build/sweeps/fit.{} > build/sweeps/fit.{}.log 2>&1; tail -n 2 build/sweeps/fit.{}.log'
+	$(PYTHON) -m sulwick.sweep build/sweeps --out build/sweeps/records --plots doc/plots
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 * Sulwick comparator_dc: the hysteresis comparator alone
 
 * A ramp reads the trip points late: 0.1 mV/us adds about 1.7 mV to the static hysteresis at tt,
-* 0.01 mV/us about 0.4 mV (static 7.5 mV, from DC sweeps run once by hand).
+* 0.01 mV/us about 0.4 mV (static 9.0 mV at tt from DC sweeps).
 .param v1=0.40 v2=0.44 td=10u tr=4m tf=4m pw=1n per=10m
 
 xdut vdd 0 vin vth isnk_cmp dout comparator

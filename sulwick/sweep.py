@@ -100,6 +100,7 @@ def run(argv=None):
     parser.add_argument("fits", type=Path, help="folder holding one model_thd run folder a corner")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--plots", type=Path, help="folder for amplitude_sweep.png and overload_recovery.png")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     jobs = []
@@ -118,7 +119,54 @@ def run(argv=None):
         writer = csv.DictWriter(handle, fieldnames=keys, restval="")
         writer.writeheader()
         writer.writerows(rows)
-    return {"records": len(rows), "errors_total": sum(row["errors"] for row in rows)}
+    if args.plots:
+        plot(rows, args.plots)
+    amplitude = [row for row in rows if row["record"] == "amplitude"]
+    return {"records": len(rows), "amplitude_runs": len(amplitude),
+            "amplitude_runs_with_errors": sum(1 for row in amplitude if row["errors"] > 0)}
+
+
+def plot(rows, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.5), dpi=100, sharey=True)
+    for axis, range_db in zip(axes, (34, 14)):
+        for corner in CORNERS:
+            pick = [row for row in rows if row["record"] == "amplitude" and row["range_db"] == range_db
+                    and row["corner"] == corner]
+            amp = [row["amp_mv"] for row in pick]
+            worst = [min(row["margin_one_mv"], row["margin_zero_mv"]) for row in pick]
+            axis.plot(amp, worst, marker=".", label=corner)
+        axis.axhline(13.7, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_title(f"{range_db} dB range")
+        axis.set_xlabel("carrier at the gate (mV peak)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("smaller margin from vth (mV)")
+    axes[0].set_ylim(-50, 100)
+    axes[1].legend(fontsize=8)
+    figure.suptitle("Decode margin against amplitude, model fitted at each corner", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(folder / "amplitude_sweep.png")
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for range_db in (34, 14):
+        for corner in CORNERS:
+            pick = [row for row in rows if row["record"] == "overload" and row["range_db"] == range_db
+                    and row["corner"] == corner and row["recovery_us"] != ""]
+            axis.plot([row["amp_mv"] for row in pick], [row["recovery_us"] / 1e3 for row in pick], marker=".",
+                      linestyle="-" if range_db == 34 else ":", label=f"{range_db} dB {corner}")
+    axis.set_xlabel("burst at the gate, 300 us (mV peak)")
+    axis.set_ylabel(f"out within {RECOVERED_V * 1e3:g} mV of vcm (ms)")
+    axis.set_title("Recovery after overload, model fitted at each corner", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(folder / "overload_recovery.png")
+    plt.close(figure)
 
 
 if __name__ == "__main__":

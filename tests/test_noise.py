@@ -93,7 +93,7 @@ def test_points_a_decade(per_decade, fails):
 
 @pytest.mark.parametrize("gap", [(1e3, 2e3), (150.0, 260.0), (35e3, 60e3)])
 def test_one_wide_step_in_the_band_fails(gap):
-    # a fine grid with one step of 1.7 to 2 in it: inside the band or across either edge
+    # a fine grid with steps of 1.7 to 2.1 in it: inside the band or across either edge
     f = np.concatenate([F[F <= gap[0]], F[F >= gap[1]]])
     with pytest.raises(records.RecordError, match="points a decade"):
         noise.integrate(f, white(f), F, G * np.ones_like(F))

@@ -145,7 +145,7 @@ def test_curved_drift_is_removed():
 
 
 def test_fast_settling_tail_fails_rather_than_detrended():
-    # 65 mV tail with tau 11.6 ms: the period means move by about 3.6 mV
+    # 65 mV tail with tau 11.6 ms: the period means move by about 2.5 mV
     t, v = record(0.2, {2: -70, 3: -80}, extra=lambda t: 65e-3 * (1 - np.exp(-(t + 2e-3) / 11.6e-3)))
     with pytest.raises(records.RecordError, match="still settles"):
         figures(t, v)
