@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic overload model_thd
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc pga_hd dcpath
 
-.PHONY: all deps netlists model demo test check crossings spans spots sweeps mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists model demo test check crossings spans spots sweeps plots mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists model
 
@@ -86,6 +86,16 @@ sweeps: deps netlists layout model
 	  xargs -P 4 -I{} sh -c 'signoff sim $(CONFIG) model_thd --corner {} --samples 0 -j 1 \
 	    --out build/sweeps/fit.{} > build/sweeps/fit.{}.log 2>&1; tail -n 2 build/sweeps/fit.{}.log'
 	$(PYTHON) -m sulwick.sweep build/sweeps --out build/sweeps/records --plots doc/plots
+
+# Datasheet curves at typical into doc/plots/ by sulwick/plots.py; decode_tt.png comes from make demo.
+# One run folder a bench under build/plots/, three ngspice runs at once. plot_loop is in bench/plots.toml.
+PLOT_RUNS := signoff/sulwick.toml:thd signoff/sulwick.toml:noise signoff/sulwick.toml:overload bench/plots.toml:plot_loop
+plots: deps netlists layout
+	@mkdir -p build/plots
+	@for run in $(PLOT_RUNS); do echo "$${run%%:*} $${run#*:}"; done | \
+	  xargs -P 3 -L 1 sh -c 'signoff sim $$0 $$1 --corner tt --samples 0 --out build/plots/$$1 \
+	    > build/plots/$$1.log 2>&1 || { cat build/plots/$$1.log; exit 1; }; head -n 1 build/plots/$$1.log'
+	$(PYTHON) -m sulwick.plots --runs build/plots --out doc/plots --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "sulwick.osdi"
 TONE_DECK = ROOT / "model" / "pga_tone.sp"
 PERIOD = 1 / fit.TONE_HZ
+# the model's baseline search: secant steps on the drift a period, up to this many or this small
+SECANT_STEPS = 10
+SECANT_DRIFT = 5e-6
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -92,7 +95,7 @@ def fit_coupling(folder, params, vdd, transistor, amplitudes):
 
 
 def model_thd(folder, vdd, amp):
-    """The model at the THD row's condition: baseline found as bench/thd.sp finds it, then the record."""
+    """The model at the THD row's condition: baseline found by secant steps as in bench/thd.sp, then the record."""
     def drift(doff):
         t, v, c = tone(folder, vdd, amp, doff, periods=7.125, step=PERIOD / 256)
         means = [np.mean(v[(t >= a) & (t < a + PERIOD)]) for a in (0.425e-3, 1.225e-3)]
@@ -100,10 +103,12 @@ def model_thd(folder, vdd, amp):
 
     d0, d1 = 0.0, -0.016
     r0, r1 = drift(d0), drift(d1)
-    for _ in range(2):
+    for _ in range(SECANT_STEPS):
+        if abs(r1) < SECANT_DRIFT or r1 == r0:
+            break
         d0, d1, r0 = d1, d1 - r1 * (d1 - d0) / (r1 - r0), r1
         r1 = drift(d1)
-    dnext = d1 - r1 * (d1 - d0) / (r1 - r0)
+    dnext = d1
     t, v, c = tone(folder, vdd, amp, dnext, periods=10.125, step=PERIOD / 4096)
     figures = thd.figures(t, v, 5e3, 4, 6)
     late = t >= 1.225e-3
