@@ -88,21 +88,20 @@ C {capa.sym} 2540 70 0 0 {name=Cw_gd m=1 value=3f footprint=1206 device="wire-lo
 C {lab_pin.sym} 2540 120 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -60 0 0 {name=M_D W=60 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2850 -60 0 1 {name=l21 lab=vss}
-C {lab_wire.sym} 2720 100 0 0 {name=l22 sig_type=std_logic lab=vdet}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 250 0 0 {name=C_DET model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_generic_m1.sym} 3150 60 0 0 {name=R_SDET W=1 L=2 model=res_generic_m1 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 100 440 0 0 {name=R_DL W=0.35 L=111 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 40 440 0 0 {name=l23 lab=vss}
-C {lab_wire.sym} 250 500 0 0 {name=l24 sig_type=std_logic lab=sdl}
+C {lab_pin.sym} 40 440 0 0 {name=l22 lab=vss}
+C {lab_wire.sym} 250 500 0 0 {name=l23 sig_type=std_logic lab=sdl}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 530 0 0 {name=C_DL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M_I1P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 540 0 0 {name=M_I1N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=M_I2P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 540 0 0 {name=M_I2N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 350 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 920 350 0 0 {name=l26 lab=vdd}
-C {lab_wire.sym} 760 470 0 0 {name=l27 sig_type=std_logic lab=sdb}
-C {lab_wire.sym} 1450 240 0 0 {name=l28 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 620 350 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 920 350 0 0 {name=l25 lab=vdd}
+C {lab_wire.sym} 760 470 0 0 {name=l26 sig_type=std_logic lab=sdb}
+C {lab_wire.sym} 1450 240 0 0 {name=l27 sig_type=std_logic lab=sd}
 N -600 -640 2720 -640 {}
 N -600 640 2720 640 {}
 N -600 -440 2320 -440 {}
