@@ -127,6 +127,11 @@ layout:
 	magic -dnull -noconsole -rcfile $${PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_core.tcl </dev/null
 	@test -s build/layout/pga_core.gds || { echo "magic wrote no build/layout/pga_core.gds" >&2; exit 1; }
 
+# Pictures of the xschem leaves into doc/schematics/ (xschem's SVG export drawn by Pillow).
+.PHONY: schematics-png
+schematics-png: deps
+	$(PYTHON) xschem/export_png.py doc/schematics
+
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/layout/pga_core.gds -rd png=doc/plots/pga_core_layout.png
 
