@@ -1,4 +1,4 @@
-* Sulwick pga_hd: PGA harmonics at 0.2 and 0.6 Vpp out, 5 kHz, 14 dB range, baseline at vcm; rails in 34 dB
+* Sulwick pga_hd: PGA harmonics and the DC path's middle node and gate at 0.2 and 0.6 Vpp out, 5 kHz, 14 dB; rails in 34 dB
 .param amp=0 sset=1 rng=1
 .include pga_alone.inc
 vrange range_src 0 {vdd*rng}
@@ -8,7 +8,7 @@ rdet sig vdet 36k
 cdet vdet 0 2p
 
 .control
-save v(out) v(vcm)
+save v(out) v(vcm) v(xpga.pm) v(xpga.gb)
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-6 vntol=1e-9
@@ -40,11 +40,11 @@ echo "vin_hi_pk_v = $a_hi"
 alterparam amp = $a_lo
 reset
 tran 48.828125n 1.225m 0 48.828125n
-wrdata hd_lo.txt v(out) v(vcm)
+wrdata hd_lo.txt v(out) v(vcm) v(xpga.pm) v(xpga.gb)
 alterparam amp = $a_hi
 reset
 tran 48.828125n 1.225m 0 48.828125n
-wrdata hd_hi.txt v(out) v(vcm)
+wrdata hd_hi.txt v(out) v(vcm) v(xpga.pm) v(xpga.gb)
 echo "f0=5000 periods=4 settle_periods=2 vin_lo=$a_lo vin_hi=$a_hi" > pga_hd.par
 .endc
 .end

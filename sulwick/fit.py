@@ -214,14 +214,14 @@ def tone_figures(t, v, vcm, f0=TONE_HZ, periods=4, settle_periods=2):
         raise records.RecordError("tone record has no fundamental")
     drift = float(np.polyfit(np.arange(len(means)), means, 1)[0])
     return {"hd2_db": 20 * math.log10(amplitudes[1] / a1), "hd3_db": 20 * math.log10(amplitudes[2] / a1),
-            "drift_v": drift, "pp_v": 2 * a1}
+            "drift_v": drift, "pp_v": 2 * a1, "baseline_v": float(np.mean(means))}
 
 
 def coupling(targets, simulate, start=(-14.5, -14.5, 0.02)):
     """cpv, cpf and kgate whose model tone runs match the transistors' HD2, HD3 and drift at each amplitude.
 
     targets: {tag: tone_figures}; simulate(cpv, cpf, kgate) returns {tag: tone_figures} of the model.
-    HD3 weighs a quarter: the model's HD3 stays 10 dB under the transistors' at 0.2 Vpp.
+    HD3 weighs a quarter: the model's HD3 stays some 10 dB under the transistors' at 0.2 Vpp.
     """
     def residual(p):
         model = simulate(10 ** p[0], 10 ** p[1], p[2])
@@ -234,8 +234,8 @@ def coupling(targets, simulate, start=(-14.5, -14.5, 0.02)):
 
     solution = optimize.least_squares(residual, start, bounds=([-16, -16, 0], [-12.5, -12.5, 0.5]),
                                       diff_step=0.02, max_nfev=40)
-    return {"cpv": float(10 ** solution.x[0]), "cpf": float(10 ** solution.x[1]),
-            "kgate": float(solution.x[2])}, solution.fun
+    found = {"cpv": float(10 ** solution.x[0]), "cpf": float(10 ** solution.x[1]), "kgate": float(solution.x[2])}
+    return found, float(np.sqrt(np.mean(solution.fun ** 2)))
 
 
 # CARDS

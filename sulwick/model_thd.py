@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from sulwick import fit, records, thd
 
@@ -14,9 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "sulwick.osdi"
 TONE_DECK = ROOT / "model" / "pga_tone.sp"
 PERIOD = 1 / fit.TONE_HZ
-# the model's baseline search: secant steps on the drift a period, up to this many or this small
-SECANT_STEPS = 10
-SECANT_DRIFT = 5e-6
+# settle offsets of the model's baseline search: out from +150 mV to -400 mV about vcm
+BASELINE_GRID = (0.03, 0.0, -0.02, -0.04, -0.06, -0.08)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -82,35 +82,40 @@ def fit_coupling(folder, params, vdd, transistor, amplitudes):
     def simulate(cpv, cpf, kgate):
         params["pga"].update(cpv=cpv, cpf=cpf, kgate=kgate)
         write_cards(folder, params, vdd)
-        out = {}
-        for tag, amp in amplitudes.items():
-            t, v, c = tone(folder, vdd, amp)
-            out[tag] = fit.tone_figures(t, v, c)
-        return out
+        return {tag: fit.tone_figures(*tone(folder, vdd, amp)) for tag, amp in amplitudes.items()}
 
-    found, residual = fit.coupling(transistor, simulate)
+    found, rms = fit.coupling(transistor, simulate)
     params["pga"].update(found)
     write_cards(folder, params, vdd)
-    return found, residual
+    return found, rms
 
 
-def model_thd(folder, vdd, amp):
-    """The model at the THD row's condition: baseline found by secant steps as in bench/thd.sp, then the record."""
+def steady_tone(folder, vdd, amp, step):
+    """The model's tone record at the baseline where the period means stop moving."""
     def drift(doff):
         t, v, c = tone(folder, vdd, amp, doff, periods=7.125, step=PERIOD / 256)
         means = [np.mean(v[(t >= a) & (t < a + PERIOD)]) for a in (0.425e-3, 1.225e-3)]
         return (means[1] - means[0]) / 4
 
-    d0, d1 = 0.0, -0.016
-    r0, r1 = drift(d0), drift(d1)
-    for _ in range(SECANT_STEPS):
-        if abs(r1) < SECANT_DRIFT or r1 == r0:
+    # offsets of the settle pulse (out sits 5 doff away): the first change of sign, then Brent's method
+    grid = list(BASELINE_GRID)
+    drifts = [drift(grid[0])]
+    for k in range(1, len(grid)):
+        drifts.append(drift(grid[k]))
+        if drifts[k - 1] * drifts[k] <= 0:
             break
-        d0, d1, r0 = d1, d1 - r1 * (d1 - d0) / (r1 - r0), r1
-        r1 = drift(d1)
-    dnext = d1
-    t, v, c = tone(folder, vdd, amp, dnext, periods=10.125, step=PERIOD / 4096)
-    figures = thd.figures(t, v, 5e3, 4, 6)
+    else:
+        raise records.RecordError("model baseline not found: the drift keeps its sign from doff "
+                                  f"{grid[0]:g} to {grid[-1]:g} ({drifts[0]:.3g} to {drifts[-1]:.3g} V a period)")
+    d1 = optimize.brentq(drift, grid[k - 1], grid[k], xtol=1e-6, maxiter=40)
+    t, v, c = tone(folder, vdd, amp, d1, periods=10.125, step=step)
+    return t, v, c
+
+
+def model_thd(folder, vdd, amp):
+    """The model at the THD row's condition."""
+    t, v, c = steady_tone(folder, vdd, amp, PERIOD / 4096)
+    figures = thd.figures(t, v, fit.TONE_HZ, 4, 6)
     late = t >= 1.225e-3
     figures["baseline_mv"] = float(np.mean(v[late] - c[late]) * 1e3)
     return figures
@@ -145,7 +150,7 @@ def run(argv=None):
         rec = records.read(Path(folder) / f"hd_{tag}.txt", ["v(out)", "v(vcm)"])
         transistor[tag] = fit.tone_figures(rec["scale"], rec["v(out)"], rec["v(vcm)"])
         amplitudes[tag] = fig["pga_hd"][f"vin_{tag}_pk_v"]
-    found, residual = fit_coupling(folder, params, vdd, transistor, amplitudes)
+    found, tone_rms = fit_coupling(folder, params, vdd, transistor, amplitudes)
 
     # the transistors' THD at the row's condition, and the model's
     thd_params = records.read_params(Path(folder) / "thd.par")
@@ -170,7 +175,7 @@ def run(argv=None):
         "model_out_pp_v": model["fund_pp_v"],
         "delta_db": abs(model["thd_dbc"] - full["thd_dbc"]),
         "dcpath_fit_rms": dc_rms,
-        "tone_fit_rms_db": float(np.sqrt(np.mean(residual ** 2))),
+        "tone_fit_rms_db": tone_rms,
     }
 
 

@@ -116,3 +116,20 @@ def test_read_figures(tmp_path):
     log.write_text("gain34_db = nan\n")
     with pytest.raises(records.RecordError):
         fit.read_figures(log, ["gain34_db"])
+
+
+def synthetic_tones(cpv, cpf, kgate):
+    # an invertible stand-in for the model's tone runs
+    return {"lo": {"hd2_db": -70 + 20 * math.log10(cpv / 3e-15), "hd3_db": -80 + 10 * kgate,
+                   "drift_v": -0.5e-3 * cpf / (cpv + cpf)},
+            "hi": {"hd2_db": -75 + 10 * math.log10(cpf / 3e-15), "hd3_db": -90 - 20 * kgate,
+                   "drift_v": -1.5e-3 * cpf / (cpv + cpf)}}
+
+
+def test_coupling_recovers_parameters():
+    truth = (4e-15, 2e-15, 0.1)
+    found, rms = fit.coupling(synthetic_tones(*truth), synthetic_tones)
+    assert found["cpv"] == pytest.approx(truth[0], rel=0.05)
+    assert found["cpf"] == pytest.approx(truth[1], rel=0.05)
+    assert found["kgate"] == pytest.approx(truth[2], abs=0.02)
+    assert rms < 0.1
