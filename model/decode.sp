@@ -30,6 +30,8 @@ ncmp out vth dout cmp_fit
 cload out 0 1p
 cdout dout 0 10f
 
+* pA currents in the DC path
+.option abstol=1e-15 gmin=1e-15
 .tran {tstep} {tstop} {tstart} {tstep}
 
 .control

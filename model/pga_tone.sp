@@ -24,7 +24,8 @@ cdout dout 0 10f
 
 .control
 save v(out) v(vcm)
-option reltol=1e-6 vntol=1e-9
+* pA currents in the DC path
+option reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15
 run
 set wr_singlescale
 set wr_vecnames

@@ -115,9 +115,10 @@ module sulwick_pga(vdet, vcm, range, settle, out);
         I(gb) <+ kgate * cgate * ddt(V(gb));
 
         // op-amp: integrator state in volts (1 pF node), dx/dt = wu (vcm - sn - x / a0),
-        // held within the rails as the second stage is, so that it does not wind up under overload
+        // held at the rails as the second stage is, so that it does not wind up under overload.
+        // The hold is zero inside the rails: a softer one distorts the swing near them.
         I(x) <+ 1e-12 * (ddt(V(x)) + wu * (V(sn, vcm) + V(x) / a0));
-        I(x) <+ 1e-12 * wu * 1e3 * (softplus(V(vcm) + V(x) - vhi, vknee) - softplus(vlo - V(vcm) - V(x), vknee));
+        I(x) <+ 1e-12 * wu * 1e4 / vknee * (pow(max(V(vcm) + V(x) - vhi, 0), 2) - pow(max(vlo - V(vcm) - V(x), 0), 2));
 
         // follower, soft rails
         vlin = V(vcm) + V(x);

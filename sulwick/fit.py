@@ -13,7 +13,7 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 CUNIT = 64e-15
 NF = 2
 TONE_HZ = 5e3
-VKNEE = 0.02
+VKNEE = 0.01
 VSHARP = 0.2e-3
 
 # fit runs and the figures that each must print
@@ -217,11 +217,18 @@ def tone_figures(t, v, vcm, f0=TONE_HZ, periods=4, settle_periods=2):
             "drift_v": drift, "pp_v": 2 * a1, "baseline_v": float(np.mean(means))}
 
 
-def coupling(targets, simulate, start=(-14.5, -14.5, 0.02)):
+# the drift weighs less than HD2: where the model cannot match both, HD2 sets the THD
+DRIFT_WEIGHT = 0.3
+COUPLING_STARTS = [(math.log10(total * (1 - share)), math.log10(total * share), 0.02)
+                   for total in (5e-15, 9e-15, 15e-15) for share in (0.3, 0.4, 0.5)]
+
+
+def coupling(targets, simulate, starts=COUPLING_STARTS):
     """cpv, cpf and kgate whose model tone runs match the transistors' HD2, HD3 and drift at each amplitude.
 
     targets: {tag: tone_figures}; simulate(cpv, cpf, kgate) returns {tag: tone_figures} of the model.
-    HD3 weighs a quarter: the model's HD3 stays some 10 dB under the transistors' at 0.2 Vpp.
+    Least squares from the best of a few start points: where cpv = cpf the drift has no slope to
+    follow. HD3 weighs a quarter: the model's HD3 stays some 10 dB under the transistors' at 0.2 Vpp.
     """
     def residual(p):
         model = simulate(10 ** p[0], 10 ** p[1], p[2])
@@ -229,9 +236,10 @@ def coupling(targets, simulate, start=(-14.5, -14.5, 0.02)):
         for tag, want in targets.items():
             got = model[tag]
             out += [got["hd2_db"] - want["hd2_db"], 0.25 * (got["hd3_db"] - want["hd3_db"]),
-                    (got["drift_v"] - want["drift_v"]) / (0.1 * abs(want["drift_v"]) + 20e-6)]
+                    DRIFT_WEIGHT * (got["drift_v"] - want["drift_v"]) / (0.1 * abs(want["drift_v"]) + 20e-6)]
         return np.array(out)
 
+    start = min(starts, key=lambda p: float(np.sum(residual(np.array(p)) ** 2)))
     solution = optimize.least_squares(residual, start, bounds=([-16, -16, 0], [-12.5, -12.5, 0.5]),
                                       diff_step=0.02, max_nfev=40)
     found = {"cpv": float(10 ** solution.x[0]), "cpf": float(10 ** solution.x[1]), "kgate": float(solution.x[2])}

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "sulwick.osdi"
 TONE_DECK = ROOT / "model" / "pga_tone.sp"
 PERIOD = 1 / fit.TONE_HZ
+# the model's tone runs at the steady baseline: periods in all, the last four recorded
+MODEL_PERIODS = 20
 # settle offsets of the model's baseline search: out from +150 mV to -400 mV about vcm
 BASELINE_GRID = (0.03, 0.0, -0.02, -0.04, -0.06, -0.08)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -92,10 +94,12 @@ def fit_coupling(folder, params, vdd, transistor, amplitudes):
 
 def steady_tone(folder, vdd, amp, step):
     """The model's tone record at the baseline where the period means stop moving."""
+    # the model is cheap: drift taken late, past the slow start of its gate and middle node
     def drift(doff):
-        t, v, c = tone(folder, vdd, amp, doff, periods=7.125, step=PERIOD / 256)
-        means = [np.mean(v[(t >= a) & (t < a + PERIOD)]) for a in (0.425e-3, 1.225e-3)]
-        return (means[1] - means[0]) / 4
+        t, v, c = tone(folder, vdd, amp, doff, periods=MODEL_PERIODS + 0.125, step=PERIOD / 1024)
+        starts = [25e-6 + k * PERIOD for k in (MODEL_PERIODS - 9, MODEL_PERIODS - 1)]
+        means = [np.mean(v[(t >= a) & (t < a + PERIOD)]) for a in starts]
+        return (means[1] - means[0]) / 8
 
     # offsets of the settle pulse (out sits 5 doff away): the first change of sign, then Brent's method
     grid = list(BASELINE_GRID)
@@ -108,15 +112,15 @@ def steady_tone(folder, vdd, amp, step):
         raise records.RecordError("model baseline not found: the drift keeps its sign from doff "
                                   f"{grid[0]:g} to {grid[-1]:g} ({drifts[0]:.3g} to {drifts[-1]:.3g} V a period)")
     d1 = optimize.brentq(drift, grid[k - 1], grid[k], xtol=1e-6, maxiter=40)
-    t, v, c = tone(folder, vdd, amp, d1, periods=10.125, step=step)
+    t, v, c = tone(folder, vdd, amp, d1, periods=MODEL_PERIODS + 0.125, step=step)
     return t, v, c
 
 
 def model_thd(folder, vdd, amp):
     """The model at the THD row's condition."""
     t, v, c = steady_tone(folder, vdd, amp, PERIOD / 4096)
-    figures = thd.figures(t, v, fit.TONE_HZ, 4, 6)
-    late = t >= 1.225e-3
+    figures = thd.figures(t, v, fit.TONE_HZ, 4, MODEL_PERIODS - 4)
+    late = t >= t[-1] - 4 * PERIOD
     figures["baseline_mv"] = float(np.mean(v[late] - c[late]) * 1e3)
     return figures
 

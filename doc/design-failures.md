@@ -142,3 +142,26 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     two halves are not at their bias. Not fixed yet: the row (0 errors) is met, and the margin stands in
     signoff/pending (startup_margin).
 
+
+## The model
+
+30. **The THD is the DC path's, not the op-amp's.** Scratch runs at tt on the schematic, with
+    pga_core's netlist edited in a scratch copy (bench thd): THD -71.3 dBc as drawn; -92.3 dBc with
+    each half of the pseudo-resistor four devices in series (a quarter of the current); -71.25 dBc
+    with vth moved to 0.1 V, so the comparator's kickback plays no part. With MEA and MEB replaced by
+    10 TOhm (bench pga_hd, schematic), HD2 falls from -67.7 to -95.9 dBc at 0.2 Vpp. The model
+    therefore draws the DC path as built (two subthreshold channels, the middle node pm, the gate
+    gb), and its second- and third-order terms are those of this path.
+31. **The model's op-amp wound up under overload**: 4 errors at 100 mV in the 34 dB range (model,
+    tt), out held at the low rail through the zeros. Cause: the integrator state ran past the rails
+    while the follower clipped. Fix: the state is held at the rails. The first hold, a softplus of
+    20 mV width, reached 150 mV inside the rails and gave 0.6 Vpp an HD2 of -36 dB; the model's THD
+    at the row was then 13.7 dB from the transistors' (model_thd, tt). Fix: a hold that is zero
+    inside the rails, and an output knee of 10 mV.
+32. **Three fits of the middle node were tried while that hold still distorted the model**, and
+    each missed by 12 to 22 dB at tt (model_thd and scratch fits, 2026-12-25): least squares from a
+    second start point; the tone runs at their steady baselines as targets (0.6 Vpp then reaches the
+    low rail on transistors, baseline -152 mV); and pm's mean and tone from probes as targets, over
+    a grid. None is kept. With the hold fixed, the first fit (tone runs at the rest baseline, HD2,
+    HD3 at a quarter weight and the drift, least squares on cpv, cpf and kgate) gives the figures of
+    the datasheet.
