@@ -136,25 +136,31 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
   8 cores.
 - `make BENCH [CORNER=ss_cold]`: one bench at one corner while designing, through `signoff sim`.
   The chain benches are gain, loop, thd, noise, decode34, decode14, decode34_hi, decode14_lo,
-  powerup, supply, settle_on, nosettle, rangeswitch, traffic and overload. The block benches are
-  bias_dc, envdet_tran, opamp_ac, pga_ac and comparator_dc.
-- `make netlists`: the xschem leaves into `build/xschem/`.
+  powerup, supply, settle_on, nosettle, rangeswitch, traffic, overload and model_thd. The block
+  benches are bias_dc, envdet_tran, opamp_ac, pga_ac, pga_hd, dcpath and comparator_dc.
+- `make netlists`: the xschem leaves into `build/xschem/`. `make schematics-png` draws each leaf into
+  `doc/schematics/`.
+- `make model`: the Verilog-A model into `build/model/sulwick.osdi` (OpenVAF).
 - `make layout`: pga_core drawn into `build/layout/`. `make layout-png` writes its picture.
-- `make spans`, `make mismatch`, `make crossings`: the design runs outside CI, recorded in
-  doc/spans.md, doc/mismatch.md and doc/crossings.md.
+- `make spans`, `make mismatch`, `make crossings`, `make spots`: the design runs outside CI, recorded
+  in doc/spans.md, doc/mismatch.md, doc/crossings.md and doc/spots.md.
+- `make sweeps`: the model fitted at each corner, then its long records (amplitude sweep, the
+  pattern after 1 s of traffic, recovery against overload), recorded in doc/model-records.md.
+- `make plots`: the datasheet's curves at typical into `doc/plots/`.
 
 ## Files
 
 | path | what |
 |---|---|
-| `xschem/` | leaves, one block a schematic with its symbol: `bias`, `envdet`, `opamp`, `pga_core` (holds `opamp`), `comparator`; the reason for each size beside its device |
+| `xschem/` | leaves, one block a schematic with its symbol: `bias`, `envdet`, `opamp`, `pga_core` (holds `opamp`), `comparator`; the reason for each size beside its device; `export_png.py` draws them |
+| `model/` | `sulwick.va`, the Verilog-A model; `pga_tone.sp` and `decode.sp`, its decks |
 | `layout/` | `pga_core.tcl`, the Magic script that draws pga_core; `render_png.py` for its picture |
 | `netlist/sulwick.spice` | the top level: `sulwick` (the IP's pins) and `sulwick_chain` (out and fb apart, for the loop bench and the bench's 1 pF load) |
 | `bench/` | plain ngspice decks: the rows' benches, the shared host, RF and PGA-alone parts, block benches; `traffic.sh`, the traffic command bench; design-run configurations |
-| `sulwick/` | Python product code run as the decks' post scripts: THD (coherent DFT), noise integration, bit decoding; `demo.py` |
-| `tests/` | pytest tests of that code; `tests/cases/` holds hand-written bad records; `tests/faults/` the planted layout fault |
+| `sulwick/` | Python product code: THD (coherent DFT), noise integration, bit decoding, the model's fit (`fit.py`), the model_thd command bench, the model's long records (`sweep.py`), the curves (`plots.py`), `demo.py` |
+| `tests/` | pytest tests of that code; `tests/cases/` holds hand-written bad records; `tests/faults/` the planted faults |
 | `signoff/` | `sulwick.toml` (kind models), `pga_core.toml` (kind analog), the locked copy `sulwick.limits.toml`, `pending` |
-| `doc/` | review table, design note, spans, mismatch, crossings, design failures, plots |
+| `doc/` | datasheet, review table, design note, spans, spots, mismatch, crossings, model records, design failures, plots, schematics |
 
 The op-amp follows the two-stage Miller topology of "A 180 nm Low-Cost Operational Amplifier for IoT
 Applications" (IEEE ETCM 2021), section II. Its triode nulling resistor's gate comes from a replica of

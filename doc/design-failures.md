@@ -162,6 +162,17 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     each missed by 12 to 22 dB at tt (model_thd and scratch fits, 2026-12-25): least squares from a
     second start point; the tone runs at their steady baselines as targets (0.6 Vpp then reaches the
     low rail on transistors, baseline -152 mV); and pm's mean and tone from probes as targets, over
-    a grid. None is kept. With the hold fixed, the first fit (tone runs at the rest baseline, HD2,
-    HD3 at a quarter weight and the drift, least squares on cpv, cpf and kgate) gives the figures of
-    the datasheet.
+    a grid. None is kept.
+33. **With the hold fixed, the agreement missed at ss_hot** (model_thd runs of 2026-12-25, each at
+    the four corners). The fit takes cpv, cpf and kgate from the tone runs at the rest baseline.
+    - From one start (cpv = cpf): 0.56, 1.51, 3.83 and 0.28 dB at tt, ss_cold, ss_hot and ff_hot.
+      At ss_hot the fit stayed where cpv = cpf, where the drift has no slope.
+    - From the best of nine starts: 0.28, 1.09, 3.64 and 0.29 dB. At ss_hot no coupling gives both
+      the transistors' drift and their HD2: where the drift matches, the model's HD2 lies 10 to
+      20 dB low.
+    - With the drift at 0.3 of its weight, so that HD2 leads: 0.28, 1.15, 2.94 and 0.28 dB, all met.
+      At ss_hot the model's baseline under the tone sits 22 mV above vcm, against 83 mV below on
+      transistors. The model's THD agrees, but its baseline does not.
+    Cause: the model's channels make too little HD2 at small swings of pm. With pm as probed on
+    transistors, the model's channel equations give a third of the measured HD2 (6.4 against 19 uV, tt,
+    0.2 Vpp); the rest is not identified.
