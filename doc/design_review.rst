@@ -46,7 +46,9 @@ First review of the plan (R1 to R10)
      - blocks a row
      - One vth for both ranges, vcm - 14 mV, placed for the rested and the drifted state (B1, B4).
      - Span rows at 20 and 100 mV (34 dB) and 70 and 100 mV (14 dB). ``make spans`` after traffic.
-       The amplitude sweep on the model is left for the next issue (signoff/pending: amplitude_sweep).
+       ``make sweeps``: the model decodes from 15 mV (34 dB) and 35 mV (14 dB) to 150 mV at every
+       corner; ``make spots``: transistors at 35, 45 and 60 mV in both ranges, 0 errors
+       (doc/model-records.md, doc/spots.md).
    * - R5
      - The triode Rz's gate could not be biased at ss_cold.
      - blocks a row
@@ -80,7 +82,9 @@ First review of the plan (R1 to R10)
      - risks a margin
      - THD is taken on a grid of T/4096 with reltol 1e-6, a coherent DFT, and a quarter-amplitude run
        for the orders. thd.py holds the floor rule.
-     - The thd bench prints floor_margin_db. The model's fit is left for the next issue.
+     - The thd bench prints floor_margin_db. The model's fit reads envdet_tran, pga_ac, pga_hd,
+       comparator_dc and dcpath, never the THD run (sulwick/model_thd.py). Locked row
+       model_thd_agreement, CI run: 0.28 to 2.94 dB.
 
 Second review (five cases, first build)
 ---------------------------------------
@@ -175,8 +179,10 @@ Review of the first build (B1 to B8)
    * - B6
      - The leaf schematics cannot be read as drawings.
      - cosmetic
-     - Not built yet: the next issue redraws them.
-     - signoff/pending: schematics_drawn.
+     - Each leaf is redrawn with wires, supplies at the top and bottom, and labels where a net leaves
+       the sheet; every probed inner net keeps its name.
+     - netgen on the old and new netlists of all five leaves: circuits match uniquely, with the same
+       device lines and ports. ``make schematics-png`` writes doc/schematics/.
    * - B7
      - The review table was not where the specification puts it.
      - cosmetic

@@ -76,3 +76,59 @@ Model constants, not fitted: the unit capacitor (64 fF), F = 2 units, the follow
 (1 kOhm) and knee (10 mV), the gate replica's current (3 nA), capacitance (3.5 pF) and slope factor
 (1.3), the switch conductance, and the latch's sharpness (0.2 mV). The THD run itself is never used
 by the fit.
+
+## Curves
+
+All at tt. The chain runs simulate the extracted pga_core with the other blocks as schematics.
+
+![decode](plots/decode_tt.png)
+
+*The whole chain decoding the pattern: 20 mV in the 34 dB range (left), 100 mV in the 14 dB range
+(right). Extracted core; `make demo`.*
+
+![loop gain](plots/loop_gain_tt.png)
+
+*Loop gain in both ranges, loaded by the comparator and 1 pF: crossover 101 kHz and 99.6 deg of phase
+margin in the 34 dB range, 1.58 MHz and 97.1 deg in the 14 dB range. Extracted core; bench plot_loop,
+`make plots`.*
+
+![THD spectrum](plots/thd_spectrum_tt.png)
+
+*Harmonics at the THD row's condition, 0.4 Vpp at 5 kHz in the 14 dB range, at the steady baseline:
+THD -71.6 dBc, HD2 -73 dBc, HD3 -91 dBc. Extracted core; bench thd, `make plots`.*
+
+![noise density](plots/noise_density_tt.png)
+
+*Input-referred noise density of the PGA in the 34 dB range: 205 nV/rtHz at 200 Hz, 61 nV/rtHz at
+10 kHz; 12.6 uVrms from 200 Hz to 40 kHz. Extracted core; bench noise, `make plots`.*
+
+![amplitude sweep](plots/amplitude_sweep.png)
+
+*The worse decode margin against amplitude in both ranges at each corner. Model, fitted at each corner;
+`make sweeps` (doc/model-records.md).*
+
+![overload](plots/overload_tt.png)
+
+*A 100 mV burst of 300 us in the 34 dB range, then the 20 mV pattern 2 ms later: out is 6.7 mV above
+vcm at 2 ms and the pattern decodes. Extracted core; bench overload, `make plots`.*
+
+![recovery against overload](plots/overload_recovery.png)
+
+*Time for out to return within 5 mV of vcm after a 300 us burst, against the burst's amplitude. Model,
+fitted at each corner; `make sweeps`.*
+
+![layout](plots/pga_core_layout.png)
+
+*pga_core as drawn by `layout/pga_core.tcl`, 208 x 114 um: the op-amp on the left, the common-centroid
+capacitor bank inside its dummy ring on the right, the DC path's deep n-well along the top;
+`make layout-png`.*
+
+## Schematics
+
+Drawn in xschem and exported by `make schematics-png` (`xschem/export_png.py`).
+
+![bias](schematics/bias.png)
+![envdet](schematics/envdet.png)
+![opamp](schematics/opamp.png)
+![pga_core](schematics/pga_core.png)
+![comparator](schematics/comparator.png)
