@@ -48,55 +48,60 @@ a millisecond to settle (signoff/pending: startup_margin).
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 (`make check` on a clean clone, 1166 s on
-8 cores). Its tables are `build/signoff/sulwick/spec/table.md` and `build/signoff/pga_core/spec/table.md`.
-Figures are worst over the four locked corners (tt 1.8 V 27 C; ss 1.62 V at -40 C and 85 C; ff 1.98 V
-85 C) unless the row says typical.
+Every figure below comes from the CI run of 2026-12-25 on commit 8ca6ee7 (`make check` on a clean
+clone, 1149 s on 8 cores). Its tables are `build/signoff/sulwick/spec/table.md` and
+`build/signoff/pga_core/spec/table.md`; the run column names the configuration and bench. Figures are
+worst over the four locked corners (tt 1.8 V 27 C; ss 1.62 V at -40 C and 85 C; ff 1.98 V 85 C)
+unless the row says typical.
 
 - **extracted**: pga_core (op-amp, bank, switches, pseudo-resistor) drawn in Magic, DRC and LVS clean,
-  C-only extraction, alone (`signoff/pga_core.toml`).
-- **chain**: the whole chain with the extracted pga_core and the other blocks as schematics (junction
-  areas and labelled wire-load estimates).
+  from its C-only extraction. In `sulwick.toml` the whole chain runs with this core and with the bias
+  block, detector and comparator as schematics (junction areas and labelled wire-load estimates);
+  those blocks have no layout.
+- **model**: the Verilog-A model, fitted at the same corner from block runs on the same netlists.
 
-| row | limit | figure | provenance | where | status |
-|---|---|---|---|---|---|
-| gain, 34 dB, 5 kHz | 34 +- 1 dB | 33.90 to 33.95 dB | extracted | ss_hot worst | met |
-| gain, 14 dB, 5 kHz | 14 +- 1 dB | 13.97 dB | extracted | ff_hot worst | met |
-| phase margin, 34 dB | >= 55 deg | 94.8 deg | extracted | ff_hot | met |
-| phase margin, 14 dB | >= 55 deg | 102.1 deg | extracted | ff_hot | met |
-| gain, 34 dB / 14 dB, in the chain | 34 +- 1 / 14 +- 1 dB | 33.91 / 13.96 dB | chain | worst | met |
-| phase margin, 34 dB / 14 dB, comparator + 1 pF | >= 55 deg | 99.6 / 93.4 deg | chain | worst | met |
-| THD, 0.4 Vpp out, 5 kHz, 14 dB, at the steady baseline | <= -50 dBc | -68.8 dBc | chain | ff_hot | met |
-| THD stretch, typical | <= -60 dBc | -71.6 dBc | chain | tt | met (stretch) |
-| input noise 200 Hz to 40 kHz, 34 dB | <= 40 uVrms | 14.6 uVrms | chain | ff_hot | met |
-| noise stretch, typical | <= 20 uVrms | 12.6 uVrms | chain | tt | met (stretch) |
-| decode 20 mV, 34 dB, typical | 0 errors | 0 (eye 71.8 mV) | chain | tt | met |
-| decode 100 mV, 14 dB, typical | 0 errors | 0 (eye 155.2 mV) | chain | tt | met |
-| decode 20 mV, 34 dB | 0 errors | 0 (eye 61.5 mV) | chain | every corner | met |
-| decode 100 mV, 14 dB | 0 errors | 0 (eye 140.6 mV) | chain | every corner | met |
-| decode 20 mV, 8 mismatch samples | 0 errors | 0 in every sample | chain | tt | met |
-| start-up: 0 V ramp, settle, 20 mV pattern | 0 errors | 0 (eye 55.5 mV) | chain | every corner | met |
-| supply current, typical | <= 100 uA | 30.0 uA | chain | tt | met |
-| model THD against transistor THD | <= 3 dB | no figure | | | pending: no model yet |
-| project: \|out - vcm\| at rest (R7) | <= 5 mV | 0.24 mV | chain | ff_hot | met |
-| project: op-amp tail V_SD (R6) | >= 0.15 V | 0.46 V | chain | ss_cold | met |
-| project: Rz gate headroom (R5) | >= 0 V | 0.117 V | chain | ss_cold | met |
-| project: settle with the carrier on | 0 errors | 0 | chain | every corner | met |
-| project: pattern from DC, no settle | 0 errors | 0 | chain | every corner | met |
-| project: 20 mV pattern after 100 ms of balanced data | 0 errors | 0 | chain | every corner | met |
-| project: the same, ones / zeros from vth | >= 13.7 mV | 19.4 / 42.9 mV | chain | ff_hot | met |
-| project: 14 -> 34 dB at idle, settle, 20 mV pattern (R3) | 0 errors | 0 | chain | every corner | met |
-| project: the same, 8 mismatch samples | 0 errors | 0 in every sample | chain | tt | met |
-| project: 34 dB range's upper end, 100 mV | 0 errors | 0 (zeros 19.2 mV from vth) | chain | every corner | met |
-| project: 14 dB range's lower end, 70 mV | 0 errors | 0 | chain | every corner | met |
-| project: the same, ones / zeros from vth | >= 13.7 mV | 56.0 / 14.7 mV | chain | ff_hot / ss_hot | met |
-| project: 20 mV pattern from rest, zeros from vth | >= 13.7 mV | 20.3 mV | chain | ss_hot | met |
-| project: 100 mV burst of 300 us, 20 mV pattern 2 ms later | 0 errors | 0 (out 6.3 to 7.8 mV above vcm at 2 ms) | chain | every corner | met |
-| project: settle-mode loop, phase / gain margin | >= 35 deg / 4 dB | 42.4 deg / 6.3 dB | chain | ff_hot | met |
+The full datasheet, with the curves and the model, is [doc/datasheet.md](doc/datasheet.md).
 
-Verdict of that run: **SIGNOFF PASS** for `signoff/pga_core.toml` (DRC in Magic and KLayout, LVS, the
-four rows on the extracted core, and the planted layout fault caught by LVS), and **SIGNOFF OPEN** for
-`signoff/sulwick.toml` (31 of 32 spec items passed; the model agreement row has no bench yet). The
+| row | limit | figure | provenance | run | where | status |
+|---|---|---|---|---|---|---|
+| gain, 34 dB, 5 kHz, core alone | 34 +- 1 dB | 33.89 to 33.95 dB | extracted | pga_core: pga_ac | ss_hot worst | met |
+| gain, 14 dB, 5 kHz, core alone | 14 +- 1 dB | 13.97 dB | extracted | pga_core: pga_ac | ff_hot worst | met |
+| phase margin, 34 dB, core alone, 1.3 pF | >= 55 deg | 94.8 deg | extracted | pga_core: pga_ac | ff_hot | met |
+| phase margin, 14 dB, core alone, 1.3 pF | >= 55 deg | 102.1 deg | extracted | pga_core: pga_ac | ff_hot | met |
+| gain, 34 dB / 14 dB, in the chain | 34 +- 1 / 14 +- 1 dB | 33.91 / 13.96 dB | extracted | sulwick: gain | ss_hot / ff_hot | met |
+| phase margin, 34 dB / 14 dB, comparator + 1 pF | >= 55 deg | 99.6 / 93.4 deg | extracted | sulwick: loop | tt / ff_hot | met |
+| THD, 0.4 Vpp out, 5 kHz, 14 dB, at the steady baseline | <= -50 dBc | -68.8 dBc | extracted | sulwick: thd | ff_hot | met |
+| THD stretch, typical | <= -60 dBc | -71.6 dBc | extracted | sulwick: thd | tt | met (stretch) |
+| input noise 200 Hz to 40 kHz, 34 dB | <= 40 uVrms | 14.6 uVrms | extracted | sulwick: noise | ff_hot | met |
+| noise stretch, typical | <= 20 uVrms | 12.6 uVrms | extracted | sulwick: noise | tt | met (stretch) |
+| decode 20 mV, 34 dB, typical | 0 errors | 0 (eye 71.8 mV) | extracted | sulwick: decode34 | tt | met |
+| decode 100 mV, 14 dB, typical | 0 errors | 0 (eye 155.2 mV) | extracted | sulwick: decode14 | tt | met |
+| decode 20 mV, 34 dB | 0 errors | 0 (eye 61.5 mV) | extracted | sulwick: decode34 | every corner | met |
+| decode 100 mV, 14 dB | 0 errors | 0 (eye 140.6 mV) | extracted | sulwick: decode14 | every corner | met |
+| decode 20 mV, 8 mismatch samples | 0 errors | 0 in every sample | extracted | sulwick: decode34 | tt | met |
+| start-up: 0 V ramp, settle, 20 mV pattern | 0 errors | 0 (eye 55.5 mV) | extracted | sulwick: powerup | every corner | met |
+| supply current, typical | <= 100 uA | 30.0 uA | extracted | sulwick: supply | tt | met |
+| model THD against transistor THD | <= 3 dB | 0.28 / 1.15 / 2.94 / 0.28 dB | model against extracted | sulwick: model_thd | tt / ss_cold / ss_hot / ff_hot | met |
+| project: \|out - vcm\| at rest (R7) | <= 5 mV | 0.24 mV | extracted | sulwick: supply | ff_hot | met |
+| project: op-amp tail V_SD (R6) | >= 0.15 V | 0.46 V | extracted | sulwick: gain | ss_cold | met |
+| project: Rz gate headroom (R5) | >= 0 V | 0.117 V | extracted | sulwick: loop | ss_cold | met |
+| project: settle with the carrier on | 0 errors | 0 | extracted | sulwick: settle_on | every corner | met |
+| project: pattern from DC, no settle | 0 errors | 0 | extracted | sulwick: nosettle | every corner | met |
+| project: 20 mV pattern after 100 ms of balanced data | 0 errors | 0 | extracted | sulwick: traffic | every corner | met |
+| project: the same, ones / zeros from vth | >= 13.7 mV | 19.4 / 42.8 mV | extracted | sulwick: traffic | ff_hot | met |
+| project: 14 -> 34 dB at idle, settle, 20 mV pattern (R3) | 0 errors | 0 | extracted | sulwick: rangeswitch | every corner | met |
+| project: the same, 8 mismatch samples | 0 errors | 0 in every sample | extracted | sulwick: rangeswitch | tt | met |
+| project: 34 dB range's upper end, 100 mV | 0 errors | 0 (zeros 19.2 mV from vth) | extracted | sulwick: decode34_hi | every corner | met |
+| project: 14 dB range's lower end, 70 mV | 0 errors | 0 | extracted | sulwick: decode14_lo | every corner | met |
+| project: the same, ones / zeros from vth | >= 13.7 mV | 56.0 / 14.7 mV | extracted | sulwick: decode14_lo | ff_hot / ss_hot | met |
+| project: 20 mV pattern from rest, zeros from vth | >= 13.7 mV | 20.3 mV | extracted | sulwick: decode34 | ss_hot | met |
+| project: 100 mV burst of 300 us, 20 mV pattern 2 ms later | 0 errors | 0 (out 6.35 to 7.77 mV above vcm at 2 ms) | extracted | sulwick: overload | every corner | met |
+| project: settle-mode loop, phase / gain margin | >= 35 deg / 4 dB | 42.4 deg / 6.3 dB | extracted | sulwick: loop | ff_hot | met |
+
+Verdict of that run: **SIGNOFF PASS** for `signoff/pga_core.toml` (DRC in Magic and KLayout, LVS,
+the four rows on the extracted core, and the planted layout fault) and **SIGNOFF PASS** for
+`signoff/sulwick.toml` (32 of 32 spec items and both planted circuit faults). The planted faults are caught: the layout fault by LVS, the feedback
+group F of three units by gain_34db, and the bias block's narrow reference by supply_current. The
 crossing corners beyond the locked four were run once outside CI: [doc/crossings.md](doc/crossings.md).
 What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. The review
 findings and what shows each are in [doc/design_review.rst](doc/design_review.rst). The design note of
@@ -132,7 +137,7 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
   `build/demo/decode_tt.png`.
 - `make test`: the tests of the Python measurement code (pytest).
 - `make check`: **the test command that CI runs** (`.ci/run` calls it). It runs the tests, then
-  `signoff run` on every configuration in `signoff/`, then prints the pending list. It took 1166 s on
+  `signoff run` on every configuration in `signoff/`, then prints the pending list. It took 1149 s on
   8 cores.
 - `make BENCH [CORNER=ss_cold]`: one bench at one corner while designing, through `signoff sim`.
   The chain benches are gain, loop, thd, noise, decode34, decode14, decode34_hi, decode14_lo,

@@ -16,13 +16,15 @@ vth. Every margin should reach 13.7 mV (doc/mismatch.md).
 
 | corner | model THD against transistors | model baseline under the tone | isa / isb | ut |
 |---|---|---|---|---|
-| tt | 0.28 dB | -26.5 mV (transistors -84.5) | 3.29 / 3.34 pA | 23.1 mV |
-| ss_cold | 1.15 dB | -14.6 mV (-91.4) | 2.00 / 2.11 pA | 19.1 mV |
-| ss_hot | 2.94 dB | +22.2 mV (-82.6) | 1.60 / 1.92 pA | 26.1 mV |
-| ff_hot | 0.28 dB | -26.9 mV (-76.3) | 5.32 / 5.45 pA | 26.7 mV |
+| tt | 0.28 dB | -26.5 mV (transistors -83.9) | 3.29 / 3.34 pA | 23.1 mV |
+| ss_cold | 1.15 dB | -14.6 mV (-92.3) | 2.00 / 2.11 pA | 19.1 mV |
+| ss_hot | 2.94 dB | +22.2 mV (-82.9) | 1.60 / 1.92 pA | 26.1 mV |
+| ff_hot | 0.28 dB | -26.9 mV (-76.6) | 5.32 / 5.45 pA | 26.7 mV |
 
 The model's THD agrees within 3 dB at every corner, but its steady baseline under the 0.4 Vpp tone
-sits 57 to 105 mV above the transistors' (design failure 33). Records that rest on the pump of the
+sits 50 to 105 mV above the transistors' (design failure 33). The transistors' baselines are those of
+the thd bench in the CI run of 2026-12-25 on commit 8ca6ee7; the fits of `make sweeps` give the same
+agreement figures as that run. Records that rest on the pump of the
 DC path under large swings (traffic at 100 mV, overload) are therefore less trustworthy than the
 amplitude sweep.
 
