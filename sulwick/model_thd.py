@@ -154,15 +154,13 @@ def run(argv=None):
         rec = records.read(Path(folder) / f"hd_{tag}.txt", ["v(out)", "v(vcm)"])
         transistor[tag] = fit.tone_figures(rec["scale"], rec["v(out)"], rec["v(vcm)"])
         amplitudes[tag] = fig["pga_hd"][f"vin_{tag}_pk_v"]
-    found, tone_rms = fit_coupling(folder, params, vdd, transistor, amplitudes)
+    _, tone_rms = fit_coupling(folder, params, vdd, transistor, amplitudes)
 
     # the transistors' THD at the row's condition, and the model's
-    thd_params = records.read_params(Path(folder) / "thd.par")
-    full = {}
-    for name in ("thd_full.txt",):
-        rec = records.read(Path(folder) / name, ["v(out)"])
-        full = thd.figures(rec["scale"], rec["v(out)"], *records.need(thd_params, folder / "thd.par",
-                                                                      "f0", "periods", "settle_periods"))
+    par = Path(folder) / "thd.par"
+    rec = records.read(Path(folder) / "thd_full.txt", ["v(out)"])
+    full = thd.figures(rec["scale"], rec["v(out)"],
+                       *records.need(records.read_params(par), par, "f0", "periods", "settle_periods"))
     vin = fit.read_figures(logs["thd"], ["vin_pk_v"])["vin_pk_v"]
     model = model_thd(folder, vdd, vin)
 

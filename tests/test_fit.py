@@ -133,3 +133,13 @@ def test_coupling_recovers_parameters():
     assert found["cpf"] == pytest.approx(truth[1], rel=0.05)
     assert found["kgate"] == pytest.approx(truth[2], abs=0.02)
     assert rms < 0.1
+
+
+def test_model_thd_needs_signoff_environment(monkeypatch, tmp_path):
+    from sulwick import model_thd
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(records.RecordError):
+        model_thd.run([])
+    assert model_thd.records.main_wrapper(model_thd.run, []) == 1
