@@ -29,6 +29,5 @@ meas tran lo_end find v(out) at=20m
 meas tran vcm_lo find v(vcm) at=20m
 let out_lo_end_mv = (lo_end - vcm_lo) * 1000
 echo "out_lo_end_mv = $&out_lo_end_mv"
-echo "cf_units=2 t0=25e-6" > dcpath.par
 .endc
 .end

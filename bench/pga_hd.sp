@@ -45,6 +45,5 @@ alterparam amp = $a_hi
 reset
 tran 48.828125n 1.225m 0 48.828125n
 wrdata hd_hi.txt v(out) v(vcm) v(xpga.pm) v(xpga.gb)
-echo "f0=5000 periods=4 settle_periods=2 vin_lo=$a_lo vin_hi=$a_hi" > pga_hd.par
 .endc
 .end

@@ -59,13 +59,26 @@ def run_blocks(folder, header, netlist):
 
 # MODEL RUNS
 
-def tone_deck(vdd, rng, amp, doff, tstop, tstep):
-    text = TONE_DECK.read_text()
-    line = f".param vdd={vdd:g} rng={rng:g} amp={amp:.9g} doff={doff:.9g} sset=1 tstop={tstop:.9g} tstep={tstep:.9g}"
-    text, count = re.subn(r"^\.param .*$", line, text, count=1, flags=re.MULTILINE)
+def with_params(path, line):
+    """A model deck with its first .param line replaced."""
+    text, count = re.subn(r"^\.param .*$", line, Path(path).read_text(), count=1, flags=re.MULTILINE)
     if count != 1:
-        raise records.RecordError(f"{TONE_DECK}: no .param line")
+        raise records.RecordError(f"{path}: no .param line")
     return text
+
+
+def tone_deck(vdd, rng, amp, doff, tstop, tstep):
+    return with_params(TONE_DECK, f".param vdd={vdd:g} rng={rng:g} amp={amp:.9g} doff={doff:.9g} sset=1 "
+                                  f"tstop={tstop:.9g} tstep={tstep:.9g}")
+
+
+def above_floor(figures, what):
+    """THD figures whose THD clears the record's numerical floor as the THD row's does."""
+    margin = figures["thd_dbc"] - figures["floor_dbc"]
+    if margin < thd.FLOOR_MARGIN_DB:
+        raise records.RecordError(f"{what}: THD {figures['thd_dbc']:.2f} dBc lies {margin:.2f} dB above the "
+                                  f"numerical floor, less than {thd.FLOOR_MARGIN_DB:g} dB")
+    return figures
 
 
 def tone(folder, vdd, amp, doff=0.0, periods=6.125, step=PERIOD / 1024):
@@ -119,7 +132,7 @@ def steady_tone(folder, vdd, amp, step):
 def model_thd(folder, vdd, amp):
     """The model at the THD row's condition."""
     t, v, c = steady_tone(folder, vdd, amp, PERIOD / 4096)
-    figures = thd.figures(t, v, fit.TONE_HZ, 4, MODEL_PERIODS - 4)
+    figures = above_floor(thd.figures(t, v, fit.TONE_HZ, 4, MODEL_PERIODS - 4), "model record")
     late = t >= t[-1] - 4 * PERIOD
     figures["baseline_mv"] = float(np.mean(v[late] - c[late]) * 1e3)
     return figures
@@ -159,8 +172,9 @@ def run(argv=None):
     # the transistors' THD at the row's condition, and the model's
     par = Path(folder) / "thd.par"
     rec = records.read(Path(folder) / "thd_full.txt", ["v(out)"])
-    full = thd.figures(rec["scale"], rec["v(out)"],
-                       *records.need(records.read_params(par), par, "f0", "periods", "settle_periods"))
+    full = above_floor(thd.figures(rec["scale"], rec["v(out)"],
+                                   *records.need(records.read_params(par), par, "f0", "periods", "settle_periods")),
+                       "thd_full.txt")
     vin = fit.read_figures(logs["thd"], ["vin_pk_v"])["vin_pk_v"]
     model = model_thd(folder, vdd, vin)
 

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import multiprocessing
-import re
 import sys
 from pathlib import Path
 
@@ -24,12 +23,9 @@ RECOVERY_WINDOW = 10e-3
 
 
 def decode_deck(vdd, rng, vgpk, ttraffic=0.0, burst=0.0, tgap=2e-3, tstart=0.0, tstop=0.5e-3, tstep=0.5e-6):
-    line = (f".param vdd={vdd:g} rng={rng:g} vgpk={vgpk:.6g} ttraffic={ttraffic:.9g} burst={burst:.6g} "
-            f"tgap={tgap:.6g} tstart={tstart:.9g} tstop={tstop:.9g} tstep={tstep:.6g}")
-    text, count = re.subn(r"^\.param .*$", line, DECODE_DECK.read_text(), count=1, flags=re.MULTILINE)
-    if count != 1:
-        raise records.RecordError(f"{DECODE_DECK}: no .param line")
-    return text
+    return model_thd.with_params(DECODE_DECK, f".param vdd={vdd:g} rng={rng:g} vgpk={vgpk:.6g} "
+                                              f"ttraffic={ttraffic:.9g} burst={burst:.6g} tgap={tgap:.6g} "
+                                              f"tstart={tstart:.9g} tstop={tstop:.9g} tstep={tstep:.6g}")
 
 
 def pattern_start(ttraffic, burst, tgap):
@@ -45,7 +41,11 @@ def decode_run(folder, vdd, rng, vgpk, ttraffic=0.0, burst=0.0, tgap=2e-3):
     rec = records.read(Path(folder) / "decode.txt", ["v(dout)", "v(out)", "v(vth)", "v(vcm)"])
     t = np.asarray(rec["scale"])
     bits = decode.pattern_bits("11110000")
-    twatch = t0 - 29e-6 if t0 > 50e-6 else 21e-6
+    # after a burst dout is judged from 20 us past its end, as in bench/overload.sp
+    if burst > 0:
+        twatch = 370e-6
+    else:
+        twatch = t0 - 29e-6 if t0 > 50e-6 else 21e-6
     errors, latency, _ = decode.count_errors(t, rec["v(dout)"], vdd, t0, TBIT, bits, twatch)
     window = (t >= t0) & (t <= t0 + len(bits) * TBIT)
     vth = float(np.mean(np.asarray(rec["v(vth)"])[window]))

@@ -38,13 +38,15 @@ reference. 1.62 to 1.98 V, -40 to 85 C, about 30 uA.
 | settle | in | 1 shorts the PGA feedback and holds the detector gate at its quiet bias; hold it at least 20 us after power-up and after each range change |
 | dout | out | 1 while the carrier is on; CMOS levels |
 
-Each range's ends decode from rest and after balanced traffic long enough for steady state, with
-every level at least 13.7 mV from vth: half the hysteresis plus 3 sigma of the untrimmed offsets
-(doc/spans.md, doc/mismatch.md). After a 100 mV burst of 300 us in the 34 dB range, out is within 8 mV
-of vcm 2 ms later, and the 20 mV pattern decodes. An overload blinds the receiver for about as long as
-it lasts, because the baseline moves at the pseudo-resistor's limited current. In the first pattern
-after power-up the zeros sit only 6 to 12 mV above vth, because the pseudo-resistor's bias takes about
-a millisecond to settle (signoff/pending: startup_margin).
+Each range's ends decode from rest (CI rows) and after balanced traffic long enough for steady state
+(`make spans`, extracted), with every level at least 13.7 mV from vth: half the hysteresis plus
+3 sigma of the untrimmed offsets (`make mismatch`; doc/spans.md, doc/mismatch.md). After a 100 mV
+burst of 300 us in the 34 dB range, out is 6.35 to 7.77 mV above vcm 2 ms later, and the 20 mV
+pattern decodes (overload, CI run, extracted). On the model, out is back within 5 mV of vcm 1.5 to
+3.6 ms after any burst of 50 mV or more, because the baseline moves at the pseudo-resistor's limited
+current (`make sweeps`, doc/model-records.md). In the first pattern after power-up the zeros sit only
+5.9 to 11.7 mV above vth (powerup, CI run), because the pseudo-resistor's bias takes about a
+millisecond to settle (signoff/pending: startup_margin).
 
 ## Results
 

@@ -29,12 +29,13 @@ wire-load estimates.
 - **Range.** Use 34 dB for 20 to 100 mV peak at the gate. Out clips above about 40 mV, but the
   pattern still decodes up to 100 mV. Use 14 dB for 70 to 100 mV. Between 35 and 60 mV the 34 dB
   range keeps at least 20.6 mV from vth on transistors, while the 14 dB range falls to 2.4 mV at
-  35 mV (doc/spots.md).
+  35 mV (`make spots`, extracted, doc/spots.md).
 - **Settle.** Hold settle high for at least 20 us after power-up and after each range change. It
   shorts the feedback capacitors and stores the quiet baseline, and it may be pulsed while a carrier
   is on.
 - **Threshold.** Set vth 14 mV below vcm. Each level then clears vth by at least 13.7 mV, half the
-  hysteresis plus 3 sigma of the untrimmed offsets at the worst corner (doc/mismatch.md).
+  hysteresis plus 3 sigma of the untrimmed offsets at the worst corner (`make mismatch`,
+  doc/mismatch.md; margin rows of the CI run), except in the first pattern after power-up.
 - **DC block.** The summing node's DC path is a saturating pseudo-resistor. It blocks the
   detector's DC level and slow drift, and it returns out to vcm at no more than its saturated
   current over C_F. From the model's fits at the four corners (`make sweeps`, model): the high-pass
@@ -46,8 +47,9 @@ wire-load estimates.
   burst of 300 us leaves out 6.35 to 7.77 mV above vcm 2 ms later, and the 20 mV pattern then
   decodes (overload, CI run, extracted). On the model, out is back within 5 mV of vcm 1.5 to 3.6 ms
   after any burst of 50 mV or more in the 34 dB range, and within 1.5 us in the 14 dB range.
-- **After power-up.** The first pattern after power-up decodes, but its zeros clear vth by only 6 to
-  12 mV, because the DC path's replica gates take about a millisecond to charge.
+- **After power-up.** The first pattern after power-up decodes, but its zeros clear vth by only 5.9 to
+  11.7 mV (powerup, CI run, extracted), because the DC path's replica gates take about a millisecond
+  to charge.
 
 ## Results
 
@@ -142,7 +144,7 @@ by the fit.
 
 ## Curves
 
-All at tt. The chain runs simulate the extracted pga_core with the other blocks as schematics.
+All at tt, from runs of 2026-12-25 (`make plots`, `make demo`, `make sweeps`). The chain runs simulate the extracted pga_core with the other blocks as schematics.
 
 ![decode](plots/decode_tt.png)
 

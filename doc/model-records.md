@@ -89,7 +89,9 @@ doc/plots/overload_recovery.png.
 - The recovery time stops growing above about 50 mV: out clips, and the DC path saturates at its
   current whatever the burst.
 - In the 14 dB range out stays within 5 mV of vcm within 1.5 us of every burst's end, at every corner.
-- The pattern 2 ms after the burst decodes with 0 errors in every record. Its margins are 17.8 mV or
+- The pattern 2 ms after the burst decodes with 0 errors in every record, with dout judged from 20 us
+  after the burst's end, as the overload bench judges it (sweep stage rerun on the same fits after
+  that change, same figures). Its margins are 17.8 mV or
   more in the 34 dB range and 14.2 mV or more in the 14 dB range.
 - On transistors (overload bench, CI) out is 6.3 to 7.8 mV above vcm 2 ms after a 100 mV burst, so it
   crosses 5 mV a little after 2 ms, in line with the model at tt, ss_cold and ff_hot. At ss_hot the
