@@ -32,15 +32,24 @@ foreach tag 34 14
   let tl = -v(out) / v(fb)
   let tdb = db(tl)
   let tph = cph(tl) * 180 / pi
-  meas ac fc when tdb=0 cross=last
-  meas ac ph find tph at=fc
   meas ac tlf find tdb at=300
   meas ac phlf find tph at=300
   * T is positive at 300 Hz (above f_hp, below the dominant pole): count the phase from there
   let turns = floor(phlf / 360 + 0.5)
-  let pm = 180 + ph - 360 * turns
+  let tphr = tph - 360 * turns
+  * crossover: the first fall through 0 dB above 300 Hz, and it must lie below the first
+  * -180 deg point, past which the break is no longer clean; T's peak above that point
+  meas ac f180 when tphr=-180 cross=1
+  meas ac fc when tdb=0 fall=1 from=300
+  meas ac ph find tphr at=fc
+  meas ac thf max tdb from=$&f180 to=100meg
+  let pm = 180 + ph
+  let fc_below = f180 - fc
   echo "pm{$tag}_deg = $&pm"
   echo "fc{$tag}_hz = $&fc"
+  echo "f180_{$tag}_hz = $&f180"
+  echo "fc_below_f180_{$tag}_hz = $&fc_below"
+  echo "t_hf_peak{$tag}_db = $&thf"
   echo "t_lf{$tag}_db = $&tlf"
   set tlf_last = "$&tlf"
 end

@@ -39,18 +39,19 @@ below vdd - 0.25 V at ss_cold} 1270 150 0 0 0.2 0.2 {}
 T {lvt replica of M6 at M6's current density and L
 (1.5 uA, 6/8): nr = V_GS6, as at Rz's source} 1270 300 0 0 0.2 0.2 {}
 T {Rz: triode at V_DS = 0, about 40 kOhm at tt;
-its overdrive is MZR's, so Rz*gm6 = 2.2 +-6 %
-at every corner; LHP zero near the follower pole} 1090 -260 0 0 0.2 0.2 {}
+its overdrive is MZR's, so Rz*gm6 tracks: 2.2 at tt,
+2.6 at ss_cold (40.7 kOhm, 63.3 uS); LHP zero
+near the follower pole} 1090 -260 0 0 0.2 0.2 {}
 T {Cc, about 0.73 pF: GBW = gm1/(2 pi Cc)
 about 6 MHz; m3 bottom plate (c1) on the
 driven o2} 1300 -180 0 0 0.2 0.2 {}
 T {second stage, 4 uA: 2x M4 at 2x M4's current,
 same type, L and density, so no systematic offset} 1730 380 0 0 0.2 0.2 {}
-T {source follower, 6 uA, W/L 20 near weak
+T {source follower, about 5 uA, W/L 20 near weak
 inversion: g_mf about 0.17 mS, pole above
 10 MHz with 1.3 pF + network; out near 0.45 V} 2600 -150 0 0 0.2 0.2 {}
-T {follower sink, 3.5x MNR = 6 uA (its V_DS
-is below MNR's); long L for r_out, V_DS,sat
+T {follower sink, 3.5x MNR: 5.25 uA nominal, 6.3 uA
+at ss_hot (its V_DS is below MNR's); long L for r_out, V_DS,sat
 about 0.12 V (out down to 0.25 V)} 2610 370 0 0 0.2 0.2 {}
 T {sink mirror diode,
 1.5 uA from MPN} 2230 380 0 0 0.2 0.2 {}
