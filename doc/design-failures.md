@@ -176,3 +176,41 @@ the bench and corner of the `signoff sim signoff/sulwick.toml BENCH --corner C` 
     Cause: the model's channels make too little HD2 at small swings of pm. With pm as probed on
     transistors, the model's channel equations give a third of the measured HD2 (6.4 against 19 uV, tt,
     0.2 Vpp); the rest is not identified.
+
+## The DC path in use (the hold)
+
+Scratch runs of 2026-12-26, `signoff sim` on copies of the schematic netlists, with the detector as its
+Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of traffic, then the
+20 mV pattern in the 34 dB range. Margins are the ones' and the zeros' distance from vth.
+
+34. **A stronger zeros' half did not hold the zeros.** With MRA fed five times I_ref (MEA five times
+    MEB), 75 % ones left the ones 6.5 mV from vth at ff_hot, against 3.6 mV as drawn. Cause: between the
+    saturated ends the series element follows exp(v/U_T) and its weaker half, so the zeros stay at
+    least U_T ln 4 above the null. The THD row's baseline also moved from -84 to -113 mV (tt). Not
+    built.
+35. **Holding MEB (the fb half) pumped the ones' side.** MEB split into a gated 0.6/20 and five 0.6/20
+    in series always on (a fifth), its gate switched to fb while range and dout are 1: 8 errors at
+    ff_hot, 75 % ones, the ones 0.3 mV on the wrong side. Cause: every falling edge of out kicks pm down
+    through MEB's channel and body on the fb well, and with MEB held pm recovers from sn through MEA.
+36. **Weakening MEA to a sixth held too little at the cold corners.** MEA split into a gated 0.6/20 and
+    five 0.6/20 in series: 75 % ones left 15.8 mV at ff_hot but 9.9 mV at tt and 6.7 mV at ss_cold. In
+    the ones' direction MEA's source is pm, and its V_GS grows as pm falls, so a sixth of its width
+    still passes most of MEB's current. Its stack also held charge on its inner nodes after power-up,
+    which drained into sn: 2 errors in the first pattern at tt (zeros 5.4 mV below vth).
+37. **A boost of the replica gates while settle is high upset the stored baseline.** 0.2 uA onto ga
+    and gb while settle was high, to bias the element within the pulse: ga's extra current flows into
+    the vcm pin and lifted vcm 6.5 mV, and the detector followed vcm back with a lag at release. Out
+    came back 70 mV high: 6 errors in the first pattern at tt. Not built.
+38. **A full hold locked.** MEA's gate switched off while the carrier is on, nothing left on: 25 % ones
+    at ss_cold pushed the zeros 10.6 mV below vcm, inside the comparator's hysteresis, and dout stayed 1
+    (8 errors). Cause: the small pumps of the data edges had no path back. The hold must leave a path.
+39. **A wide clamp took charge from ga at every edge.** The clamp MEC at 6/20 (about 1 pF of gate) pulled
+    ga down 27 mV each time the hold turned on, so MEA was weak for tens of microseconds after each
+    edge: 25 % ones left the ones 13.6 mV (ff_hot), and 75 % ones 1.1 mV with 4 errors (ff_hot) and
+    -2.0 mV (ss_cold). Fix: a short clamp. At 0.6/2 the zeros after 25 % ones sat at 10.7 mV (ff_hot),
+    because the clamp was too slow to absorb the edge kicks before the hold released. At 2.4/2, about
+    the wide clamp's conductance from a twentieth of its gate area: 75 % ones 35.0 / 27.3 mV (ff_hot) and
+    27.2 / 35.5 mV (ss_cold); 25 % ones 48.7 / 14.4 mV (ff_hot), 49.8 / 13.6 mV (ss_hot).
+40. **With the zeros held at the null, vcm - 14 mV left them no room.** The zeros' margin after 25 %
+    ones (13.6 mV at ss_hot) is what the data edges' pumps leave of vcm - vth. Fix: vth at vcm - 20 mV,
+    since the ones now keep 42 mV or more.
