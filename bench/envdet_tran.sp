@@ -14,10 +14,10 @@ vvcm vcm_src 0 0.45
 rvcm vcm_src vcm 20k
 * The PGA itself loads vdet in the 34 dB range. At 10 MHz its summing node is no AC ground, so an
 * ideal 5.5 pF load reads the conversion about 25 % high.
-xpga vdd 0 vdet vcm range 0 isnk_amp out out pga_core
+xpga vdd 0 vdet vcm range 0 isnk_amp out out dout pga_core
 xcmp vdd 0 out vth isnk_cmp dout comparator
 vrange range 0 {vdd}
-vvth vth_src 0 0.436
+vvth vth_src 0 0.430
 rvth vth_src vth 20k
 cload out 0 1p
 cdout dout 0 10f

@@ -13,7 +13,8 @@ cdet vdet 0 2p
 * CMOS-level range and settle
 vrange range 0 {vdd}
 vsettle settle 0 0
-xdut vdd vss vdet vcm range settle isnk out fb pga_core
+* dout low: the hold stays off, the loop as in the chain between data edges
+xdut vdd vss vdet vcm range settle isnk out fb vss pga_core
 * loop-gain injection at the follower's low impedance
 vbrk fb out dc 0 ac 0
 * 1 pF and the comparator

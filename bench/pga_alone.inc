@@ -3,7 +3,7 @@
 
 xbias vdd 0 ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
 * the deck drives vdet
-xpga vdd 0 vdet vcm range settle isnk_amp out out pga_core
+xpga vdd 0 vdet vcm range settle isnk_amp out out dout pga_core
 xcmp vdd 0 out vth isnk_cmp dout comparator
 * the detector's bias outputs at their working voltages
 vt_isrc isrc_rep 0 1.0

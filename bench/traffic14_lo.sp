@@ -1,4 +1,4 @@
 * Sulwick traffic14_lo, run by bench/traffic.sh: 300 ms of balanced data, then the pattern at 70 mV peak, 14 dB range
-.param vgpk=0.070 ttraffic=300m ramp0=1
+.param vgpk=0.070 ttraffic=300m ramp0=1 period=2 ones=1
 vrange range_src 0 0
 vsettle settle_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)

@@ -3,8 +3,8 @@
 * The detector as its Thevenin equivalent, the conversion measured in the chain at the same corner
 * behind 36 kOhm (n Ut / 1 uA) with C_det. At baseband the PGA's input is a capacitor, so vdet's DC
 * step is the source's.
-* Balanced data to ttraffic, then the pattern.
-bsig sig 0 v = 0.45 + {conv} * (time < 50u ? 0 : (time < {ttraffic} ? 1 - (floor(time/50u) - 2*floor(time/100u)) : ((time >= {ttraffic + 50u} && time < {ttraffic + 250u}) ? 1 : 0)))
+* Data to ttraffic, ones in the first `ones` bits of every `period`, then the pattern.
+bsig sig 0 v = 0.45 + {conv} * (time < 50u ? 0 : (time < {ttraffic} ? u({ones} - 0.5 - floor(time/50u) + {period}*floor(time/{period*50u})) : ((time >= {ttraffic + 50u} && time < {ttraffic + 250u}) ? 1 : 0)))
 rdet sig vdet 36k
 cdet vdet 0 2p
 * constant for the control section

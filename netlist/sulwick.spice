@@ -16,14 +16,16 @@ xbias vdd vss ibias isrc_rep isnk_rep isnk_det isnk_amp isnk_cmp bias
 * subthreshold envelope detector and its replica on vcm; while settle is high (and 0.1 us after),
 * the detector gate holds the replica bias, so the PGA stores a quiet baseline even with a carrier on
 xdet vdd vss rfin vcm settle isrc_rep isnk_rep isnk_det vdet envdet
-* switched 34/14 dB capacitive PGA on the two-stage Miller op-amp
-xpga vdd vss vdet vcm range settle isnk_amp out fb pga_core
+* switched 34/14 dB capacitive PGA on the two-stage Miller op-amp; in the 34 dB range its DC path holds
+* while dout = 1, so the carrier-off level sets the baseline
+xpga vdd vss vdet vcm range settle isnk_amp out fb dout pga_core
 * hysteresis comparator: dout = 1 while out is below vth
 xcmp vdd vss out vth isnk_cmp dout comparator
 * wire-load estimates of the nets between the leaves (the leaves carry their own inside)
 cw_vdet vdet vss 8f
 cw_out out vss 10f
 cw_fb fb vss 5f
+cw_dout dout vss 5f
 cw_bias1 isnk_amp vss 5f
 cw_bias2 isnk_cmp vss 5f
 cw_bias3 isnk_det vss 3f

@@ -12,8 +12,8 @@ Only gates, top plates and the n+ diffusion that MEA and MSA share, in an isolat
 no junction on sn is biased to a supply, and the channel of MEA sets the DC path.} -700 -1010 0 0 0.26 0.26 {}
 T {DC path of sn: a bias-tracked nMOS pseudo-resistor, sn - MEA - pm - MEB - fb, symmetric and saturating.
 MEA's gate sits V_GS(MRA) above vcm, MEB's V_GS(MRB) above fb, so each half limits one direction of current
-to I_ref x (W/L)/(W/L)_replica, 2 to 5 pA (f_hp 44 to 134 Hz in the 34 dB range, 8.5x lower in 14 dB).
-MEA, MRA, MSA and MSC sit in an isolated p-well (deep n-well) tied to vcm, MEB and MRB in one tied to fb.
+to I_ref x (W/L)/(W/L)_replica, a few pA. In the 34 dB range it is held while the carrier is on (below).
+MEA, MRA, MSA, MSC and MEC sit in an isolated p-well (deep n-well) tied to vcm, MEB and MRB in one tied to fb.
 The wells' junctions to the deep n-well are not in the netlist: the kit's pw2dn and ps2dn models give a wrong
 operating point in ngspice with a biased anode (doc/design-failures.md); their pA land on vcm (20 kOhm)
 and fb (the follower).} -700 -860 0 0 0.26 0.26 {}
@@ -76,6 +76,22 @@ T {settle inverter pMOS, 0.84/0.15:
 drives MSC's gate only} 3160 870 0 0 0.2 0.2 {}
 T {settle inverter nMOS,
 minimum 0.42/0.15} 3160 1030 0 0 0.2 0.2 {}
+T {Hold of the DC path in the 34 dB range while the carrier is on (hold = range AND dout): MEA's gate moves
+from ga to gb, so its drive falls by exp(-(vcm - out)/nU_T), off for a clipped out; MEC pulls pm to vcm - delta,
+delta = I_MEB/G_MEC, about U_T/3. The little MEA still passes is out of sn whatever the op-amp's offset (below
+delta), so the hold cannot lock; the carrier-off level sets the baseline, and a burst moves no charge.} 2300 1120 0 0 0.22 0.22 {}
+T {NAND2 and inverter: hold = range AND dout;
+minimum devices, the inverter's pMOS 2x} 2300 1780 0 0 0.2 0.2 {}
+T {MHN, MHP: gax from ga while hold = 1;
+MGN1, MGP1 and MGN2, MGP2: gan from ga while
+hold = 0, from gb while hold = 1; minimum TGs,
+gates to drive, no current} 3200 1320 0 0 0.2 0.2 {}
+T {MHD: gax to vss while hold = 0: MEC
+off at 85 C too; minimum} 3180 1780 0 0 0.2 0.2 {}
+T {MEC: 0.6/6, about 3x MEA's conductance at
+the same gate drive, so pm sits about U_T/3 below
+vcm while held; short, so its gate takes little
+charge from ga at each edge; body vcm, in pocket A} 3580 1570 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -1150 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -700 1150 0 1 {name=p2 lab=vss}
 C {ipin.sym} -700 -250 0 0 {name=p3 lab=vdet}
@@ -200,7 +216,7 @@ N 2560 280 2580 280 {}
 N 2580 -230 2640 -230 {}
 N 2640 -230 2640 500 {}
 N 2420 -670 2420 -170 {}
-N 2420 -230 2540 -230 {}
+N 2500 -230 2540 -230 {}
 N 2420 -200 2380 -200 {}
 N 2380 -200 2380 -140 {}
 N 2420 -140 2440 -140 {}
@@ -267,3 +283,131 @@ N 3200 830 3200 250 {}
 N 3060 970 3440 970 {}
 N 3440 970 3440 190 {}
 N 3440 190 3460 190 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1450 0 0 {name=MNP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2380 1450 2340 1450 {}
+C {lab_pin.sym} 2340 1450 0 0 {name=l34 sig_type=std_logic lab=range}
+N 2420 1420 2420 1390 {}
+C {lab_pin.sym} 2420 1390 0 1 {name=l35 sig_type=std_logic lab=vdd}
+N 2420 1480 2420 1510 {}
+C {lab_pin.sym} 2420 1510 0 1 {name=l36 sig_type=std_logic lab=hold_b}
+N 2420 1450 2460 1450 {}
+C {lab_pin.sym} 2460 1450 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 1450 0 0 {name=MNP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2640 1450 2600 1450 {}
+C {lab_pin.sym} 2600 1450 0 0 {name=l38 sig_type=std_logic lab=dout}
+N 2680 1420 2680 1390 {}
+C {lab_pin.sym} 2680 1390 0 1 {name=l39 sig_type=std_logic lab=vdd}
+N 2680 1480 2680 1510 {}
+C {lab_pin.sym} 2680 1510 0 1 {name=l40 sig_type=std_logic lab=hold_b}
+N 2680 1450 2720 1450 {}
+C {lab_pin.sym} 2720 1450 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1650 0 0 {name=MNN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2380 1650 2340 1650 {}
+C {lab_pin.sym} 2340 1650 0 0 {name=l42 sig_type=std_logic lab=range}
+N 2420 1620 2420 1590 {}
+C {lab_pin.sym} 2420 1590 0 1 {name=l43 sig_type=std_logic lab=hold_b}
+N 2420 1680 2420 1710 {}
+C {lab_pin.sym} 2420 1710 0 1 {name=l44 sig_type=std_logic lab=nx}
+N 2420 1650 2460 1650 {}
+C {lab_pin.sym} 2460 1650 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 1650 0 0 {name=MNN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2640 1650 2600 1650 {}
+C {lab_pin.sym} 2600 1650 0 0 {name=l46 sig_type=std_logic lab=dout}
+N 2680 1620 2680 1590 {}
+C {lab_pin.sym} 2680 1590 0 1 {name=l47 sig_type=std_logic lab=nx}
+N 2680 1680 2680 1710 {}
+C {lab_pin.sym} 2680 1710 0 1 {name=l48 sig_type=std_logic lab=vss}
+N 2680 1650 2720 1650 {}
+C {lab_pin.sym} 2720 1650 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 1450 0 0 {name=MIHP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2940 1450 2900 1450 {}
+C {lab_pin.sym} 2900 1450 0 0 {name=l50 sig_type=std_logic lab=hold_b}
+N 2980 1420 2980 1390 {}
+C {lab_pin.sym} 2980 1390 0 1 {name=l51 sig_type=std_logic lab=vdd}
+N 2980 1480 2980 1510 {}
+C {lab_pin.sym} 2980 1510 0 1 {name=l52 sig_type=std_logic lab=hold}
+N 2980 1450 3020 1450 {}
+C {lab_pin.sym} 3020 1450 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 1650 0 0 {name=MIHN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2940 1650 2900 1650 {}
+C {lab_pin.sym} 2900 1650 0 0 {name=l54 sig_type=std_logic lab=hold_b}
+N 2980 1620 2980 1590 {}
+C {lab_pin.sym} 2980 1590 0 1 {name=l55 sig_type=std_logic lab=hold}
+N 2980 1680 2980 1710 {}
+C {lab_pin.sym} 2980 1710 0 1 {name=l56 sig_type=std_logic lab=vss}
+N 2980 1650 3020 1650 {}
+C {lab_pin.sym} 3020 1650 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 1450 0 0 {name=MHN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 3240 1450 3200 1450 {}
+C {lab_pin.sym} 3200 1450 0 0 {name=l58 sig_type=std_logic lab=hold}
+N 3280 1420 3280 1390 {}
+C {lab_pin.sym} 3280 1390 0 1 {name=l59 sig_type=std_logic lab=ga}
+N 3280 1480 3280 1510 {}
+C {lab_pin.sym} 3280 1510 0 1 {name=l60 sig_type=std_logic lab=gax}
+N 3280 1450 3320 1450 {}
+C {lab_pin.sym} 3320 1450 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 1450 0 0 {name=MHP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 3500 1450 3460 1450 {}
+C {lab_pin.sym} 3460 1450 0 0 {name=l62 sig_type=std_logic lab=hold_b}
+N 3540 1420 3540 1390 {}
+C {lab_pin.sym} 3540 1390 0 1 {name=l63 sig_type=std_logic lab=ga}
+N 3540 1480 3540 1510 {}
+C {lab_pin.sym} 3540 1510 0 1 {name=l64 sig_type=std_logic lab=gax}
+N 3540 1450 3580 1450 {}
+C {lab_pin.sym} 3580 1450 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 1650 0 0 {name=MHD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 3240 1650 3200 1650 {}
+C {lab_pin.sym} 3200 1650 0 0 {name=l66 sig_type=std_logic lab=hold_b}
+N 3280 1620 3280 1590 {}
+C {lab_pin.sym} 3280 1590 0 1 {name=l67 sig_type=std_logic lab=gax}
+N 3280 1680 3280 1710 {}
+C {lab_pin.sym} 3280 1710 0 1 {name=l68 sig_type=std_logic lab=vss}
+N 3280 1650 3320 1650 {}
+C {lab_pin.sym} 3320 1650 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 1650 0 0 {name=MEC W=0.6 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 3500 1650 3460 1650 {}
+C {lab_pin.sym} 3460 1650 0 0 {name=l70 sig_type=std_logic lab=gax}
+N 3540 1620 3540 1590 {}
+C {lab_pin.sym} 3540 1590 0 1 {name=l71 sig_type=std_logic lab=pm}
+N 3540 1680 3540 1710 {}
+C {lab_pin.sym} 3540 1710 0 1 {name=l72 sig_type=std_logic lab=vcm}
+N 3540 1650 3580 1650 {}
+C {lab_pin.sym} 3580 1650 0 1 {name=l73 sig_type=std_logic lab=vcm}
+C {ipin.sym} -700 1300 0 0 {name=p10 lab=dout}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 1450 0 0 {name=MGN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 3760 1450 3720 1450 {}
+C {lab_pin.sym} 3720 1450 0 0 {name=l74 sig_type=std_logic lab=hold_b}
+N 3800 1420 3800 1390 {}
+C {lab_pin.sym} 3800 1390 0 1 {name=l75 sig_type=std_logic lab=ga}
+N 3800 1480 3800 1510 {}
+C {lab_pin.sym} 3800 1510 0 1 {name=l76 sig_type=std_logic lab=gan}
+N 3800 1450 3840 1450 {}
+C {lab_pin.sym} 3840 1450 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4040 1450 0 0 {name=MGP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 4020 1450 3980 1450 {}
+C {lab_pin.sym} 3980 1450 0 0 {name=l78 sig_type=std_logic lab=hold}
+N 4060 1420 4060 1390 {}
+C {lab_pin.sym} 4060 1390 0 1 {name=l79 sig_type=std_logic lab=ga}
+N 4060 1480 4060 1510 {}
+C {lab_pin.sym} 4060 1510 0 1 {name=l80 sig_type=std_logic lab=gan}
+N 4060 1450 4100 1450 {}
+C {lab_pin.sym} 4100 1450 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 1650 0 0 {name=MGN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 3760 1650 3720 1650 {}
+C {lab_pin.sym} 3720 1650 0 0 {name=l82 sig_type=std_logic lab=hold}
+N 3800 1620 3800 1590 {}
+C {lab_pin.sym} 3800 1590 0 1 {name=l83 sig_type=std_logic lab=gb}
+N 3800 1680 3800 1710 {}
+C {lab_pin.sym} 3800 1710 0 1 {name=l84 sig_type=std_logic lab=gan}
+N 3800 1650 3840 1650 {}
+C {lab_pin.sym} 3840 1650 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4040 1650 0 0 {name=MGP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 4020 1650 3980 1650 {}
+C {lab_pin.sym} 3980 1650 0 0 {name=l86 sig_type=std_logic lab=hold_b}
+N 4060 1620 4060 1590 {}
+C {lab_pin.sym} 4060 1590 0 1 {name=l87 sig_type=std_logic lab=gb}
+N 4060 1680 4060 1710 {}
+C {lab_pin.sym} 4060 1710 0 1 {name=l88 sig_type=std_logic lab=gan}
+N 4060 1650 4100 1650 {}
+C {lab_pin.sym} 4100 1650 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2500 -230 0 0 {name=l90 sig_type=std_logic lab=gan}

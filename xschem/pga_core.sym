@@ -16,6 +16,7 @@ B 5 -142.5 17.5 -137.5 22.5 {name=settle dir=in}
 B 5 137.5 -2.5 142.5 2.5 {name=isnk_amp dir=inout}
 B 5 137.5 17.5 142.5 22.5 {name=out dir=out}
 B 5 137.5 37.5 142.5 42.5 {name=fb dir=inout}
+B 5 -142.5 37.5 -137.5 42.5 {name=dout dir=in}
 L 4 120 -40 140 -40 {}
 T {vdd} 115 -46 0 1 0.2 0.2 {}
 L 4 120 -20 140 -20 {}
@@ -34,6 +35,8 @@ L 4 120 20 140 20 {}
 T {out} 115 14 0 1 0.2 0.2 {}
 L 4 120 40 140 40 {}
 T {fb} 115 34 0 1 0.2 0.2 {}
+L 4 -140 40 -120 40 {}
+T {dout} -115 34 0 0 0.2 0.2 {}
 P 4 5 -120 -60 120 -60 120 60 -120 60 -120 -60 {}
 T {@symname} -40 -80 0 0 0.25 0.25 {}
 T {@name} -40 65 0 0 0.2 0.2 {}
