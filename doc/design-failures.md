@@ -214,3 +214,13 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
 40. **With the zeros held at the null, vcm - 14 mV left them no room.** The zeros' margin after 25 %
     ones (13.6 mV at ss_hot) is what the data edges' pumps leave of vcm - vth. Fix: vth at vcm - 20 mV,
     since the ones now keep 42 mV or more.
+41. **The first cut of the hold let a long burst through** (review H1). With MEA's gate on ga and pm
+    clamped to vcm, sn sits 14 to 21 mV above vcm while out is railed, so MEA passed over half its
+    current from sn for the whole burst: 8 errors at ff_hot 2 ms after a 5 ms, 100 mV burst, out
+    58.7 mV above vcm (overload5, scratch). Fix: MEA's gate moves to gb while held, which turns it off
+    while out is clipped: 0 errors, out 2.4 mV above vcm at 2 ms, margins 35.0 / 22.0 mV (overload5,
+    ff_hot, schematic).
+42. **The first cut could lock under the op-amp's offset** (review H2). pm sat only 1 to 2 mV below
+    vcm, so an offset of -1.3 to -1.9 mV at sn reversed the current that the hold lets through. Fix:
+    MEC at 0.6/6, three times MEA's conductance, so pm sits about U_T/3 below vcm, beyond 3 sigma of
+    the offset; and MEC's gate goes to vss while the hold is off (review H3).

@@ -33,58 +33,64 @@ corners. The group F (2 units, about 130 fF) carries that current in the 34 dB r
   of sn. After a 5 ms burst out comes back some 200 mV high, and the path returns it at I_u
   (review C2).
 
-## The change: clamp the middle node while the carrier is on, in the 34 dB range
+## The change, as built
 
 ```
-     sn ──[MEA 0.6/20, gate ga]── pm ──[MEB 0.6/20, gate gb]── fb
-                                   │
-                                 [MEC nfet 2.4/2, gate gax]── vcm
-     gax = ga while hold = 1, vcm while hold = 0;   hold = range AND dout
+     sn ──[MEA 0.6/20, gate gan]── pm ──[MEB 0.6/20, gate gb]── fb
+                                    │
+                                  [MEC nfet 0.6/6, gate gax]── vcm
+     hold = range AND dout
+     gan = ga while hold = 0, gb while hold = 1
+     gax = ga while hold = 1, vss while hold = 0
 ```
 
 - The comparator's decision is the one sharp sign of the carrier-off level that the chain has. While
-  dout = 1 (the carrier is on) in the 34 dB range, MEC pulls pm to vcm. MEA then has sn (at vcm, held
-  by the op-amp) on one side and pm, a few mV below vcm, on the other, and carries almost nothing.
-  The current that MEB draws towards out comes from vcm through MEC, not from sn.
-- The zeros then set the baseline: only while the carrier is off does the path act, and it pulls the
+  dout = 1 (the carrier is on) in the 34 dB range, two things happen.
+  - MEA's gate moves from ga (V_GS(MRA) above vcm) to gb (V_GS(MRB) above out). Its drive falls by
+    exp(-(vcm - out)/nU_T): a twentieth or less for the ones at 20 mV, nothing at all while out is
+    clipped low.
+  - MEC pulls pm to vcm - delta. With MEC about three times MEA's conductance at the same gate drive,
+    delta = I_MEB / G_MEC is about U_T/3, some 8 to 10 mV.
+- The zeros then set the baseline. Only while the carrier is off does the path act, and it pulls the
   zeros' level to its null at vcm. The ones neither move the baseline nor droop.
-- An overload rails out low, so dout = 1, and the path holds for the whole burst.
-- **The hold is partial, so it cannot lock.** pm sits delta = I_u / G_C below vcm, where G_C is MEC's
-  conductance (about 40 times MEA's near zero bias). MEA therefore still passes about I_u / 40 out
-  of sn while the ones last. A full hold would leave the path open for as long as dout stays 1: a
-  baseline pushed below the comparator's upper trip point would never return. We met that case:
-  with MEA's gate switched off during the hold, 25 % ones at ss_cold left the zeros 10.6 mV below vcm,
-  inside the hysteresis, and dout stayed 1 (8 errors).
-- **Why the middle node and not a half.** Weakening MEA (its gate to vcm, a sixth left on) or MEB
-  was tried first.
-  - MEB held: 8 errors at ff_hot, 75 % ones, the ones 0.3 mV on the wrong side of vth. Each falling
-    edge of out kicks pm down through MEB's channel and body, which sit on the fb well, and pm then
-    recovers from sn through MEA.
-  - MEA weakened to a sixth: 75 % ones left 15.8 mV at ff_hot but 6.7 mV at ss_cold. In the ones'
-    direction MEA is not the limiting half: its source is pm, its V_GS rises as pm falls, and it
-    passes far more than a sixth. The five-device stack that made the sixth also held start-up charge
-    on its inner nodes (2 errors in the first pattern after power-up, tt).
-  - With MEC the edge kicks relax into vcm. MEC is short (2 um), so its gate, switched between ga
-    and vcm at each edge, takes little charge from ga (0.2 % of ga's 3.5 pF). A first MEC of 6/20
-    took 27 mV off ga at each edge and did worse than no hold.
-- **The 14 dB range is unchanged.** hold = 0 there. The THD row's 0.4 Vpp tone lies in this range.
-  A zero-level restore would take the tone's top to vcm and its bottom to the follower's rail, so it
-  is not applied there. In the 14 dB range the path still seeks the median.
-- **Threshold.** With the zeros pinned near vcm and the ones held, the zeros' margin is what is left
-  of vcm - vth after the small pumps at the data edges. With vth at vcm - 14 mV, 25 % ones left the
-  zeros 13.6 mV (ss_hot) and 14.4 mV (ff_hot) from vth, against 13.7 mV, while the ones kept 42 to
-  50 mV. We move vth to vcm - 20 mV, so that both levels keep margin in both states. In the 14 dB
-  range, balanced traffic at 70 mV leaves the levels about +-42 mV about vcm, still clear of it.
-- Logic in pga_core: a NAND2 of range and dout, and an inverter, drive a transmission gate from ga to
-  gax and an nMOS from gax to vcm (in the vcm well). pga_core gains an input dout, which the top level
-  joins to the comparator's output. The comparator's output then drives two more gates.
+- An overload rails out low, so dout = 1, and MEA is off for the whole burst. That holds even though
+  sn leaves vcm while the loop is open.
+- **The hold is partial, and what it passes always pulls towards the carrier-off level, so it cannot
+  lock.** MEA sees sn - pm = delta + Vos, where Vos is the op-amp's offset at sn. delta is larger than
+  3 sigma of Vos, so the small current that MEA still passes always flows out of sn and lifts out
+  towards vth. A baseline pushed below the comparator's upper trip point drives MEA harder the
+  closer it is to vcm, and comes back.
+- MHD pulls MEC's gate to vss, not vcm, while the hold is off, so MEC is off at 85 C too, where the
+  replica's drive is only 0.10 to 0.15 V.
+- **The 14 dB range is unchanged.** hold = 0 there, gan = ga and MEC is off. The THD row's 0.4 Vpp
+  tone lies in this range. A zero-level restore would take the tone's top to vcm and its bottom to the
+  follower's rail, so it is not applied there. In the 14 dB range the path still seeks the median.
+- **Threshold.** With the zeros held at vcm, the zeros' margin is what is left of vcm - vth. With vth
+  at vcm - 14 mV, the first cut left the zeros 13.6 mV (ss_hot) and 14.4 mV (ff_hot) from vth after
+  25 % ones, while the ones kept 42 to 50 mV. We move vth to vcm - 20 mV.
+- Logic in pga_core: a NAND2 of range and dout and an inverter; two transmission gates for gan; one
+  transmission gate from ga to gax and MHD from gax to vss. pga_core gains an input dout, which the top
+  level joins to the comparator's output.
+
+## The first cut and what review found
+
+The note went to review with a simpler first cut: MEA's gate stayed on ga, MEC was 2.4/2 with its gate
+pulled to vcm while off, and vth stayed at vcm - 14 mV. The review (doc/design_review.rst, H1 to H6)
+showed three faults, and the built version answers each.
+
+- H1. While out is railed, sn sits 14 to 21 mV above vcm, so MEA passed 55 to 68 % of its current
+  from sn into the clamped pm for the whole burst. Our scratch run of the 5 ms burst gave 8 errors at
+  ff_hot, out 58.7 mV high 2 ms after the burst. MEA's gate on gb turns it off while out is clipped.
+- H2. With pm clamped 1 to 2 mV below vcm, an op-amp offset of -1.3 to -1.9 mV reversed the current
+  that the hold lets through, and the hold could lock. delta of about U_T/3 keeps the sign.
+- H3. MEC 40 times MEA's width with its gate at vcm still conducted at 85 C, in the 14 dB range too.
+  MEC is now three times MEA and its gate goes to vss.
 
 ## Start-up
 
 The replica gates ga and gb carry about 3.5 pF each and charge at I_ref = 3 nA. As ga rises after
 power-up it lifts pm and the channel through the gate capacitance, and that charge drains into sn for
-a millisecond (pm 144 mV above vcm 100 us after power-up, tt). The hold helps here, since pm is
-clamped while the ones last. A boost of ga and gb while settle is high was tried (0.2 uA each). It
+a millisecond (pm 144 mV above vcm 100 us after power-up, tt). A boost of ga and gb while settle is high was tried (0.2 uA each). It
 failed: ga's extra current flows into the vcm pin, lifts vcm by 6.5 mV while settle is high, and the
 detector follows vcm back with a lag at release, so out came back 70 mV high (6 errors, tt). It is not
 built.
@@ -109,7 +115,7 @@ traffic. The rows with samples = 8 run balanced and 75 % traffic in the 34 dB ra
 The THD row, the rest offset (R7), start-up, settle, range switching and every existing row must still
 hold.
 
-## Scratch figures (schematic, vth = vcm - 14 mV, ones / zeros from vth, mV)
+## Scratch figures of the attempts (schematic, vth = vcm - 14 mV, ones / zeros from vth, mV)
 
 | case | as drawn | MEB held | MEA to a sixth | MEC clamp (this note) |
 |---|---|---|---|---|
@@ -121,3 +127,13 @@ hold.
 | 25 % ones, ss_cold | | | | 42.4 / 21.2 |
 | 25 % ones, ss_hot | | | | 49.8 / 13.6 |
 | 25 % ones, tt | | | | 44.3 / 19.2 |
+
+The built version, on the project's netlists (schematic, vth = vcm - 20 mV, conversion measured in the
+chain at each corner), `signoff sim` of 2026-12-26:
+
+| case | ones / zeros from vth |
+|---|---|
+| 75 % ones, ff_hot | 37.1 / 19.9 mV |
+| 75 % ones, ss_cold | 52.9 / 19.2 mV |
+| 25 % ones, ss_hot | 42.4 / 20.1 mV |
+| 5 ms burst at 100 mV, pattern 2 ms later, ff_hot | 35.0 / 22.0 mV, out 2.4 mV above vcm at 2 ms |
