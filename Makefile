@@ -9,10 +9,10 @@ PYTHON  ?= python3
 CONFIG  := signoff/sulwick.toml
 LEAVES  := bias envdet opamp pga_core comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic overload model_thd
+BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic traffic75 traffic25 overload overload5 model_thd
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc pga_hd dcpath
 
-.PHONY: all deps netlists model demo test check crossings spans spots sweeps plots mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists model demo test check crossings spans spots sweeps plots mismatch traffic-mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists model
 
@@ -66,6 +66,11 @@ spans: deps netlists layout
 # Results: build/mismatch.log, recorded in doc/mismatch.md.
 mismatch: deps netlists layout
 	signoff run bench/mismatch.toml > build/mismatch.log 2>&1; tail -n 30 build/mismatch.log
+
+# Balanced and 75 % traffic under 30 mismatch samples at ff_hot (bench/traffic_mismatch.toml), outside CI.
+# Results: build/traffic-mismatch.log, recorded in doc/mismatch.md.
+traffic-mismatch: deps netlists layout
+	signoff run bench/traffic_mismatch.toml > build/traffic-mismatch.log 2>&1; tail -n 30 build/traffic-mismatch.log
 
 # Decode spot runs at 35, 45 and 60 mV in both ranges at each corner (bench/spots.toml), outside CI.
 # One run folder for each range and corner; four jobs at once. Results: build/spots/*.log, recorded in doc/spots.md.

@@ -35,6 +35,6 @@ if grep -qE '^\.param .*vburst=' "$deck"; then
   grep -E '^(rec05_mv|rec1_mv|rec2_mv|out_burst_v) = ' record.log
 else
   run traffic_long.inc record ".param conv=${conv}m"
-  grep -E '^(baseline_mv|baseline_drift_mv) = ' record.log
+  grep -E '^(baseline_mv|baseline_drift_mv|dout_duty) = ' record.log
 fi
 cd "$root" && python3 -m sulwick.decode

@@ -4,7 +4,7 @@
 * behind 36 kOhm (n Ut / 1 uA) with C_det. At baseband the PGA's input is a capacitor, so vdet's DC
 * step is the source's.
 * Data to ttraffic, ones in the first `ones` bits of every `period`, then the pattern.
-bsig sig 0 v = 0.45 + {conv} * (time < 50u ? 0 : (time < {ttraffic} ? u({ones} - 0.5 - floor(time/50u) + {period}*floor(time/{period*50u})) : ((time >= {ttraffic + 50u} && time < {ttraffic + 250u}) ? 1 : 0)))
+bsig sig 0 v = 0.45 + {conv} * (time < 50u ? 0 : (time < {ttraffic} ? u({ones} - 0.5 - floor(time/50u) + {period}*floor(time/({period}*50u))) : ((time >= {ttraffic + 50u} && time < {ttraffic + 250u}) ? 1 : 0)))
 rdet sig vdet 36k
 cdet vdet 0 2p
 * constant for the control section
@@ -31,6 +31,12 @@ let baseline_mv = (blast - vcmend) * 1000
 let baseline_drift_mv = (blast - bfirst) * 1000
 echo "baseline_mv = $&baseline_mv"
 echo "baseline_drift_mv = $&baseline_drift_mv"
+* share of the traffic's second half with dout high: the traffic reached the comparator
+let th = $ttv / 2
+meas tran dhigh avg v(dout) from=$&th to=$&te2
+meas tran vddm avg v(vdd) from=$&th to=$&te2
+let dout_duty = dhigh / vddm
+echo "dout_duty = $&dout_duty"
 * for sulwick.decode
 let tend = $tstop - 5u
 meas tran vddend find v(vdd) at=$&tend

@@ -712,8 +712,8 @@ proc dc_path {} {
     r li $::C(B,2) [- $yc 0.085] 143.37 [+ $yc 0.085]
 
     # replica diodes: sources and rings on the pocket's body, drains and gates joined
-    # to the long device's gate contact
-    foreach s {A B} e {5 1} {
+    # to MEB's gate contact and, past MEA's, to the ga line
+    foreach s {A B} {
         set m MR$s
         gbar $m t
         for {set j 0} {$j < 8} {incr j} { gv $m t $j }
@@ -725,8 +725,13 @@ proc dc_path {} {
         vw m2 $yd [gy $m t] [sx $m 1] 0.26
         rv $m b [fx $m 0]
         vw m2 [ry $m b] $ys [fx $m 0] 0.26
-        lassign $::C($s,$e) px py
-        via1 $px $py v
+        if {$s eq "B"} {
+            lassign $::C(B,1) px py
+            via1 $px $py v
+        } else {
+            set px [- [rx $m l] 0.9]
+            set py [dv MIA4 cy]
+        }
         vw m2 $py $yd $px 0.26
         hw m2 $px [sx $m 7] $yd 0.32
     }
@@ -765,8 +770,11 @@ proc dc_path {} {
     vw m3 [dv MIB4 cy] $ch(gb) [sx MIB4 1] 0.4
     via3 [sx MIB4 1] $ch(gb)
     drop [sx MRB 1] $ch(gb) [+ [dv MRB cy] 3.0]
-    # ga from MIA4 to MEA's gate
-    hw m2 [sx MIA4 1] [lindex $::C(A,5) 0] [dv MIA4 cy] 0.32
+    # ga from MIA4 to MRA's drains; gan down to MEA's gate
+    hw m2 [sx MIA4 1] [- [rx MRA l] 0.9] [dv MIA4 cy] 0.32
+    lassign $::C(A,5) x y
+    via1 $x $y v
+    drop $x $ch(gan) $y
 
     # metal4 lines
     hw m4 48.8 $::fb_x $ch(fb) 0.4
@@ -831,75 +839,75 @@ proc settle_switch {} {
 }
 
 # ---------------------------------------------------------------- HOLD OF THE DC PATH
-# MHD (gax to vcm) and the clamp MEC (pm to vcm) in pocket A over the ga line, MEC's ring
-# 1.5 short of MRA's; both rings join MRA's in li. MEC grows upwards from a fixed ring
-# bottom and leftwards from a fixed right side; W 3.6, L 3 still drew DRC clean.
+# The clamp MEC (pm to vcm) in pocket A over the ga line, its ring 1.5 short of MRA's and
+# joined to it in li. MEC grows upwards from a fixed ring bottom and leftwards from a fixed
+# right side. pm drops from its left stripe, away from gan's drop to MEA.
 proc clamp {} {
     global ch
-    set w 2.4
-    set l 2
+    set w 0.6
+    set l 6
     set hx [expr {($l + 0.29) / 2.0 + 0.57}]
     set hy [expr {$w / 2.0 + 0.785}]
     set xr [- [rx MRA l] 1.5]
-    set y [+ $ch(gax) 0.9 $hy]
-    row [- $xr 2.18 [* 2 $hx]] $y [list {MHD nfet_01v8 0.42 0.15 1} \
-        [list MEC nfet_01v8 $w $l 1]] {viagb 0 viagt 100}
-    padfill MHD t
-    r li [rx MHD r] [- $y 0.085] [rx MEC l] [+ $y 0.085]
+    set y [+ $ch(gan) 0.9 $hy]
+    mos MEC nfet_01v8 $w $l 1 [- $xr $hx] $y {viagb 0 viagt 100}
     r li [rx MEC r] [- $y 0.085] [rx MRA l] [+ $y 0.085]
-    # sources on vcm, up to the rings
-    foreach n {MHD MEC} {
-        sv $n 0 $y
-        vw m2 $y [ry $n t] [sx $n 0] 0.26
-        rv $n t [sx $n 0]
-    }
-    # pm down to MEA's end in metal3
+    # source on vcm, up to the ring
     sv MEC 1 $y
-    via2 [sx MEC 1] $y v
-    vw m3 $y 84.0 [sx MEC 1] 0.4
-    hw m3 [sx MEC 1] $::C(A,6) 84.0 0.4
-    # gax: MHD's drain and MEC's gate, up to metal4
-    sv MHD 1 $y
-    vw m2 $y $ch(gax) [sx MHD 1] 0.26
+    vw m2 $y [ry MEC t] [sx MEC 1] 0.26
+    rv MEC t [sx MEC 1]
+    # pm down to MEA's end in metal3
+    sv MEC 0 $y
+    via2 [sx MEC 0] $y v
+    vw m3 $y 84.0 [sx MEC 0] 0.4
+    hw m3 [sx MEC 0] $::C(A,6) 84.0 0.4
+    # gax: the gate down to metal4
     gv MEC b 0
     vw m2 [gy MEC b] $ch(gax) [fx MEC 0] 0.26
-    hw m2 [sx MHD 1] [fx MEC 0] $ch(gax) 0.32
     stack [fx MEC 0] $ch(gax) 2 4
-    # hold_b: MHD's gate down in metal1, up to metal4
-    vw m1 [gy MHD b] $ch(hb) [fx MHD 0] 0.23
-    stack [fx MHD 0] $ch(hb) 1 4
 }
 
-# hold = range AND dout: NAND2, inverter and the transmission gate ga-gax in one row under
-# the pMOS sources, left of the settle switch. Gates leave at the bottom in metal1, range
-# comes up the op-amp's right side in metal4, hold_b and gax go over to pocket A in metal4.
+# hold = range AND dout: NAND2, inverter, the gate ga-gax and MHD (gax to vss) in one row
+# under the pMOS sources, left of the settle switch; left of it the gates ga-gan and gb-gan.
+# Gates leave at the bottom in metal1, range comes up the op-amp's right side in metal4, gb
+# comes down from MIB4, gax and gan go over to pocket A in metal4.
 proc hold_logic {x0 y} {
     global ch
     set rings {viagb 0 viagt 100}
     set x [row $x0 $y {{MNN1 nfet_01v8 0.42 0.15 1} {MNN2 nfet_01v8 0.42 0.15 1}
-        {MIHN nfet_01v8 0.42 0.15 1} {MHN nfet_01v8 0.42 0.15 1}} $rings]
+        {MIHN nfet_01v8 0.42 0.15 1} {MHD nfet_01v8 0.42 0.15 1}
+        {MHN nfet_01v8 0.42 0.15 1}} $rings]
     row [+ $x 2.5] $y {{MHP pfet_01v8 0.42 0.15 1} {MIHP pfet_01v8 0.84 0.15 1}
         {MNP2 pfet_01v8 0.42 0.15 1} {MNP1 pfet_01v8 0.42 0.15 1}} $rings
     well {MHP MIHP MNP2 MNP1}
-    foreach n {MNN1 MNN2 MIHN MHN MHP MIHP MNP2 MNP1} { padfill $n t }
+    # gan's gates, rings 1.6 short of MNN1's
+    set x [row [- $x0 11.62] $y {{MGP2 pfet_01v8 0.42 0.15 1}
+        {MGP1 pfet_01v8 0.42 0.15 1}} $rings]
+    row [+ $x 2.5] $y {{MGN1 nfet_01v8 0.42 0.15 1} {MGN2 nfet_01v8 0.42 0.15 1}} $rings
+    well {MGP2 MGP1}
+    set all {MGP2 MGP1 MGN1 MGN2 MNN1 MNN2 MIHN MHD MHN MHP MIHP MNP2 MNP1}
+    foreach n $all { padfill $n t }
     set ys [+ $y 2.8]
+    set ygb [+ $y 2.2]
     set ygx [+ $y 1.6]
     set yh [- $y 1.6]
     set yhb [- $y 2.2]
     set yd [- $y 3.0]
     set yrg [- $y 3.6]
     set xg [/ [+ [rx MHN r] [rx MHP l]] 2.0]
-    set xb 43.8
+    set xt [/ [+ [rx MGP1 r] [rx MGN1 l]] 2.0]
     set xr 44.95
     set xa 44.45
-    # rails over the rows, tied to each ring; vss from MISN's source, vdd from MIA4's ring
+    # rails over the rows, tied to each ring; vss from MISN's source, vdd from the rings of
+    # MIA4 and MIB4
     set xv [- $x0 0.7]
-    hw m1 $xv [rx MHN r] $ys 0.3
+    hw m1 [rx MGN1 l] [rx MHN r] $ys 0.3
     hw m1 [rx MHP l] [rx MNP1 r] $ys 0.3
-    foreach n {MNN1 MNN2 MIHN MHN MHP MIHP MNP2 MNP1} {
+    hw m1 [rx MGP2 l] [rx MGP1 r] $ys 0.3
+    foreach n $all {
         vw m1 [ry $n t] $ys [+ [rx $n l] 0.35] 0.23
     }
-    foreach {n i} {MNN2 1 MIHN 0 MIHP 1 MNP2 1 MNP1 1} {
+    foreach {n i} {MNN2 1 MIHN 0 MHD 0 MIHP 1 MNP2 1 MNP1 1} {
         sv $n $i $y
         vw m2 $y $ys [sx $n $i] 0.26
         via1 [sx $n $i] $ys v
@@ -910,10 +918,11 @@ proc hold_logic {x0 y} {
     hw m2 $xv [sx MISN 0] $yv 0.32
     vw m2 $yv 80.5 [sx MISN 0] 0.26
     vw m1 $ys [ry MIA4 b] [rx MNP1 r] 0.23
+    vw m1 $ys [ry MIB4 b] [rx MGP1 r] 0.23
     # nx
     sv MNN1 1 $y; sv MNN2 0 $y
     hw m2 [sx MNN1 1] [sx MNN2 0] $y 0.26
-    # hold: the inverter's drains to MHN's gate
+    # hold: the inverter's drains to the gates of MHN, MGP1 and MGN2, over in metal3
     foreach {n i} {MIHN 1 MIHP 0} {
         sv $n $i $y
         vw m2 $y $yh [sx $n $i] 0.26
@@ -921,34 +930,61 @@ proc hold_logic {x0 y} {
     hw m2 [sx MIHN 1] [sx MIHP 0] $yh 0.32
     gv MHN b 0
     vw m2 [gy MHN b] $yh [fx MHN 0] 0.26
-    # hold_b: the NAND's drains, the inverter's and MHP's gates
+    foreach n {MGP1 MGN2} {
+        vw m1 [gy $n b] $yh [fx $n 0] 0.23
+        via1 [fx $n 0] $yh
+    }
+    hw m2 [fx MGP1 0] [fx MGN2 0] $yh 0.32
+    via2 [fx MGN2 0] $yh
+    hw m3 [fx MGN2 0] [sx MIHN 1] $yh 0.4
+    via2 [sx MIHN 1] $yh
+    # hold_b: the NAND's drains, the inverter's gates and those of MHD, MHP, MGN1 and MGP2
     foreach {n i} {MNN1 0 MNP2 0 MNP1 0} {
         sv $n $i $y
         vw m2 $y $yhb [sx $n $i] 0.26
     }
-    foreach n {MIHN MHP MIHP} {
+    foreach n {MGP2 MGN1 MIHN MHD MHP MIHP} {
         vw m1 [gy $n b] $yhb [fx $n 0] 0.23
         via1 [fx $n 0] $yhb
     }
-    hw m2 [sx MNN1 0] $xb $yhb 0.32
-    stack $xb $yhb 2 4
-    vw m4 $yhb $ch(hb) $xb 0.4
-    hw m4 $xb [fx MHD 0] $ch(hb) 0.4
-    # ga and gax on the gate's stripes; ga up to MIA4's output line
-    sv MHN 1 $y; sv MHP 0 $y
-    hw m2 [sx MHN 1] [sx MHP 0] $y 0.26
-    via2 $xg $y
-    hw m3 $xg $xa $y 0.4
-    vw m3 $y [dv MIA4 cy] $xa 0.4
-    via2 $xa [dv MIA4 cy]
+    hw m2 [fx MGP2 0] [sx MNP1 0] $yhb 0.32
+    # gax on MHD, MHN and MHP, up to metal4
+    sv MHD 1 $y
     foreach {n i} {MHN 0 MHP 1} {
         sv $n $i $y
         vw m2 $y $ygx [sx $n $i] 0.26
     }
+    hw m2 [sx MHD 1] [sx MHN 0] $y 0.26
     hw m2 [sx MHN 0] [sx MHP 1] $ygx 0.32
     stack $xg $ygx 2 4
     vw m4 $ygx $ch(gax) $xg 0.4
     hw m4 $xg [fx MEC 0] $ch(gax) 0.4
+    # ga on both gates' middle stripes, up to MIA4's output line
+    sv MHN 1 $y; sv MHP 0 $y
+    hw m2 [sx MHN 1] [sx MHP 0] $y 0.26
+    via2 $xg $y
+    sv MGP1 1 $y; sv MGN1 0 $y
+    hw m2 [sx MGP1 1] [sx MGN1 0] $y 0.26
+    via2 $xt $y
+    hw m3 $xt $xa $y 0.4
+    vw m3 $y [dv MIA4 cy] $xa 0.4
+    via2 $xa [dv MIA4 cy]
+    # gan on the inner stripes, up to metal4
+    foreach {n i} {MGP2 1 MGP1 0 MGN1 1 MGN2 0} { sv $n $i $y }
+    hw m2 [sx MGP2 1] [sx MGP1 0] $y 0.26
+    hw m2 [sx MGN1 1] [sx MGN2 0] $y 0.26
+    foreach {n i} {MGP2 1 MGN2 0} { vw m2 $y $ygx [sx $n $i] 0.26 }
+    hw m2 [sx MGP2 1] [sx MGN2 0] $ygx 0.32
+    stack $xt $ygx 2 4
+    vw m4 $ygx $ch(gan) $xt 0.4
+    hw m4 $xt [lindex $::C(A,5) 0] $ch(gan) 0.4
+    # gb on the outer stripes, down from MIB4's output
+    foreach {n i} {MGP2 0 MGN2 1} {
+        sv $n $i $y
+        vw m2 $y $ygb [sx $n $i] 0.26
+    }
+    hw m2 [sx MGP2 0] [sx MIB4 1] $ygb 0.32
+    vw m2 $ygb [dv MIB4 cy] [sx MIB4 1] 0.26
     # dout from the left edge, range up from the switch row
     foreach {a b yl} [list MNN2 MNP2 $yd MNN1 MNP1 $yrg] {
         vw m1 [gy $a b] $yl [fx $a 0] 0.23
@@ -1028,11 +1064,11 @@ proc pga_core {} {
     # DC path, its feeds and the settle switch
     global ch
     array set ch {fb 101.0 gb 102.0 vcm 103.0 isnk 87.6 vdd 98.9 vcm_x -5.0 isnk_x -2.0
-        vdd_x -3.0 s_y 87.1 sb_y 86.4 s_pin 78.0 hb 89.9 gax 90.7}
+        vdd_x -3.0 s_y 87.1 sb_y 86.4 s_pin 78.0 gax 89.9 gan 90.7}
     dc_path
     settle_switch
     clamp
-    hold_logic 24.0 84.0
+    hold_logic 21.82 84.0
     vw m3 $::op(inp) $ch(vcm) $ch(vcm_x) 0.4
     via2 $ch(vcm_x) $::op(inp)
     via3 $ch(vcm_x) $ch(vcm)
