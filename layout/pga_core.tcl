@@ -844,8 +844,8 @@ proc settle_switch {} {
 # right side. pm drops from its left stripe, away from gan's drop to MEA.
 proc clamp {} {
     global ch
-    set w 0.6
-    set l 6
+    set w 2.4
+    set l 2
     set hx [expr {($l + 0.29) / 2.0 + 0.57}]
     set hy [expr {$w / 2.0 + 0.785}]
     set xr [- [rx MRA l] 1.5]

@@ -77,9 +77,9 @@ drives MSC's gate only} 3160 870 0 0 0.2 0.2 {}
 T {settle inverter nMOS,
 minimum 0.42/0.15} 3160 1030 0 0 0.2 0.2 {}
 T {Hold of the DC path in the 34 dB range while the carrier is on (hold = range AND dout): MEA's gate moves
-from ga to gb, so its drive falls by exp(-(vcm - out)/nU_T), off for a clipped out; MEC pulls pm to vcm - delta,
-delta = I_MEB/G_MEC, about U_T/3. The little MEA still passes is out of sn whatever the op-amp's offset (below
-delta), so the hold cannot lock; the carrier-off level sets the baseline, and a burst moves no charge.} 2300 1120 0 0 0.22 0.22 {}
+from ga to gb, so its drive falls by exp(-(vcm - out)/nU_T), off for a clipped out; MEC clamps pm to vcm, so the
+current MEB draws comes from vcm and the kicks of pm at the data edges go to vcm, not to sn. The carrier-off level
+sets the baseline, and a burst moves no charge.} 2300 1120 0 0 0.22 0.22 {}
 T {NAND2 and inverter: hold = range AND dout;
 minimum devices, the inverter's pMOS 2x} 2300 1780 0 0 0.2 0.2 {}
 T {MHN, MHP: gax from ga while hold = 1;
@@ -88,10 +88,12 @@ hold = 0, from gb while hold = 1; minimum TGs,
 gates to drive, no current} 3200 1320 0 0 0.2 0.2 {}
 T {MHD: gax to vss while hold = 0: MEC
 off at 85 C too; minimum} 3180 1780 0 0 0.2 0.2 {}
-T {MEC: 0.6/6, about 3x MEA's conductance at
-the same gate drive, so pm sits about U_T/3 below
-vcm while held; short, so its gate takes little
-charge from ga at each edge; body vcm, in pocket A} 3580 1570 0 0 0.2 0.2 {}
+T {MEC: 2.4/2, about 40x MEA's conductance at
+the same gate drive: pm within 1 to 2 mV of vcm,
+and a time constant of 1 to 2 us, inside the
+comparator's delay, so the edge kicks of pm go to
+vcm; short, so its gate takes little of ga's charge;
+body vcm, in pocket A} 3580 1570 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -1150 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -700 1150 0 1 {name=p2 lab=vss}
 C {ipin.sym} -700 -250 0 0 {name=p3 lab=vdet}
@@ -364,7 +366,7 @@ N 3280 1680 3280 1710 {}
 C {lab_pin.sym} 3280 1710 0 1 {name=l68 sig_type=std_logic lab=vss}
 N 3280 1650 3320 1650 {}
 C {lab_pin.sym} 3320 1650 0 1 {name=l69 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 1650 0 0 {name=MEC W=0.6 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 1650 0 0 {name=MEC W=2.4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3500 1650 3460 1650 {}
 C {lab_pin.sym} 3460 1650 0 0 {name=l70 sig_type=std_logic lab=gax}
 N 3540 1620 3540 1590 {}

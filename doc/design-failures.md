@@ -224,3 +224,17 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
     vcm, so an offset of -1.3 to -1.9 mV at sn reversed the current that the hold lets through. Fix:
     MEC at 0.6/6, three times MEA's conductance, so pm sits about U_T/3 below vcm, beyond 3 sigma of
     the offset; and MEC's gate goes to vss while the hold is off (review H3).
+43. **The traffic benches ran no traffic for an hour.** The duty's expression held `{period*50u}`, which
+    ngspice reads as nothing inside a B-source, so vdet saw only the pattern, and the traffic rows read
+    as rest (three runs of the built hold looked sound). Found because traffic25 and traffic75 gave
+    the same margins to 0.01 mV. Fix: `({period}*50u)`, and each traffic bench prints dout's duty over
+    the traffic's second half, held by a row (0.45 to 0.55, 0.7 to 0.8, 0.2 to 0.3).
+44. **With a slow clamp the hold locked at the cold corner.** MEC at 0.6/6 (chosen so that pm sat U_T/3
+    below vcm, review H2): 100 ms of 75 % ones at ss_cold ended with dout stuck at 1, the zeros 32.6 mV
+    below vth (8 errors); 25 % ones at ss_hot left the zeros 3.1 mV from vth (1 error). Cause: at each
+    rising edge of out, pm is kicked up through MEB. The clamp's time constant, C_pm / G_MEC, was about
+    30 us at ss_cold, far longer than the comparator's 1.5 to 4 us delay, so most of the kick drained
+    into sn once MEA's gate was back on ga, and pulled the baseline down. With MEA's gate on gb while
+    held, nothing pulled it back. Fix: MEC at 2.4/2, a time constant of 1 to 2 us, so the clamp takes
+    the kick before the hold releases. MEA's gate on gb keeps what the hold passes small under the
+    op-amp's offset.

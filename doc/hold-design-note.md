@@ -38,7 +38,7 @@ corners. The group F (2 units, about 130 fF) carries that current in the 34 dB r
 ```
      sn ──[MEA 0.6/20, gate gan]── pm ──[MEB 0.6/20, gate gb]── fb
                                     │
-                                  [MEC nfet 0.6/6, gate gax]── vcm
+                                  [MEC nfet 2.4/2, gate gax]── vcm
      hold = range AND dout
      gan = ga while hold = 0, gb while hold = 1
      gax = ga while hold = 1, vss while hold = 0
@@ -49,17 +49,20 @@ corners. The group F (2 units, about 130 fF) carries that current in the 34 dB r
   - MEA's gate moves from ga (V_GS(MRA) above vcm) to gb (V_GS(MRB) above out). Its drive falls by
     exp(-(vcm - out)/nU_T): a twentieth or less for the ones at 20 mV, nothing at all while out is
     clipped low.
-  - MEC pulls pm to vcm - delta. With MEC about three times MEA's conductance at the same gate drive,
-    delta = I_MEB / G_MEC is about U_T/3, some 8 to 10 mV.
+  - MEC clamps pm to vcm. It has about 40 times MEA's conductance at the same gate drive, so pm sits
+    1 to 2 mV below vcm, and its time constant, C_pm / G_MEC, is 1 to 2 us. The current that MEB draws
+    towards out then comes from vcm, and the kick that each rising edge of out gives pm through MEB
+    goes to vcm while the comparator's 1.5 to 4 us delay still holds the clamp.
 - The zeros then set the baseline. Only while the carrier is off does the path act, and it pulls the
   zeros' level to its null at vcm. The ones neither move the baseline nor droop.
 - An overload rails out low, so dout = 1, and MEA is off for the whole burst. That holds even though
   sn leaves vcm while the loop is open.
-- **The hold is partial, and what it passes always pulls towards the carrier-off level, so it cannot
-  lock.** MEA sees sn - pm = delta + Vos, where Vos is the op-amp's offset at sn. delta is larger than
-  3 sigma of Vos, so the small current that MEA still passes always flows out of sn and lifts out
-  towards vth. A baseline pushed below the comparator's upper trip point drives MEA harder the
-  closer it is to vcm, and comes back.
+- **The hold is partial and pushes nothing down, so it does not lock.** What MEA passes while held is
+  its conductance, cut by exp(-(vcm - out)/nU_T), times sn - pm, a few mV of either sign with the
+  op-amp's offset: some femtoamperes for the ones at 20 mV. The edge kicks that once pumped the
+  baseline go to vcm (rising edges) or pull out up (falling edges, before the hold engages). A lock
+  would need the carrier-off level some 16 mV below vcm, past the comparator's upper trip point, and
+  nothing drives it there.
 - MHD pulls MEC's gate to vss, not vcm, while the hold is off, so MEC is off at 85 C too, where the
   replica's drive is only 0.10 to 0.15 V.
 - **The 14 dB range is unchanged.** hold = 0 there, gan = ga and MEC is off. The THD row's 0.4 Vpp
@@ -81,10 +84,14 @@ showed three faults, and the built version answers each.
 - H1. While out is railed, sn sits 14 to 21 mV above vcm, so MEA passed 55 to 68 % of its current
   from sn into the clamped pm for the whole burst. Our scratch run of the 5 ms burst gave 8 errors at
   ff_hot, out 58.7 mV high 2 ms after the burst. MEA's gate on gb turns it off while out is clipped.
-- H2. With pm clamped 1 to 2 mV below vcm, an op-amp offset of -1.3 to -1.9 mV reversed the current
-  that the hold lets through, and the hold could lock. delta of about U_T/3 keeps the sign.
-- H3. MEC 40 times MEA's width with its gate at vcm still conducted at 85 C, in the 14 dB range too.
-  MEC is now three times MEA and its gate goes to vss.
+- H2. With MEA's gate on ga and pm 1 to 2 mV below vcm, an op-amp offset of -1.3 to -1.9 mV reversed
+  the current that the hold lets through, and the hold could lock. With MEA's gate on gb that current
+  is some twenty times smaller for the ones at 20 mV, and nothing else pushes the baseline down.
+- H3. MEC's gate at vcm still let it conduct at 85 C, in the 14 dB range too. Its gate now goes to
+  vss.
+
+A middle step, MEC at 0.6/6 so that pm sat U_T/3 below vcm, locked at ss_cold (design failure 44):
+its time constant was some 30 us, so the rising-edge kicks drained into sn.
 
 ## Start-up
 
