@@ -221,9 +221,9 @@ proc chain {name x0 yc items} {
 
 # a MiM capacitor, capm's lower left corner at (x, y); the metal3 bottom plate reaches
 # 0.2 past it, and 1.66 on the right for the generator's via3 strip to a metal4 tab
-proc mim {name w x y} {
+proc mim {name w x y {l ""}} {
     box values [u [- $x 0.2]] [u [- $y 0.2]] [u [- $x 0.2]] [u [- $y 0.2]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l [expr {$l eq "" ? $w : $l}]
     select clear
 }
 
@@ -867,6 +867,23 @@ proc clamp {} {
     stack [fx MEC 0] $ch(gax) 2 4
 }
 
+# XCP (pm to vcm) over MRA, 1.4 right of vcm's drop and 1.4 above pm's metal3 run, room
+# for 7 x 7. The bottom plate joins the drop in metal3, the top plate drops to the run.
+proc pm_cap {} {
+    set w 4.5; set l 4.5
+    set xd [sx MRA 0]
+    set x [+ $xd 1.6]
+    set y 85.6
+    mim XCP $w $x $y $l
+    # vcm: plate to the drop
+    set ym [+ $y [/ $l 2.0]]
+    r m3 $xd [- $ym 0.5] [- $x 0.1] [+ $ym 0.5]
+    # pm: top plate down to the run
+    set xp [+ $x [/ $w 2.0]]
+    vw m4 84.0 [+ $y 1.0] $xp 0.4
+    via3 $xp 84.0
+}
+
 # hold = range AND dout: NAND2, inverter, the gate ga-gax and MHD (gax to vss) in one row
 # under the pMOS sources, left of the settle switch; left of it the gates ga-gan and gb-gan.
 # Gates leave at the bottom in metal1, range comes up the op-amp's right side in metal4, gb
@@ -1068,6 +1085,7 @@ proc pga_core {} {
     dc_path
     settle_switch
     clamp
+    pm_cap
     hold_logic 21.82 84.0
     vw m3 $::op(inp) $ch(vcm) $ch(vcm_x) 0.4
     via2 $ch(vcm_x) $::op(inp)

@@ -413,3 +413,13 @@ C {lab_pin.sym} 4060 1710 0 1 {name=l88 sig_type=std_logic lab=gan}
 N 4060 1650 4100 1650 {}
 C {lab_pin.sym} 4100 1650 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 -230 0 0 {name=l90 sig_type=std_logic lab=gan}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 1650 0 0 {name=XCP model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+N 4300 1620 4300 1590 {}
+C {lab_pin.sym} 4300 1590 0 1 {name=l91 sig_type=std_logic lab=pm}
+N 4300 1680 4300 1710 {}
+C {lab_pin.sym} 4300 1710 0 1 {name=l92 sig_type=std_logic lab=vcm}
+T {XCP: 4.5 x 4.5 um, about 40 fF from pm to vcm:
+cuts the share of out's edges that couples onto pm
+through MEB, so less of each falling-edge kick drains
+from sn before the hold engages; 7 x 7 um left the THD
+tone's baseline still moving after the bench's search} 4360 1560 0 0 0.2 0.2 {}
