@@ -6,9 +6,12 @@ vsettle settle_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 vsig sig 0 pwl(0 {0.45+doff} 22u {0.45+doff} 23u 0.45)
 rdet sig vdet 36k
 cdet vdet 0 2p
+* vth pulled to about 30 mV, below out: dout stays low, so the hold of the 34 dB range stays off and
+* the recoveries show the DC path free
+ivth_low vth 0 20u
 
 .control
-save v(out) v(vcm)
+save v(out) v(vcm) v(dout)
 set wr_singlescale
 set wr_vecnames
 
@@ -29,5 +32,7 @@ meas tran lo_end find v(out) at=20m
 meas tran vcm_lo find v(vcm) at=20m
 let out_lo_end_mv = (lo_end - vcm_lo) * 1000
 echo "out_lo_end_mv = $&out_lo_end_mv"
+meas tran dout_lo_max max v(dout)
+echo "dout_lo_max_v = $&dout_lo_max"
 .endc
 .end

@@ -7,7 +7,7 @@ pre_osdi sulwick.osdi
 
 vvcm vcm_lad 0 0.45
 rvcm vcm_lad vcm 20k
-vvth vth_lad 0 0.436
+vvth vth_lad 0 0.430
 rvth vth_lad vth 20k
 vrange range 0 {vdd*rng}
 vsettle settle 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
@@ -25,7 +25,7 @@ vtpat tp 0 {tpat}
 rtpat tp 0 1meg
 
 ndet env vcm settle vdet envdet_bb
-npga vdet vcm range settle out pga_fit
+npga vdet vcm range settle dout out pga_fit
 ncmp out vth dout cmp_fit
 cload out 0 1p
 cdout dout 0 10f

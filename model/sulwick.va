@@ -44,12 +44,17 @@ endmodule
 // Summing node sn: group A from vdet, group B's free plate nb switched to vdet (range = 1) or to out,
 // group F to out. Settle shorts sn to out.
 // DC path of sn, as built: two subthreshold channels in series, sn-pm (reference vcm) and pm-out
-// (reference out), each I = is (exp(-vs / ut) - exp(-vd / ut)) with vs, vd taken from its reference;
-// pm couples to vcm through cpv and to out through cpf. Under a large swing the exponentials rectify:
-// this sets the baseline and is the PGA's second- and third-order distortion.
-module sulwick_pga(vdet, vcm, range, settle, out);
-    inout vdet, vcm, range, settle, out;
-    electrical vdet, vcm, range, settle, out, sn, nb, pm, gb, x;
+// (reference out), each I = is (exp(-vs / (slope ut)) - exp(-vd / (slope ut))) with vs, vd taken from
+// its reference; pm couples to vcm through cpv and to out through cpf. Under a large swing the
+// exponentials rectify: this pumps the baseline and distorts.
+// The channels give only part of the transistors' HD2 (design failure 33), and the rest has no
+// identified mechanism, so group F's charge carries explicit second- and third-order terms, fitted.
+// They saturate beyond width: the transistors' HD2 falls as the swing grows.
+// While range = 1 and dout = 1 (the hold) the sn-pm channel's gate follows out, not vcm, which cuts its drive
+// by exp(-(vcm - out) / (nslope ut)), and pm is clamped to vcm through a channel kclamp times as conductive.
+module sulwick_pga(vdet, vcm, range, settle, dout, out);
+    inout vdet, vcm, range, settle, dout, out;
+    electrical vdet, vcm, range, settle, dout, out, sn, nb, pm, gb, x;
 
     parameter real cunit = 64e-15 from (0:inf);  // one MIM unit
     parameter real na = 85 from (0:inf);
@@ -64,7 +69,9 @@ module sulwick_pga(vdet, vcm, range, settle, out);
     parameter real vknee = 0.02 from (0:inf);
     parameter real isa = 3e-12 from (0:inf);     // sn-pm channel, saturated current
     parameter real isb = 3e-12 from (0:inf);     // pm-out channel, saturated current
-    parameter real ut = 0.0258 from (0:inf);
+    parameter real ut = 0.0258 from (0:inf);     // kT/q
+    parameter real slope = 1 from [1:inf);       // channels' slope factor
+    parameter real kclamp = 40 from [0:inf);     // the clamp's conductance over the sn-pm channel's
     parameter real ileak = 0;                    // constant current into sn
     parameter real cpv = 5e-15 from [0:inf);
     parameter real cpf = 5e-15 from [0:inf);
@@ -72,12 +79,15 @@ module sulwick_pga(vdet, vcm, range, settle, out);
     parameter real cgate = 3.5e-12 from (0:inf); // its gate node
     parameter real kgate = 0 from [0:1];         // share of cgate to ground, the rest to out
     parameter real nslope = 1.3 from (0:inf);
+    parameter real square = 0;                   // group F's charge nf cunit (v + square v^2 + cube v^3)
+    parameter real cube = 0;                     // while |v| << width
+    parameter real width = 1 from (0:inf);
     parameter real gswitch = 1e-4 from (0:inf);  // settle switch and range gates, on
     parameter real goff = 1e-15 from [0:inf);
     parameter real vlogic = 0.9;
     parameter real vwidth = 0.05 from (0:inf);
 
-    real r34, settling, wu, vlin, vclip, ia, ib;
+    real r34, settling, holding, drive, wu, vlin, vclip, ia, ib, vf, z;
 
     analog function real softplus;
         input z, w;
@@ -88,12 +98,16 @@ module sulwick_pga(vdet, vcm, range, settle, out);
     analog begin
         r34 = `STEP(V(range), vlogic, vwidth);
         settling = `STEP(V(settle), vlogic, vwidth);
+        holding = r34 * `STEP(V(dout), vlogic, vwidth);
         wu = 2 * `M_PI * (fu14 + r34 * (fu34 - fu14));
 
         // capacitor bank
         I(vdet, sn) <+ na * cunit * ddt(V(vdet, sn));
         I(nb, sn) <+ nb_units * cunit * ddt(V(nb, sn));
-        I(out, sn) <+ nf * cunit * ddt(V(out, sn));
+        vf = V(out, sn);
+        z = vf / width;
+        I(out, sn) <+ nf * cunit * ddt(vf + width * width * (square * z * z / (1 + z * z)
+                                                                 + cube * width * z * z * z / pow(1 + z * z, 1.5)));
 
         // range gates and settle switch
         I(vdet, nb) <+ (goff + gswitch * r34) * V(vdet, nb);
@@ -101,11 +115,14 @@ module sulwick_pga(vdet, vcm, range, settle, out);
         I(out, sn) <+ (goff + gswitch * settling) * V(out, sn);
 
         // DC path
-        ia = isa * (limexp(-V(sn, vcm) / ut) - limexp(-V(pm, vcm) / ut));
-        ib = isb * limexp(V(gb, out) / (nslope * ut)) * (1 - limexp(-V(pm, out) / ut));
+        drive = 1 + holding * (limexp(V(out, vcm) / (nslope * ut)) - 1);
+        ia = isa * drive * (limexp(-V(sn, vcm) / (slope * ut)) - limexp(-V(pm, vcm) / (slope * ut)));
+        ib = isb * limexp(V(gb, out) / (nslope * ut))
+             * (1 - limexp(-V(pm, out) / (slope * ut)));
         I(pm, sn) <+ ia;
         I(pm, out) <+ ib;
         I(pm, vcm) <+ cpv * ddt(V(pm, vcm));
+        I(pm, vcm) <+ holding * kclamp * isa / (slope * ut) * V(pm, vcm);
         I(pm, out) <+ cpf * ddt(V(pm, out));
         I(sn, vcm) <+ -ileak;
 

@@ -15,14 +15,17 @@ NF = 2
 TONE_HZ = 5e3
 VKNEE = 0.01
 VSHARP = 0.2e-3
+# the 34 dB hold's clamp of pm, MEC 2.4/2, over the sn-pm channel MEA 0.6/20 at the same gate drive
+KCLAMP = (2.4 / 2) / (0.6 / 20)
+BOLTZMANN_V_PER_K = 8.617333262e-5
 
 # fit runs and the figures that each must print
 RUN_FIGURES = {
     "envdet_tran": ["vdet_rest_mv", "dvs20_mv", "dvs100_mv", "vg_pk_mv", "vg100_pk_mv", "vrfin_v", "t_fall_us"],
     "pga_ac": ["gain34_db", "gain14_db", "f_c34_khz", "f_c14_khz", "t_lf34_db"],
-    "pga_hd": ["rail_hi_v", "rail_lo_v", "vin_lo_pk_v", "vin_hi_pk_v"],
+    "pga_hd": ["rail_hi_v", "rail_lo_v", "vin_lo_pk_v", "vin_hi_pk_v", "baseline_lo_mv", "baseline_hi_mv"],
     "comparator_dc": ["trip_up_mv", "trip_dn_mv", "t_dly_fall_us", "t_dly_rise_us", "cin_ff"],
-    "dcpath": ["out_hi_end_mv", "out_lo_end_mv"],
+    "dcpath": ["out_hi_end_mv", "out_lo_end_mv", "dout_lo_max_v"],
 }
 
 
@@ -150,9 +153,13 @@ def rails(fig):
 
 # PGA: DC PATH
 
-def dcpath_current(v, isa, isb, ut):
+def thermal_voltage(celsius):
+    return BOLTZMANN_V_PER_K * (celsius + 273.15)
+
+
+def dcpath_current(v, isa, isb, ut, slope=1.0):
     """Current into sn from out through the two channels in series, out at v from vcm."""
-    e = np.exp(np.clip(v / ut, -200, 200))
+    e = np.exp(np.clip(v / (slope * ut), -200, 200))
     return isa * isb * (e - 1) / (isa + isb * e)
 
 
@@ -173,8 +180,13 @@ def slopes(t, v, start, spacing=100e-6):
     return np.array(level), np.array(rate)
 
 
-def dcpath(recoveries, cf, start):
-    """isa, isb, ut and ileak from recoveries [(t, out - vcm), ...]: cf dv/dt = -(i(v) + ileak)."""
+# rms of the DC path fit's miss, as a fraction of the largest current (0.025 to 0.031 at tt, ss_cold
+# and ss_hot, where the slope stays at 1: the recoveries are steeper than kT/q allows)
+DCPATH_RMS_LIMIT = 0.05
+
+
+def dcpath(recoveries, cf, start, ut):
+    """isa, isb, slope >= 1 and ileak from recoveries [(t, out - vcm), ...]: cf dv/dt = -(i(v) + ileak); ut is kT/q."""
     level, current = [], []
     for t, v in recoveries:
         lv, rate = slopes(t, v, start)
@@ -188,62 +200,123 @@ def dcpath(recoveries, cf, start):
         raise records.RecordError("recoveries do not move")
 
     def residual(p):
-        isa, isb, ut = np.exp(p[:3])
-        return (dcpath_current(level, isa, isb, ut) + p[3] * scale - current) / scale
+        isa, isb = np.exp(p[:2])
+        return (dcpath_current(level, isa, isb, ut, p[2]) + p[3] * scale - current) / scale
 
     top = current[level > 0.1].mean()
     bottom = -current[level < -0.1].mean()
     if not (top > 0 and bottom > 0):
         raise records.RecordError("recoveries do not run back towards vcm")
-    start_point = [math.log(top), math.log(bottom), math.log(0.03), 0.0]
-    solution = optimize.least_squares(residual, start_point, method="lm", max_nfev=2000)
+    start_point = [math.log(top), math.log(bottom), 1.2, 0.0]
+    solution = optimize.least_squares(residual, start_point, bounds=([-np.inf, -np.inf, 1, -1], [np.inf, np.inf, 10, 1]),
+                                      max_nfev=2000)
     if not solution.success:
         raise records.RecordError(f"DC path fit failed: {solution.message}")
-    isa, isb, ut = np.exp(solution.x[:3])
     rms = float(np.sqrt(np.mean(solution.fun ** 2)))
-    return {"isa": float(isa), "isb": float(isb), "ut": float(ut), "ileak": float(solution.x[3] * scale)}, rms
+    if not rms <= DCPATH_RMS_LIMIT:
+        raise records.RecordError(f"DC path fit misses the recoveries by {rms:.3g} rms of the largest current, "
+                                  f"more than {DCPATH_RMS_LIMIT:g}")
+    isa, isb = np.exp(solution.x[:2])
+    return {"isa": float(isa), "isb": float(isb), "ut": float(ut), "slope": float(solution.x[2]),
+            "ileak": float(solution.x[3] * scale)}, rms
 
 
-# PGA: COUPLING OF THE MIDDLE NODE, FROM THE TONE RUNS
+# PGA: THE MIDDLE NODE'S PUMP AND THE DISTORTION, FROM TONE RUNS AT THE STEADY BASELINE
 
-def tone_figures(t, v, vcm, f0=TONE_HZ, periods=4, settle_periods=2):
-    """HD2 and HD3 in dB below the fundamental, and the period means' drift a period in V."""
-    amplitudes, _, means = thd.harmonics(np.asarray(t), np.asarray(v) - np.asarray(vcm), f0, periods, settle_periods)
-    a1 = amplitudes[0]
-    if not a1 > 1e-6:
-        raise records.RecordError("tone record has no fundamental")
-    drift = float(np.polyfit(np.arange(len(means)), means, 1)[0])
-    return {"hd2_db": 20 * math.log10(amplitudes[1] / a1), "hd3_db": 20 * math.log10(amplitudes[2] / a1),
-            "drift_v": drift, "pp_v": 2 * a1, "baseline_v": float(np.mean(means))}
+def above_floor(figures, what):
+    """THD figures whose THD clears the record's numerical floor as the THD row's does."""
+    margin = figures["thd_dbc"] - figures["floor_dbc"]
+    if margin < thd.FLOOR_MARGIN_DB:
+        raise records.RecordError(f"{what}: THD {figures['thd_dbc']:.2f} dBc lies {margin:.2f} dB above the "
+                                  f"numerical floor, less than {thd.FLOOR_MARGIN_DB:g} dB")
+    return figures
 
 
-# the drift weighs less than HD2: where the model cannot match both, HD2 sets the THD
-DRIFT_WEIGHT = 0.3
-COUPLING_STARTS = [(math.log10(total * (1 - share)), math.log10(total * share), 0.02)
-                   for total in (5e-15, 9e-15, 15e-15) for share in (0.3, 0.4, 0.5)]
+def tone_figures(t, v, vcm, f0, periods, settle_periods, what):
+    """The THD row's figures of a tone record (with its refusals), and its baseline out - vcm in V."""
+    t, v, vcm = np.asarray(t, float), np.asarray(v, float), np.asarray(vcm, float)
+    try:
+        figures = above_floor(thd.figures(t, v, f0, periods, settle_periods), what)
+    except records.RecordError as error:
+        raise records.RecordError(f"{what}: {error}") from None
+    late = t >= t[-1] - periods / f0
+    figures["baseline_v"] = float(np.mean(v[late] - vcm[late]))
+    return figures
 
 
-def coupling(targets, simulate, starts=COUPLING_STARTS):
-    """cpv, cpf and kgate whose model tone runs match the transistors' HD2, HD3 and drift at each amplitude.
+# Each target's miss in units of what the model may miss by: the project holds the model's THD within
+# 1.5 dB and its baseline within 10 mV. HD2 and HD3 apart are not targets: fitted with them (tones at
+# 0.2 and 0.5 Vpp), the model kept HD3 at 0.5 Vpp 5 to 6 dB above the transistors' at tt and ff_hot.
+TOLERANCE = {"thd_dbc": 1.5, "baseline_v": 10e-3}
+# fitted as (log10 cpv + 15, log10 cpf + 15, 10 kgate, 10 square, 10 cube, 10 width), each near unity
+COUPLING_BOUNDS = ([-1, -1, 0, -100, -1000, 0.1], [2.5, 2.5, 10, 100, 1000, 10])
+COUPLING_STARTS = [(math.log10(total * (1 - share)) + 15, math.log10(total * share) + 15, 0.2, 0.5, 1.0, 1.0)
+                   for total in (5e-15, 15e-15) for share in (0.2, 0.5)]
+# least squares' evaluations at most, each with a Jacobian of six more
+COUPLING_EVALUATIONS = 30
+COUPLING_STEP = 0.05
+# the fit stops once every miss is under this share of its tolerance
+COUPLING_DONE = 0.1
 
-    targets: {tag: tone_figures}; simulate(cpv, cpf, kgate) returns {tag: tone_figures} of the model.
-    Least squares from the best of a few start points: where cpv = cpf the drift has no slope to
-    follow. HD3 weighs a quarter: the model's HD3 stays some 10 dB under the transistors' at 0.2 Vpp.
+
+class Met(Exception):
+    """Raised by the coupling fit's residual to stop where every target is met."""
+
+
+def misses(targets, model):
+    """Each target's miss in units of its tolerance, as {tag: {figure: miss}}."""
+    return {tag: {name: (model[tag][name] - want[name]) / unit for name, unit in TOLERANCE.items()}
+            for tag, want in targets.items()}
+
+
+def coupling(targets, simulate, starts=COUPLING_STARTS, evaluations=COUPLING_EVALUATIONS):
+    """cpv, cpf, kgate and the explicit terms whose model tones match the transistors' tones.
+
+    targets: {tag: tone_figures}; simulate(params) returns {tag: tone_figures} of the model. Least
+    squares from the best start; a fit that fails or misses any target by more than its tolerance fails.
     """
-    def residual(p):
-        model = simulate(10 ** p[0], 10 ** p[1], p[2])
-        out = []
-        for tag, want in targets.items():
-            got = model[tag]
-            out += [got["hd2_db"] - want["hd2_db"], 0.25 * (got["hd3_db"] - want["hd3_db"]),
-                    DRIFT_WEIGHT * (got["drift_v"] - want["drift_v"]) / (0.1 * abs(want["drift_v"]) + 20e-6)]
-        return np.array(out)
+    def unpack(p):
+        return {"cpv": float(10 ** (p[0] - 15)), "cpf": float(10 ** (p[1] - 15)), "kgate": float(p[2] / 10),
+                "square": float(p[3] / 10), "cube": float(p[4] / 10), "width": float(p[5] / 10)}
 
-    start = min(starts, key=lambda p: float(np.sum(residual(np.array(p)) ** 2)))
-    solution = optimize.least_squares(residual, start, bounds=([-16, -16, 0], [-12.5, -12.5, 0.5]),
-                                      diff_step=0.02, max_nfev=40)
-    found = {"cpv": float(10 ** solution.x[0]), "cpf": float(10 ** solution.x[1]), "kgate": float(solution.x[2])}
-    return found, float(np.sqrt(np.mean(solution.fun ** 2)))
+    last = {}
+
+    def residual(p):
+        found = misses(targets, simulate(unpack(p)))
+        last["p"], last["r"] = np.array(p, float), np.array([found[tag][name] for tag in targets for name in TOLERANCE])
+        if np.max(np.abs(last["r"])) <= COUPLING_DONE:
+            raise Met(last["p"])
+        return last["r"]
+
+    # forward differences of a fixed step: scipy's relative step is 1.5e-8 for a parameter at 0
+    def jacobian(p):
+        here = last["r"] if "p" in last and np.array_equal(last["p"], p) else residual(p)
+        columns = []
+        for k in range(len(p)):
+            step = COUPLING_STEP if p[k] + COUPLING_STEP <= COUPLING_BOUNDS[1][k] else -COUPLING_STEP
+            moved = np.array(p, float)
+            moved[k] += step
+            columns.append((residual(moved) - here) / step)
+        return np.array(columns).T
+
+    try:
+        start = min(starts, key=lambda p: float(np.sum(residual(np.array(p, float)) ** 2)))
+        solution = optimize.least_squares(residual, np.array(start, float), jac=jacobian, bounds=COUPLING_BOUNDS,
+                                          max_nfev=evaluations)
+        x, status, message, count = solution.x, solution.status, solution.message, solution.nfev
+    except Met as met:
+        x, status, message, count = met.args[0], 1, f"every target met within {COUPLING_DONE:g} of its tolerance", 0
+    found = unpack(x)
+    final = misses(targets, simulate(found))
+    worst = max(abs(miss) for figures in final.values() for miss in figures.values())
+    text = "; ".join(f"{tag} " + " ".join(f"{name} {miss:+.2f}" for name, miss in figures.items())
+                     for tag, figures in final.items())
+    if status < 1:
+        raise records.RecordError(f"coupling fit failed ({message}); misses in tolerances: {text}")
+    if worst > 1:
+        raise records.RecordError(f"coupling fit misses a target by {worst:.2f} of its tolerance after "
+                                  f"{count} evaluations ({message}); misses: {text}")
+    return found, final
 
 
 # CARDS
@@ -257,6 +330,8 @@ def cards(params, vdd):
                               ("pga_fit", "sulwick_pga", params["pga"]),
                               ("cmp_fit", "sulwick_comparator", params["comparator"])):
         values = dict(block)
+        if kind == "sulwick_pga":
+            values["kclamp"] = KCLAMP
         if kind != "sulwick_comparator":
             values["vlogic"] = vdd / 2
         else:
