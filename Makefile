@@ -67,7 +67,7 @@ spans: deps netlists layout
 mismatch: deps netlists layout
 	signoff run bench/mismatch.toml > build/mismatch.log 2>&1; tail -n 30 build/mismatch.log
 
-# Balanced and 75 % traffic under 30 mismatch samples at ff_hot (bench/traffic_mismatch.toml), outside CI.
+# 75 % traffic under 30 mismatch samples at ff_hot (bench/traffic_mismatch.toml), outside CI.
 # Results: build/traffic-mismatch.log, recorded in doc/mismatch.md.
 traffic-mismatch: deps netlists layout
 	signoff run bench/traffic_mismatch.toml > build/traffic-mismatch.log 2>&1; tail -n 30 build/traffic-mismatch.log

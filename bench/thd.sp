@@ -67,7 +67,16 @@ foreach div 1 4
       set r1 = "$&drift"
     end
     if $step > 0
+      * secant step, at most 20 mV of doff (100 mV of out) at a time
       let dn = $d1 - $r1 * ($d1 - $d0) / ($r1 - $r0)
+      let dlo = $d1 - 0.02
+      let dhi = $d1 + 0.02
+      if dn < dlo
+        let dn = dlo
+      end
+      if dn > dhi
+        let dn = dhi
+      end
       set dnext = "$&dn"
     end
   end
@@ -86,6 +95,6 @@ foreach div 1 4
     wrdata thd_quarter.txt v(out)
   end
 end
-echo "f0=5000 periods=4 settle_periods=6" > thd.par
+echo "f0=5000 periods=4 settle_periods=6 pp=0.4" > thd.par
 .endc
 .end

@@ -50,8 +50,9 @@ endmodule
 // The channels give only part of the transistors' HD2 (design failure 33), and the rest has no
 // identified mechanism, so group F's charge carries explicit second- and third-order terms, fitted.
 // They saturate beyond width: the transistors' HD2 falls as the swing grows.
-// While range = 1 and dout = 1 (the hold) the sn-pm channel's gate follows out, not vcm, which cuts its drive
-// by exp(-(vcm - out) / (nslope ut)), and pm is clamped to vcm through a channel kclamp times as conductive.
+// In the 34 dB range the sn-pm channel's gate follows out, not vcm, which scales its drive by
+// exp((out - vcm) / (nslope ut)); while range = 1 and dout = 1 (the hold) pm is clamped to vcm through a
+// channel kclamp times as conductive.
 module sulwick_pga(vdet, vcm, range, settle, dout, out);
     inout vdet, vcm, range, settle, dout, out;
     electrical vdet, vcm, range, settle, dout, out, sn, nb, pm, gb, x;
@@ -115,7 +116,7 @@ module sulwick_pga(vdet, vcm, range, settle, dout, out);
         I(out, sn) <+ (goff + gswitch * settling) * V(out, sn);
 
         // DC path
-        drive = 1 + holding * (limexp(V(out, vcm) / (nslope * ut)) - 1);
+        drive = 1 + r34 * (limexp(V(out, vcm) / (nslope * ut)) - 1);
         ia = isa * drive * (limexp(-V(sn, vcm) / (slope * ut)) - limexp(-V(pm, vcm) / (slope * ut)));
         ib = isb * limexp(V(gb, out) / (nslope * ut))
              * (1 - limexp(-V(pm, out) / (slope * ut)));

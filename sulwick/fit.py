@@ -25,7 +25,7 @@ RUN_FIGURES = {
     "pga_ac": ["gain34_db", "gain14_db", "f_c34_khz", "f_c14_khz", "t_lf34_db"],
     "pga_hd": ["rail_hi_v", "rail_lo_v", "vin_lo_pk_v", "vin_hi_pk_v", "baseline_lo_mv", "baseline_hi_mv"],
     "comparator_dc": ["trip_up_mv", "trip_dn_mv", "t_dly_fall_us", "t_dly_rise_us", "cin_ff"],
-    "dcpath": ["out_hi_end_mv", "out_lo_end_mv", "dout_lo_max_v"],
+    "dcpath": ["out_hi_end_mv", "out_lo_end_mv"],
 }
 
 
@@ -157,10 +157,14 @@ def thermal_voltage(celsius):
     return BOLTZMANN_V_PER_K * (celsius + 273.15)
 
 
-def dcpath_current(v, isa, isb, ut, slope=1.0):
-    """Current into sn from out through the two channels in series, out at v from vcm."""
+def dcpath_current(v, isa, isb, ut, slope=1.0, gate=0.0):
+    """Current into sn from out through the two channels in series, out at v from vcm.
+
+    gate > 0: the sn-pm channel's gate follows out (the 34 dB range), its drive scaled by exp(v / gate).
+    """
     e = np.exp(np.clip(v / (slope * ut), -200, 200))
-    return isa * isb * (e - 1) / (isa + isb * e)
+    drive = np.exp(np.clip(v / gate, -200, 200)) if gate > 0 else 1.0
+    return isa * drive * isb * (e - 1) / (isa * drive + isb * e)
 
 
 def slopes(t, v, start, spacing=100e-6):

@@ -183,14 +183,13 @@ def run(argv=None):
 
     params = {"envdet": fit.envdet(fig["envdet_tran"]), "comparator": fit.comparator(fig["comparator_dc"]),
               "pga": {**fit.gains(fig["pga_ac"]), **fit.rails(fig["pga_hd"])}}
-    if not fig["dcpath"]["dout_lo_max_v"] < vdd / 2:
-        raise records.RecordError(f"{logs['dcpath']}: dout rose to {fig['dcpath']['dout_lo_max_v']:.3g} V, so the hold "
-                                  "changed the DC path's recovery")
     recoveries = []
     for side in ("hi", "lo"):
         rec = records.read(Path(folder) / f"dcpath_{side}.txt", ["v(out)", "v(vcm)"])
         recoveries.append((np.array(rec["scale"]), np.array(rec["v(out)"]) - np.array(rec["v(vcm)"])))
-    dc, dc_rms = fit.dcpath(recoveries, fit.NF * fit.CUNIT, 60e-6, fit.thermal_voltage(temp))
+    # the recoveries run in the 14 dB range, where B and F feed back
+    cf14 = (params["pga"]["nb_units"] + fit.NF) * fit.CUNIT
+    dc, dc_rms = fit.dcpath(recoveries, cf14, 60e-6, fit.thermal_voltage(temp))
     params["pga"].update(dc)
 
     # the transistors' tones at their steady baselines, read as the THD row reads its record

@@ -12,6 +12,8 @@ FLOOR_MARGIN_DB = 20.0
 # Spread of the period means, as a fraction of the fundamental's peak-to-peak. A baseline that moves
 # more is the DC path still settling, not distortion.
 DRIFT_FRACTION = 1e-3
+# the fundamental's peak-to-peak against the bench's aim
+PP_TOLERANCE = 0.1
 
 
 def harmonics(t, v, f0, periods, settle_periods, points=POINTS_PER_PERIOD, count=HARMONICS):
@@ -72,16 +74,20 @@ def figures(t, v, f0, periods, settle_periods, count=HARMONICS):
 def run(argv=None):
     folder = records.run_dir()
     params_path = folder / "thd.par"
-    f0, periods, settle_periods = records.need(records.read_params(params_path), params_path,
-                                               "f0", "periods", "settle_periods")
+    f0, periods, settle_periods, pp = records.need(records.read_params(params_path), params_path,
+                                                   "f0", "periods", "settle_periods", "pp")
     out = {}
-    for tag, name in (("full", "thd_full.txt"), ("quarter", "thd_quarter.txt")):
+    for tag, name, asked in (("full", "thd_full.txt", pp), ("quarter", "thd_quarter.txt", pp / 4)):
         path = folder / name
         rec = records.read(path, ["v(out)"])
         try:
             out[tag] = figures(rec["scale"], rec["v(out)"], f0, periods, settle_periods)
         except records.RecordError as error:
             raise records.RecordError(f"{path}: {error}") from None
+        swing = out[tag]["fund_pp_v"]
+        if abs(swing - asked) > PP_TOLERANCE * asked:
+            raise records.RecordError(f"{path}: the fundamental swings {swing:.4g} Vpp, not the {asked:.4g} Vpp asked: "
+                                      "the record is clipped or its baseline search left the tone's range")
     full, quarter = out["full"], out["quarter"]
     margin = full["thd_dbc"] - full["floor_dbc"]
     if margin < FLOOR_MARGIN_DB:

@@ -12,12 +12,13 @@ UT = fit.thermal_voltage(27.0)
 CF = 128e-15
 
 
-def current_by_kcl(v, isa, isb, ut, slope):
+def current_by_kcl(v, isa, isb, ut, slope, gate=0.0):
     """Current into sn with out at v from vcm, from KCL at the middle node pm solved for pm."""
     n = slope * ut
+    drive = math.exp(v / gate) if gate else 1.0
 
     def into_sn(pm):
-        return isa * (1 - math.exp(-pm / n))
+        return isa * drive * (1 - math.exp(-pm / n))
 
     def out_of_pm(pm):
         return into_sn(pm) + isb * (1 - math.exp(-(pm - v) / n))
@@ -41,6 +42,23 @@ def test_dcpath_current_is_kcl_at_pm(slope):
     for v in np.linspace(-0.4, 0.4, 33):
         want = current_by_kcl(v, isa, isb, UT, slope)
         assert fit.dcpath_current(v, isa, isb, UT, slope) == pytest.approx(want, rel=1e-6, abs=1e-20)
+
+
+@pytest.mark.parametrize("slope", [1.0, 1.4])
+def test_dcpath_current_with_the_gate_following_out_is_kcl_at_pm(slope):
+    isa, isb, gate = 3e-12, 1.2e-12, 1.3 * UT
+    for v in np.linspace(-0.4, 0.4, 33):
+        want = current_by_kcl(v, isa, isb, UT, slope, gate)
+        assert fit.dcpath_current(v, isa, isb, UT, slope, gate) == pytest.approx(want, rel=1e-6, abs=1e-20)
+
+
+def test_gate_following_out_alone_barely_cuts_the_ones_side():
+    # pm follows out down, so the sn half's source falls with its gate: the clamp has to do the cut
+    isa, isb, gate = 3e-12, 1.2e-12, 1.3 * UT
+    held = abs(fit.dcpath_current(-0.1, isa, isb, UT, 1.0, gate))
+    free = abs(fit.dcpath_current(-0.1, isa, isb, UT))
+    assert 0.7 * free < held < free
+    assert fit.dcpath_current(0.1, isa, isb, UT, 1.0, gate) > 2 * fit.dcpath_current(0.1, isa, isb, UT)
 
 
 def test_dcpath_current_saturates_at_each_channel():

@@ -199,7 +199,7 @@ def test_fundamental_of_1_nv_or_less_fails(a1, fails):
         assert figures(t, v)["fund_pp_v"] == pytest.approx(2 * a1, rel=1e-6)
 
 
-def write_run(folder, full, quarter, par="f0=5000 periods=4 settle_periods=6\n"):
+def write_run(folder, full, quarter, par="f0=5000 periods=4 settle_periods=6 pp=0.4\n"):
     (folder / "thd.par").write_text(par)
     for name, (t, v) in (("thd_full.txt", full), ("thd_quarter.txt", quarter)):
         write_record(folder / name, ["time", "v(out)"], [t, v])
@@ -310,3 +310,18 @@ def test_command_fails_on_missing_quarter_record(run_folder, capsys):
     (run_folder / "thd_quarter.txt").unlink()
     assert records.main_wrapper(thd.run) == 1
     assert "thd_quarter.txt: record is missing" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("aim, fails", [(0.4, False), (0.42, False), (0.38, False), (0.46, True), (0.35, True), (0.8, True), (0.2, True)])
+def test_command_fails_when_the_tone_misses_its_swing(run_folder, capsys, aim, fails):
+    write_run(run_folder, *bench_records(), par=f"f0=5000 periods=4 settle_periods=6 pp={aim}\n")
+    if fails:
+        assert records.main_wrapper(thd.run) != 0
+        assert "Vpp asked" in capsys.readouterr().out
+    else:
+        assert records.main_wrapper(thd.run) == 0
+
+
+def test_command_fails_on_par_without_the_swing(run_folder, capsys):
+    write_run(run_folder, *bench_records(), par="f0=5000 periods=4 settle_periods=6\n")
+    assert records.main_wrapper(thd.run) != 0

@@ -238,10 +238,16 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
     held, nothing pulled it back. Fix: MEC at 2.4/2, a time constant of 1 to 2 us, so the clamp takes
     the kick before the hold releases. MEA's gate on gb keeps what the hold passes small under the
     op-amp's offset.
-45. **With the clamp fast enough, 75 % ones still crept up at ss_hot.** MEC at 2.4/2: the ones ended
-    9.5 mV from vth after 100 ms at ss_hot, still rising 1.3 mV in the last 5 ms (traffic75,
-    schematic). Cause: each falling edge of out kicks pm down through MEB, and until the comparator
-    engages the hold (4 to 8 us at ss_hot, longer as the ones near vth) MEA, still on ga, refills pm
-    from sn. Fix: 40 fF from pm to vcm (XCP, 4.5 x 4.5 um), which cuts the kick: 22.7 mV at ss_hot
-    and 15.5 mV at ff_hot (schematic). A 7 x 7 um cap left the THD tone's baseline moving after the
-    thd bench's search (0.91 mV over the record, refused).
+45. **With the clamp fast enough, 75 % ones still crept up at ss_hot.** MEC at 2.4/2, MEA's gate on gb
+    only while held: the ones ended 9.5 mV from vth after 100 ms at ss_hot, still rising 1.3 mV in the
+    last 5 ms (traffic75, schematic). Cause: each falling edge of out kicks pm down through MEB, and
+    until the comparator engages the hold (4 to 8 us at ss_hot, longer as the ones near vth) MEA, still
+    on ga, refills pm from sn. Fix: MEA's gate on gb for the whole 34 dB range, so its drive falls with
+    out at the edge itself: 32.9 / 30.0 mV at ss_hot and 29.9 / 27.8 mV at ff_hot (schematic).
+46. **A capacitor on pm ran the THD tone to the rail at ss_cold.** 40 fF from pm to vcm (4.5 x 4.5 um),
+    tried against failure 45, cut the falling-edge kicks (22.7 mV at ss_hot), but in the 14 dB range pm
+    then stored more charge each cycle of the THD tone: the thd bench's secant steps ran the baseline
+    to the low rail at ss_cold and took the railed record as steady (model_thd, ss_cold, 2026-12-26).
+    7 x 7 um left the baseline still moving at ff_hot. Not built. The thd bench now limits each secant
+    step to 100 mV of out, and sulwick.thd refuses a record whose fundamental misses the swing the
+    bench asked for by more than 10 %.

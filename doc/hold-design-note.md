@@ -39,41 +39,40 @@ corners. The group F (2 units, about 130 fF) carries that current in the 34 dB r
      sn ──[MEA 0.6/20, gate gan]── pm ──[MEB 0.6/20, gate gb]── fb
                                     │
                                   [MEC nfet 2.4/2, gate gax]── vcm
-     hold = range AND dout
-     gan = ga while hold = 0, gb while hold = 1
-     gax = ga while hold = 1, vss while hold = 0
+     gan = gb in the 34 dB range, ga in the 14 dB range
+     hold = range AND dout;   gax = ga while hold = 1, vss while hold = 0
 ```
 
-- The comparator's decision is the one sharp sign of the carrier-off level that the chain has. While
-  dout = 1 (the carrier is on) in the 34 dB range, two things happen.
-  - MEA's gate moves from ga (V_GS(MRA) above vcm) to gb (V_GS(MRB) above out). Its drive falls by
-    exp(-(vcm - out)/nU_T): a twentieth or less for the ones at 20 mV, nothing at all while out is
-    clipped low.
-  - MEC clamps pm to vcm. It has about 40 times MEA's conductance at the same gate drive, so pm sits
-    1 to 2 mV below vcm, and its time constant, C_pm / G_MEC, is 1 to 2 us. The current that MEB draws
-    towards out then comes from vcm, and the kick that each rising edge of out gives pm through MEB
-    goes to vcm while the comparator's 1.5 to 4 us delay still holds the clamp.
+- **MEA's gate on gb in the 34 dB range.** gb sits V_GS(MRB) above out, ga V_GS(MRA) above vcm, so at
+  rest the two are the same and the path is as before. When out falls, MEA's drive falls with it at
+  once, by exp(-(vcm - out)/nU_T): a twentieth or less for the ones at 20 mV, nothing for a clipped
+  out. When out rises above vcm, MEA pulls harder. This acts at the edge itself, before the comparator
+  has decided.
+- **The clamp while the carrier is on.** While dout = 1 in the 34 dB range, MEC clamps pm to vcm. It has
+  about 40 times MEA's conductance at the same gate drive, so pm sits 1 to 2 mV below vcm and its time
+  constant, C_pm / G_MEC, is 1 to 2 us. Without the clamp pm would follow out down and MEA, whose
+  source it is, would pass half of MEB's current. With it, the current MEB draws comes from vcm, and
+  the kick that each rising edge of out gives pm goes to vcm while the comparator's delay still holds
+  the clamp.
 - The zeros then set the baseline. Only while the carrier is off does the path act, and it pulls the
   zeros' level to its null at vcm. The ones neither move the baseline nor droop.
-- An overload rails out low, so dout = 1, and MEA is off for the whole burst. That holds even though
-  sn leaves vcm while the loop is open.
+- An overload rails out low, so MEA is off for the whole burst, even though sn leaves vcm while the
+  loop is open.
 - **The hold is partial and pushes nothing down, so it does not lock.** What MEA passes while held is
-  its conductance, cut by exp(-(vcm - out)/nU_T), times sn - pm, a few mV of either sign with the
-  op-amp's offset: some femtoamperes for the ones at 20 mV. The edge kicks that once pumped the
-  baseline go to vcm (rising edges) or pull out up (falling edges, before the hold engages). A lock
-  would need the carrier-off level some 16 mV below vcm, past the comparator's upper trip point, and
-  nothing drives it there.
+  its cut conductance times sn - pm, a few mV of either sign with the op-amp's offset: femtoamperes
+  for the ones at 20 mV. A lock would need the carrier-off level past the comparator's upper trip
+  point, about 16 mV below vcm, and nothing drives it there.
 - MHD pulls MEC's gate to vss, not vcm, while the hold is off, so MEC is off at 85 C too, where the
   replica's drive is only 0.10 to 0.15 V.
-- **The 14 dB range is unchanged.** hold = 0 there, gan = ga and MEC is off. The THD row's 0.4 Vpp
+- **The 14 dB range is unchanged.** There gan = ga, hold = 0 and MEC is off. The THD row's 0.4 Vpp
   tone lies in this range. A zero-level restore would take the tone's top to vcm and its bottom to the
   follower's rail, so it is not applied there. In the 14 dB range the path still seeks the median.
 - **Threshold.** With the zeros held at vcm, the zeros' margin is what is left of vcm - vth. With vth
-  at vcm - 14 mV, the first cut left the zeros 13.6 mV (ss_hot) and 14.4 mV (ff_hot) from vth after
+  at vcm - 14 mV the first cut left the zeros 13.6 mV (ss_hot) and 14.4 mV (ff_hot) from vth after
   25 % ones, while the ones kept 42 to 50 mV. We move vth to vcm - 20 mV.
-- Logic in pga_core: a NAND2 of range and dout and an inverter; two transmission gates for gan; one
-  transmission gate from ga to gax and MHD from gax to vss. pga_core gains an input dout, which the top
-  level joins to the comparator's output.
+- Logic in pga_core: a NAND2 of range and dout and an inverter; one transmission gate from ga to gax
+  and MHD from gax to vss; two transmission gates for gan, switched by range. pga_core gains an input
+  dout, which the top level joins to the comparator's output.
 
 ## The first cut and what review found
 
@@ -90,8 +89,11 @@ showed three faults, and the built version answers each.
 - H3. MEC's gate at vcm still let it conduct at 85 C, in the 14 dB range too. Its gate now goes to
   vss.
 
-A middle step, MEC at 0.6/6 so that pm sat U_T/3 below vcm, locked at ss_cold (design failure 44):
-its time constant was some 30 us, so the rising-edge kicks drained into sn.
+Two middle steps failed and are in doc/design-failures.md: MEC at 0.6/6, so that pm sat U_T/3 below
+vcm, locked at ss_cold (44); and MEA's gate switched to gb only by the hold, which left the falling
+edges' kicks to drain from sn until the comparator decided (45). A 40 fF capacitor from pm to vcm cut
+those kicks but strengthened the pump of the THD tone, whose baseline at ss_cold then ran to the rail
+(46). MEA's gate on gb for the whole 34 dB range answers the falling edges at once.
 
 ## Start-up
 
