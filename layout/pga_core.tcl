@@ -600,6 +600,7 @@ proc switches {x0 y} {
     set ::sw_vss [list [- $x0 0.6] $ys]
     set ::sw_vdd [list [+ [rx MT2P r] 0.6] $ys]
     set ::sw_range [list [- $x0 1.8] $yr]
+    set ::sw_range_b [list [sx MIRN 1] $yrb]
 }
 
 # ---------------------------------------------------------------- TAP RINGS AND DROPS
@@ -867,27 +868,11 @@ proc clamp {} {
     stack [fx MEC 0] $ch(gax) 2 4
 }
 
-# XCP (pm to vcm) over MRA, 1.4 right of vcm's drop and 1.4 above pm's metal3 run, room
-# for 7 x 7. The bottom plate joins the drop in metal3, the top plate drops to the run.
-proc pm_cap {} {
-    set w 4.5; set l 4.5
-    set xd [sx MRA 0]
-    set x [+ $xd 1.6]
-    set y 85.6
-    mim XCP $w $x $y $l
-    # vcm: plate to the drop
-    set ym [+ $y [/ $l 2.0]]
-    r m3 $xd [- $ym 0.5] [- $x 0.1] [+ $ym 0.5]
-    # pm: top plate down to the run
-    set xp [+ $x [/ $w 2.0]]
-    vw m4 84.0 [+ $y 1.0] $xp 0.4
-    via3 $xp 84.0
-}
-
 # hold = range AND dout: NAND2, inverter, the gate ga-gax and MHD (gax to vss) in one row
-# under the pMOS sources, left of the settle switch; left of it the gates ga-gan and gb-gan.
-# Gates leave at the bottom in metal1, range comes up the op-amp's right side in metal4, gb
-# comes down from MIB4, gax and gan go over to pocket A in metal4.
+# under the pMOS sources, left of the settle switch; left of it the gates ga-gan and gb-gan
+# on range and range_b. Gates leave at the bottom in metal1, range and range_b come up the
+# op-amp's right side in metal4, gb comes down from MIB4, gax and gan go over to pocket A
+# in metal4.
 proc hold_logic {x0 y} {
     global ch
     set rings {viagb 0 viagt 100}
@@ -914,6 +899,8 @@ proc hold_logic {x0 y} {
     set xg [/ [+ [rx MHN r] [rx MHP l]] 2.0]
     set xt [/ [+ [rx MGP1 r] [rx MGN1 l]] 2.0]
     set xr 44.95
+    set xrb 44.2
+    set ybr [- $y 2.8]
     set xa 44.45
     # rails over the rows, tied to each ring; vss from MISN's source, vdd from the rings of
     # MIA4 and MIB4
@@ -939,7 +926,7 @@ proc hold_logic {x0 y} {
     # nx
     sv MNN1 1 $y; sv MNN2 0 $y
     hw m2 [sx MNN1 1] [sx MNN2 0] $y 0.26
-    # hold: the inverter's drains to the gates of MHN, MGP1 and MGN2, over in metal3
+    # hold: the inverter's drains to MHN's gate
     foreach {n i} {MIHN 1 MIHP 0} {
         sv $n $i $y
         vw m2 $y $yh [sx $n $i] 0.26
@@ -947,24 +934,35 @@ proc hold_logic {x0 y} {
     hw m2 [sx MIHN 1] [sx MIHP 0] $yh 0.32
     gv MHN b 0
     vw m2 [gy MHN b] $yh [fx MHN 0] 0.26
+    # hold_b: the NAND's drains, the inverter's gates and those of MHD and MHP
+    foreach {n i} {MNN1 0 MNP2 0 MNP1 0} {
+        sv $n $i $y
+        vw m2 $y $yhb [sx $n $i] 0.26
+    }
+    foreach n {MIHN MHD MHP MIHP} {
+        vw m1 [gy $n b] $yhb [fx $n 0] 0.23
+        via1 [fx $n 0] $yhb
+    }
+    hw m2 [sx MNN1 0] [sx MNP1 0] $yhb 0.32
+    # range on MGP1 and MGN2
     foreach n {MGP1 MGN2} {
         vw m1 [gy $n b] $yh [fx $n 0] 0.23
         via1 [fx $n 0] $yh
     }
     hw m2 [fx MGP1 0] [fx MGN2 0] $yh 0.32
     via2 [fx MGN2 0] $yh
-    hw m3 [fx MGN2 0] [sx MIHN 1] $yh 0.4
-    via2 [sx MIHN 1] $yh
-    # hold_b: the NAND's drains, the inverter's gates and those of MHD, MHP, MGN1 and MGP2
-    foreach {n i} {MNN1 0 MNP2 0 MNP1 0} {
-        sv $n $i $y
-        vw m2 $y $yhb [sx $n $i] 0.26
-    }
-    foreach n {MGP2 MGN1 MIHN MHD MHP MIHP} {
+    hw m3 [fx MGN2 0] $xr $yh 0.4
+    via3 $xr $yh
+    # range_b on MGP2 and MGN1
+    foreach n {MGP2 MGN1} {
         vw m1 [gy $n b] $yhb [fx $n 0] 0.23
         via1 [fx $n 0] $yhb
     }
-    hw m2 [fx MGP2 0] [sx MNP1 0] $yhb 0.32
+    hw m2 [fx MGP2 0] [fx MGN1 0] $yhb 0.32
+    via2 [fx MGN1 0] $yhb
+    vw m3 $yhb $ybr [fx MGN1 0] 0.4
+    hw m3 [fx MGN1 0] $xrb $ybr 0.4
+    via3 $xrb $ybr
     # gax on MHD, MHN and MHP, up to metal4
     sv MHD 1 $y
     foreach {n i} {MHN 0 MHP 1} {
@@ -1015,8 +1013,13 @@ proc hold_logic {x0 y} {
     set ch(dout) $yd
     set yb [lindex $::sw_range 1]
     stack $xr $yb 1 4
-    vw m4 $yb $yrg $xr 0.4
+    vw m4 $yb $yh $xr 0.4
     stack $xr $yrg 1 4
+    # range_b from the inverter
+    lassign $::sw_range_b x yb
+    stack $x $yb 2 4
+    hw m4 $x $xrb $yb 0.4
+    vw m4 $yb $ybr $xrb 0.4
 }
 
 # ---------------------------------------------------------------- TOP CELL
@@ -1085,7 +1088,6 @@ proc pga_core {} {
     dc_path
     settle_switch
     clamp
-    pm_cap
     hold_logic 21.82 84.0
     vw m3 $::op(inp) $ch(vcm) $ch(vcm_x) 0.4
     via2 $ch(vcm_x) $::op(inp)

@@ -76,16 +76,16 @@ T {settle inverter pMOS, 0.84/0.15:
 drives MSC's gate only} 3160 870 0 0 0.2 0.2 {}
 T {settle inverter nMOS,
 minimum 0.42/0.15} 3160 1030 0 0 0.2 0.2 {}
-T {Hold of the DC path in the 34 dB range while the carrier is on (hold = range AND dout): MEA's gate moves
-from ga to gb, so its drive falls by exp(-(vcm - out)/nU_T), off for a clipped out; MEC clamps pm to vcm, so the
-current MEB draws comes from vcm and the kicks of pm at the data edges go to vcm, not to sn. The carrier-off level
-sets the baseline, and a burst moves no charge.} 2300 1120 0 0 0.22 0.22 {}
+T {DC path in the 34 dB range: MEA's gate on gb, not ga (gan), so its drive follows out at once: cut by
+exp(-(vcm - out)/nU_T) below vcm, off for a clipped out. While the carrier is on (hold = range AND dout) MEC
+clamps pm to vcm, so the current MEB draws comes from vcm and the kicks of pm at the data edges go to vcm,
+not to sn. The carrier-off level sets the baseline, and a burst moves no charge.} 2300 1120 0 0 0.22 0.22 {}
 T {NAND2 and inverter: hold = range AND dout;
 minimum devices, the inverter's pMOS 2x} 2300 1780 0 0 0.2 0.2 {}
 T {MHN, MHP: gax from ga while hold = 1;
-MGN1, MGP1 and MGN2, MGP2: gan from ga while
-hold = 0, from gb while hold = 1; minimum TGs,
-gates to drive, no current} 3200 1320 0 0 0.2 0.2 {}
+MGN1, MGP1 and MGN2, MGP2: gan from ga in the
+14 dB range, from gb in the 34 dB range; minimum
+TGs, gates to drive, no current} 3200 1320 0 0 0.2 0.2 {}
 T {MHD: gax to vss while hold = 0: MEC
 off at 85 C too; minimum} 3180 1780 0 0 0.2 0.2 {}
 T {MEC: 2.4/2, about 40x MEA's conductance at
@@ -378,7 +378,7 @@ C {lab_pin.sym} 3580 1650 0 1 {name=l73 sig_type=std_logic lab=vcm}
 C {ipin.sym} -700 1300 0 0 {name=p10 lab=dout}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 1450 0 0 {name=MGN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3760 1450 3720 1450 {}
-C {lab_pin.sym} 3720 1450 0 0 {name=l74 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 3720 1450 0 0 {name=l74 sig_type=std_logic lab=range_b}
 N 3800 1420 3800 1390 {}
 C {lab_pin.sym} 3800 1390 0 1 {name=l75 sig_type=std_logic lab=ga}
 N 3800 1480 3800 1510 {}
@@ -387,7 +387,7 @@ N 3800 1450 3840 1450 {}
 C {lab_pin.sym} 3840 1450 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4040 1450 0 0 {name=MGP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 4020 1450 3980 1450 {}
-C {lab_pin.sym} 3980 1450 0 0 {name=l78 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 3980 1450 0 0 {name=l78 sig_type=std_logic lab=range}
 N 4060 1420 4060 1390 {}
 C {lab_pin.sym} 4060 1390 0 1 {name=l79 sig_type=std_logic lab=ga}
 N 4060 1480 4060 1510 {}
@@ -396,7 +396,7 @@ N 4060 1450 4100 1450 {}
 C {lab_pin.sym} 4100 1450 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 1650 0 0 {name=MGN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3760 1650 3720 1650 {}
-C {lab_pin.sym} 3720 1650 0 0 {name=l82 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 3720 1650 0 0 {name=l82 sig_type=std_logic lab=range}
 N 3800 1620 3800 1590 {}
 C {lab_pin.sym} 3800 1590 0 1 {name=l83 sig_type=std_logic lab=gb}
 N 3800 1680 3800 1710 {}
@@ -405,7 +405,7 @@ N 3800 1650 3840 1650 {}
 C {lab_pin.sym} 3840 1650 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4040 1650 0 0 {name=MGP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 4020 1650 3980 1650 {}
-C {lab_pin.sym} 3980 1650 0 0 {name=l86 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 3980 1650 0 0 {name=l86 sig_type=std_logic lab=range_b}
 N 4060 1620 4060 1590 {}
 C {lab_pin.sym} 4060 1590 0 1 {name=l87 sig_type=std_logic lab=gb}
 N 4060 1680 4060 1710 {}
@@ -413,13 +413,3 @@ C {lab_pin.sym} 4060 1710 0 1 {name=l88 sig_type=std_logic lab=gan}
 N 4060 1650 4100 1650 {}
 C {lab_pin.sym} 4100 1650 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 -230 0 0 {name=l90 sig_type=std_logic lab=gan}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 1650 0 0 {name=XCP model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-N 4300 1620 4300 1590 {}
-C {lab_pin.sym} 4300 1590 0 1 {name=l91 sig_type=std_logic lab=pm}
-N 4300 1680 4300 1710 {}
-C {lab_pin.sym} 4300 1710 0 1 {name=l92 sig_type=std_logic lab=vcm}
-T {XCP: 4.5 x 4.5 um, about 40 fF from pm to vcm:
-cuts the share of out's edges that couples onto pm
-through MEB, so less of each falling-edge kick drains
-from sn before the hold engages; 7 x 7 um left the THD
-tone's baseline still moving after the bench's search} 4360 1560 0 0 0.2 0.2 {}
