@@ -1,5 +1,8 @@
 # Crossing runs
 
+The runs below are of the chain before the DC path's hold and before vth moved to vcm - 20 mV
+(commit 3983d33). They were not rerun on the held path.
+
 Each block's shortest bench, and the 20 mV / 34 dB decode of the whole chain, run once outside CI at
 the crossings that the specification's ranges allow beyond the four locked corners:
 `make crossings` (configuration `bench/crossings.toml`, `signoff sim` one bench at one corner each),

@@ -1,5 +1,8 @@
 # Design note: the PGA's DC path, overload and threshold in use
 
+This note describes the DC path before its hold. doc/hold-design-note.md describes the change that
+holds it in the 34 dB range while the carrier is on, and moves vth to vcm - 20 mV.
+
 This note describes the change of architecture for the margins in use (traffic, overload and range
 spans). Its first version went to the architecture review (findings N1 to N9 in
 doc/design_review.rst). This version describes the circuit as built after that review. Figures are

@@ -1,5 +1,9 @@
 # Long records on the model
 
+The records below are of the model and the circuit before the DC path's hold (commit 3983d33). The
+model has since gained the hold and a new fit, and `make sweeps` was not rerun (signoff/pending:
+model_long_records).
+
 Records too long for transistors run on the Verilog-A model (`model/sulwick.va`). `make sweeps` first
 runs the model_thd bench at each locked corner. That bench fits the model from block runs on the
 extracted pga_core and the schematic bias, detector and comparator at that corner. The sweep then

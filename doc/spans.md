@@ -1,5 +1,9 @@
 # Range spans
 
+The runs below are of the chain before the DC path's hold and before vth moved to vcm - 20 mV
+(commit 3983d33, threshold vcm - 14 mV). They were not rerun on the held path; the CI rows now hold
+the 34 dB range's lower end after 25, 50 and 75 % traffic (README).
+
 We state one span for each range:
 
 - 34 dB: 20 to 100 mV peak at the detector gate. Out clips above about 40 mV.

@@ -1,5 +1,8 @@
 # Decode spot runs
 
+The runs below are of the chain before the DC path's hold and before vth moved to vcm - 20 mV
+(commit 3983d33). They were not rerun on the held path.
+
 The two ranges overlap only from 70 to 100 mV, so between 20 and 70 mV decoding rests on the 34 dB
 range, which clips above about 40 mV (doc/spans.md). We check this on transistors at three spots,
 35, 45 and 60 mV peak at the detector gate, in both ranges and at every locked corner. These runs
