@@ -4,10 +4,10 @@ Sulwick turns an on-off-keyed 10 MHz carrier of 20 to 100 mV peak, at its detect
 data bit for a battery-powered sensor node that keeps its radio off until this path sees its pattern.
 A subthreshold nMOS envelope detector with a matched replica feeds a switched 34/14 dB capacitive PGA
 built on a two-stage Miller op-amp whose triode nulling resistor tracks the second stage. The
-PGA's DC path is a bias-tracked nMOS pseudo-resistor that saturates at a few pA, so long traffic and
-overloads move its baseline little. A
-hysteresis comparator against a threshold pin makes the bit, and cascoded mirrors distribute a 2 uA
-reference. 1.62 to 1.98 V, -40 to 85 C, about 30 uA.
+PGA's DC path is a bias-tracked nMOS pseudo-resistor that saturates at a few pA. In the 34 dB range it
+holds while the carrier is on (dout = 1), so the carrier-off level sets the baseline whatever the
+traffic's duty, and an overload moves no charge. A hysteresis comparator against a threshold pin makes
+the bit, and cascoded mirrors distribute a 2 uA reference. 1.62 to 1.98 V, -40 to 85 C, about 30 uA.
 
 ```
   50 ohm + L-match (bench)        vcm (pin, 0.45 V)                       vth (pin)
@@ -15,12 +15,12 @@ reference. 1.62 to 1.98 V, -40 to 85 C, about 30 uA.
       rfin ---+                       |                                       |
               v                       v                                       v
         +-----------+  vdet  +---------------------------------+  out  +------------+
-        |  envdet   |------->| pga_core                        |------>| comparator |---> dout
-        | M_D, M_R, |        |  A/B/F MIM bank, B moved by TGs |  (fb) | lvt pair,  |
-        | settle    |        |  opamp: lvt pair, Miller Cc,    |       | cross-     |
-        | blanking  |        |  tracking triode Rz, follower   |       | coupled    |
-        +-----------+        |  pseudo-R, settle switch        |       | loads      |
-              ^              +---------------------------------+       +------------+
+        |  envdet   |------->| pga_core                        |------>| comparator |-+-> dout
+        | M_D, M_R, |        |  A/B/F MIM bank, B moved by TGs |  (fb) | lvt pair,  | |
+        | settle    |        |  opamp: lvt pair, Miller Cc,    |       | cross-     | |
+        | blanking  |        |  tracking triode Rz, follower   |       | coupled    | |
+        +-----------+        |  pseudo-R held by dout (34 dB)  |<------+------------+-+
+              ^              +---------------------------------+  dout  +------------+
               |                  ^ range       ^ settle                      ^
    ibias ---> bias: cascoded mirrors -> isrc_rep, isnk_rep, isnk_det (1 uA), isnk_amp (2 uA), isnk_cmp (1 uA)
 ```
@@ -32,21 +32,19 @@ reference. 1.62 to 1.98 V, -40 to 85 C, about 30 uA.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfin | in | detector gate, biased inside through R_b (about 300 kOhm); AC-couple the matching network with **at most 3 pF** (the settle time rests on it: `bench/rf.inc`) |
 | vcm | in | 0.45 V from the host's ladder, up to 20 kOhm; carries the pseudo-resistor's replica current (about 3 nA) and mirror mismatch (under 1 nA) |
-| vth | in | threshold, one value for both ranges, **vcm - 14 mV**; up to 20 kOhm |
+| vth | in | threshold, one value for both ranges, **vcm - 20 mV**; up to 20 kOhm |
 | ibias | in | 2 uA reference sunk by the host to vss |
 | range | in | 1 = 34 dB, for **20 to 100 mV** (out clips above about 40 mV); 0 = 14 dB, for **70 to 100 mV**; CMOS levels |
 | settle | in | 1 shorts the PGA feedback and holds the detector gate at its quiet bias; hold it at least 20 us after power-up and after each range change |
-| dout | out | 1 while the carrier is on; CMOS levels |
+| dout | out | 1 while the carrier is on; CMOS levels. Inside, it also holds the PGA's DC path in the 34 dB range |
 
-Each range's ends decode from rest (CI rows) and after balanced traffic long enough for steady state
-(`make spans`, extracted), with every level at least 13.7 mV from vth: half the hysteresis plus
-3 sigma of the untrimmed offsets (`make mismatch`; doc/spans.md, doc/mismatch.md). After a 100 mV
-burst of 300 us in the 34 dB range, out is 6.35 to 7.77 mV above vcm 2 ms later, and the 20 mV
-pattern decodes (overload, CI run, extracted). On the model, out is back within 5 mV of vcm 1.5 to
-3.6 ms after any burst of 50 mV or more, because the baseline moves at the pseudo-resistor's limited
-current (`make sweeps`, doc/model-records.md). In the first pattern after power-up the zeros sit only
-5.9 to 11.7 mV above vth (powerup, CI run), because the pseudo-resistor's bias takes about a
-millisecond to settle (signoff/pending: startup_margin).
+Each range's ends decode from rest, and the 34 dB range's lower end also after 100 ms of traffic at
+25, 50 and 75 % ones and 2 ms after a 5 ms, 100 mV burst, with every level at least 13.7 mV from vth:
+half the hysteresis plus 3 sigma of the untrimmed offsets (`make mismatch`, doc/mismatch.md). These
+are CI rows at every corner (figures below). In the 14 dB range the DC path still seeks the median of
+out, because the THD row's tone needs it, so unbalanced traffic there is not covered
+(signoff/pending: traffic14_margin). The hold and why it is built as it is are in
+doc/hold-design-note.md.
 
 ## Results
 
@@ -118,8 +116,9 @@ range. Right: 100 mV in the 14 dB range. Made by `make demo`.*
 ![pga_core layout](doc/plots/pga_core_layout.png)
 
 *pga_core as drawn by `layout/pga_core.tcl`, 208 x 114 um: op-amp on the left, the common-centroid
-capacitor bank with its dummy ring on the right, the DC path's deep n-well along the top. Made by
-`make layout-png`.*
+capacitor bank with its dummy ring on the right, the DC path's deep n-well along the top with the
+hold's clamp at its left end, and the hold's logic and gates in a row under the pMOS sources at the top
+left. Made by `make layout-png`.*
 
 ## Sign-off
 
@@ -143,14 +142,15 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
   8 cores.
 - `make BENCH [CORNER=ss_cold]`: one bench at one corner while designing, through `signoff sim`.
   The chain benches are gain, loop, thd, noise, decode34, decode14, decode34_hi, decode14_lo,
-  powerup, supply, settle_on, nosettle, rangeswitch, traffic, overload and model_thd. The block
-  benches are bias_dc, envdet_tran, opamp_ac, pga_ac, pga_hd, dcpath and comparator_dc.
+  powerup, supply, settle_on, nosettle, rangeswitch, traffic, traffic75, traffic25, overload,
+  overload5 and model_thd. The block benches are bias_dc, envdet_tran, opamp_ac, pga_ac, pga_hd,
+  dcpath and comparator_dc.
 - `make netlists`: the xschem leaves into `build/xschem/`. `make schematics-png` draws each leaf into
   `doc/schematics/`.
 - `make model`: the Verilog-A model into `build/model/sulwick.osdi` (OpenVAF).
 - `make layout`: pga_core drawn into `build/layout/`. `make layout-png` writes its picture.
-- `make spans`, `make mismatch`, `make crossings`, `make spots`: the design runs outside CI, recorded
-  in doc/spans.md, doc/mismatch.md, doc/crossings.md and doc/spots.md.
+- `make spans`, `make mismatch`, `make traffic-mismatch`, `make crossings`, `make spots`: the design
+  runs outside CI, recorded in doc/spans.md, doc/mismatch.md, doc/crossings.md and doc/spots.md.
 - `make sweeps`: the model fitted at each corner, then its long records (amplitude sweep, the
   pattern after 1 s of traffic, recovery against overload), recorded in doc/model-records.md.
 - `make plots`: the datasheet's curves at typical into `doc/plots/`.
@@ -167,7 +167,7 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
 | `sulwick/` | Python product code: THD (coherent DFT), noise integration, bit decoding, the model's fit (`fit.py`), the model_thd command bench, the model's long records (`sweep.py`), the curves (`plots.py`), `demo.py` |
 | `tests/` | pytest tests of that code; `tests/cases/` holds hand-written bad records; `tests/faults/` the planted faults |
 | `signoff/` | `sulwick.toml` (kind models), `pga_core.toml` (kind analog), the locked copy `sulwick.limits.toml`, `pending` |
-| `doc/` | datasheet, review table, design note, spans, spots, mismatch, crossings, model records, design failures, plots, schematics |
+| `doc/` | datasheet, review table, design notes (the DC path, its hold), spans, spots, mismatch, crossings, model records, design failures, plots, schematics |
 
 The op-amp follows the two-stage Miller topology of "A 180 nm Low-Cost Operational Amplifier for IoT
 Applications" (IEEE ETCM 2021), section II. Its triode nulling resistor's gate comes from a replica of

@@ -7,9 +7,10 @@ on a two-stage Miller op-amp whose triode nulling resistor tracks the second sta
 comparator makes the bit, and cascoded mirrors share out a 2 uA reference. The supply is 1.62 to
 1.98 V over -40 to 85 C, and the chain draws about 30 uA.
 
-The PGA core (op-amp, capacitor bank, switches and DC path) is drawn in Magic and simulated from its
-C-only extraction. The bias block, detector and comparator are schematics with junction areas and
-wire-load estimates.
+The PGA core (op-amp, capacitor bank, switches, DC path and its hold) is drawn in Magic and simulated
+from its C-only extraction. The bias block, detector and comparator are schematics with junction areas
+and wire-load estimates, so every chain figure below is the extracted core with three schematic
+blocks around it.
 
 ## Pins
 
@@ -18,11 +19,11 @@ wire-load estimates.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfin | in | detector gate, biased inside through about 300 kOhm; AC-couple the matching network with at most 3 pF |
 | vcm | in | 0.45 V from the host's ladder, up to 20 kOhm; it carries about 3 nA of replica current |
-| vth | in | threshold, vcm - 14 mV in both ranges; up to 20 kOhm |
+| vth | in | threshold, vcm - 20 mV in both ranges; up to 20 kOhm |
 | ibias | in | 2 uA reference, sunk by the host to vss |
 | range | in | 1 selects 34 dB, 0 selects 14 dB; CMOS levels |
 | settle | in | 1 resets the PGA and holds the detector gate at its quiet bias; CMOS levels |
-| dout | out | 1 while the carrier is on; CMOS levels |
+| dout | out | 1 while the carrier is on; CMOS levels; inside, it also holds the PGA's DC path in the 34 dB range |
 
 ## Use
 
@@ -33,23 +34,19 @@ wire-load estimates.
 - **Settle.** Hold settle high for at least 20 us after power-up and after each range change. It
   shorts the feedback capacitors and stores the quiet baseline, and it may be pulsed while a carrier
   is on.
-- **Threshold.** Set vth 14 mV below vcm. Each level then clears vth by at least 13.7 mV, half the
+- **Threshold.** Set vth 20 mV below vcm. Each level then clears vth by at least 13.7 mV, half the
   hysteresis plus 3 sigma of the untrimmed offsets at the worst corner (`make mismatch`,
-  doc/mismatch.md; margin rows of the CI run), except in the first pattern after power-up.
-- **DC block.** The summing node's DC path is a saturating pseudo-resistor. It blocks the
-  detector's DC level and slow drift, and it returns out to vcm at no more than its saturated
-  current over C_F. From the model's fits at the four corners (`make sweeps`, model): the high-pass
-  corner lies at 42 to 125 Hz in the 34 dB range and 4.9 to 14.8 Hz in the 14 dB range; out returns
-  at 12.5 to 42 V/s at most in the 34 dB range; and a drift of vdet is blocked up to 0.25 V/s
-  (ss_hot) to 0.83 V/s (ff_hot) in the 34 dB range. A faster drift moves out.
-- **Spans and recovery.** Both ranges decode their ends from rest and after balanced traffic long
-  enough for steady state (doc/spans.md, extracted; doc/model-records.md, model, after 1 s). A 100 mV
-  burst of 300 us leaves out 6.35 to 7.77 mV above vcm 2 ms later, and the 20 mV pattern then
-  decodes (overload, CI run, extracted). On the model, out is back within 5 mV of vcm 1.5 to 3.6 ms
-  after any burst of 50 mV or more in the 34 dB range, and within 1.5 us in the 14 dB range.
-- **After power-up.** The first pattern after power-up decodes, but its zeros clear vth by only 5.9 to
-  11.7 mV (powerup, CI run, extracted), because the DC path's replica gates take about a millisecond
-  to charge.
+  doc/mismatch.md; margin rows of the CI run).
+- **DC path and its hold.** The summing node's DC path is a saturating pseudo-resistor. It blocks the
+  detector's DC level and slow drift, and returns out towards vcm at no more than its saturated
+  current (a few pA) over the feedback capacitance. In the 34 dB range it holds while dout = 1: the
+  sn half's gate follows out, and the middle node is clamped to vcm (doc/hold-design-note.md). The
+  carrier-off level then sets the baseline for any duty of the traffic, the ones neither move it nor
+  droop, and an overload moves no charge. In the 14 dB range the path seeks the median of out, as
+  the THD row's tone needs.
+- **Long carriers.** A carrier that stays on (dout = 1) in the 34 dB range leaves the path held; out
+  keeps its level but for the femtoamperes the hold still passes. Pulse settle if dout must be
+  cleared without a carrier-off period.
 
 ## Results
 
@@ -120,9 +117,13 @@ Design runs outside CI, each recorded with its run:
 - **sulwick_pga**: the capacitor bank (groups A, B and F) around an integrating op-amp, one
   unity-gain frequency for each range, and a follower that clips softly at its rails. The summing
   node's DC path is drawn as built: two subthreshold channels in series, each saturating at its own
-  current (isa into the summing node, isb out of it), the middle node pm with its capacitance to vcm
-  (cpv) and to out (cpf), and the second channel's gate gb on its replica diode. Under a large swing
-  the channels rectify. This sets the baseline and is the PGA's second- and third-order distortion.
+  current (isa into the summing node, isb out of it), with the slope factor fitted and U_T = kT/q; the
+  middle node pm with its capacitance to vcm (cpv) and to out (cpf); the second channel's gate gb on
+  its replica diode; and the 34 dB hold, which moves the first channel's gate with out and clamps pm
+  to vcm (kclamp, from the sizes). Under a large swing the channels rectify, which sets the baseline.
+  The transistors' HD2 is larger than the channels give (design failure 33), so group F's charge
+  carries explicit second- and third-order terms that saturate beyond a width; their mechanism is not
+  identified.
 - **sulwick_comparator**: a latch state s obeys tau ds/dt = tanh((u + s h / 2) / vsharp) - s, with u
   the input below vth less the trip centre. The hysteresis is the continuous state s, with no event.
 
@@ -133,18 +134,23 @@ Design runs outside CI, each recorded with its run:
 | vgate, vrest, kconv, msat, tau | envdet_tran (loaded by the PGA) | rest level, the 20 and 100 mV bursts, the envelope's fall |
 | na, nb_units, fu34, fu14, a0 | pga_ac | the two gains, the two loop crossovers, the loop gain at 100 Hz |
 | vlo, vhi | pga_hd | out under a 1.5 V demand in the 34 dB range |
-| isa, isb, ut, ileak | dcpath | out's recovery from +0.3 and -0.3 V in the 34 dB range |
-| cpv, cpf, kgate | pga_hd | HD2, HD3 and the baseline's drift under 0.2 and 0.6 Vpp tones at 5 kHz, 14 dB range |
+| isa, isb, slope, ileak | dcpath | out's recovery from +0.3 and -0.3 V in the 34 dB range, the hold kept off; U_T = kT/q at the corner |
+| cpv, cpf, kgate, square, cube, width | pga_hd | THD and the steady baseline under 0.2 and 0.3 Vpp tones at 5 kHz, 14 dB range, each at the baseline where its period means stop moving, through the THD row's code and refusals |
 | hyst, centre, tau, cin | comparator_dc | the trip points, the delays at 10 mV overdrive, the input capacitance |
 
 Model constants, not fitted: the unit capacitor (64 fF), F = 2 units, the follower's output resistance
 (1 kOhm) and knee (10 mV), the gate replica's current (3 nA), capacitance (3.5 pF) and slope factor
-(1.3), the switch conductance, and the latch's sharpness (0.2 mV). The THD run itself is never used
-by the fit.
+(1.3), the clamp's conductance ratio (40, from MEC 2.4/2 against MEA 0.6/20), the switch conductance,
+and the latch's sharpness (0.2 mV). The THD run itself is never used by the fit. A fit that fails, or
+misses a target by more than its bound (DC path: 0.05 rms; tones: 1.5 dB of THD and 10 mV of
+baseline), fails the model_thd bench.
 
 ## Curves
 
-All at tt, from runs of 2026-12-25 (`make plots`, `make demo`, `make sweeps`). The chain runs simulate the extracted pga_core with the other blocks as schematics.
+All at tt, from runs of 2026-12-25 (`make plots`, `make demo`, `make sweeps`), on the circuit before the
+DC path's hold and with vth at vcm - 14 mV (commit 3983d33); they were not remade for this landing. The
+chain runs simulate the extracted pga_core with the other blocks as schematics. The layout picture is
+of the core as drawn now.
 
 ![decode](plots/decode_tt.png)
 
@@ -185,7 +191,8 @@ fitted at each corner; `make sweeps`.*
 ![layout](plots/pga_core_layout.png)
 
 *pga_core as drawn by `layout/pga_core.tcl`, 208 x 114 um: the op-amp on the left, the common-centroid
-capacitor bank inside its dummy ring on the right, the DC path's deep n-well along the top;
+capacitor bank inside its dummy ring on the right, the DC path's deep n-well along the top with the
+hold's clamp at its left end, and the hold's logic and gates under the pMOS sources at the top left;
 `make layout-png`.*
 
 ## Schematics
@@ -202,24 +209,21 @@ Drawn in xschem and exported by `make schematics-png` (`xschem/export_png.py`).
 
 These stand in signoff/pending, which CI prints:
 
-- **startup_margin.** In the first pattern after power-up the zeros clear vth by only 5.9 to
-  11.7 mV, under the 13.7 mV that every other record keeps (powerup, CI run). The row itself, 0
-  errors, is met. Cause: the replica gates of the DC path carry 3.5 pF each and charge at 3 nA, which
-  takes about a millisecond.
+- **traffic14_margin.** In the 14 dB range the DC path still seeks the median of out, because a
+  zero-level restore there would take the THD row's tone to the follower's rail. After 100 ms of 75 %
+  ones at 70 mV the ones sat 8.0 to 8.4 mV from vth in the hold's review (behavioural deck, review H4),
+  under 13.7 mV. Not run on transistors in this landing (`make spans`, bench traffic14_75).
 - **offset_budget.** The PGA's output offset has a sigma of 2.17 mV at ss_hot, against the plan's 2 mV
-  (`make mismatch`, extracted). The margins are derived from the measured spreads instead.
+  (`make mismatch` of 2026-12-25, extracted core before the hold). The margins are derived from the
+  measured spreads instead.
 - **hysteresis_budget.** The comparator's hysteresis reaches 12.03 mV at 3 sigma at ss_cold, against
   the plan's 12 mV (`make mismatch`, schematic).
-
-The model has limits of its own, which no row holds (doc/model-records.md, design failure 33):
-
-- Its steady baseline under the THD tone sits 50 to 105 mV above the transistors'. Its THD agrees
-  within 3 dB, but its baseline does not.
-- At 0.2 Vpp from the rest baseline its HD3 lies 10 to 15 dB under the transistors', and its baseline
-  drifts at 18 to 41 % of their rate, the other way at ss_hot (pga_hd against the model's tone run at
-  the fitted values of `make sweeps`).
-- After 100 mV traffic in the 34 dB range, where out clips, its baseline moves the other way from the
-  transistors'. Both decode.
+- **model_long_records.** The model's margins against traffic duty (12.5 to 87.5 %) and its recovery
+  against burst length (0.1 to 20 ms), each checked against the transistor rows, are not built; the
+  model's records in doc/model-records.md are from before the hold.
+- **model_harmonic_split.** The model meets its THD rows through the wrong split of harmonics: its
+  HD2 lies under the transistors' and its HD3 over (model_thd prints both).
+- **model_slope.** The DC path's fitted slope factor sits at its lower bound of 1 at every corner.
 
 Not built: a third gain range and the wake-up pattern correlator, which the specification leaves to
 later work.
