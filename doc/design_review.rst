@@ -1,15 +1,17 @@
 Design review record
 ====================
 
-Four reviews of Sulwick found the faults below. Each was found by reviewers who saw only the
+Six reviews of Sulwick found the faults below. Each was found by reviewers who saw only the
 requirements and the plan, or only the built design. For each fault the table gives the failing
 case, its severity, the fix, and the row, run or test that shows the fix.
 
 Where a figure comes from a run, the run is named. **CI run** means ``signoff run
-signoff/sulwick.toml`` in ``make check`` of 2026-12-25, on a clean clone. Its chain benches simulate
-the extracted pga_core (C-only) with the other blocks as schematics. ``sim`` means a ``signoff sim`` run
-of that day. ``make mismatch``, ``make spans`` and ``make crossings`` are the recorded design runs
-outside CI (doc/mismatch.md, doc/spans.md, doc/crossings.md).
+signoff/sulwick.toml`` in ``make check`` of 2026-12-25 on a clean clone, for the sections up to N9,
+and the clean-clone ``.ci/run`` of 2026-12-26 on commit a0ba570 (**CI run 12-26**) for C1 to C9 and
+H1 to H6. Its chain benches simulate the extracted pga_core (C-only) with the other blocks as
+schematics. ``sim`` means a ``signoff sim`` run of that day. ``make mismatch``, ``make spans`` and
+``make crossings`` are the recorded design runs outside CI (doc/mismatch.md, doc/spans.md,
+doc/crossings.md); they were run on the circuit before the hold.
 
 First review of the plan (R1 to R10)
 ------------------------------------
@@ -268,3 +270,146 @@ and switches on the kit's models, with a behavioural op-amp.
      - The traffic bench runs the chain and the long record apart. The thd bench finds its steady
        baseline by secant steps on short runs. The 300 ms span runs are a make target.
      - CI run: 1166 s on 8 cores, against the 30-minute aim.
+
+Review of the third landing (C1 to C9)
+--------------------------------------
+
+The specification stood built on 3983d33, both configurations SIGNOFF PASS. This review read the
+netlists, the layout script, the model, the fit and the documents, and ran benches and decode cases at
+histories the project's benches did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - C1
+     - 100 ms of 75 % ones, then the 20 mV pattern in the 34 dB range: 0 errors, but the ones only 6.6
+       mV (ff_hot) and 7.7 mV (ss_hot) from vth. The saturating DC path sought the median of out.
+     - risks a margin
+     - The DC path holds while the carrier is on in the 34 dB range (doc/hold-design-note.md): MEA's
+       gate moves to gb and MEC clamps pm to vcm, so the carrier-off level sets the baseline. vth moves
+       to vcm - 20 mV.
+     - Project rows decode_34db_after_traffic75 and decode_34db_after_traffic25 with both margins
+       (13.7 mV), every corner, and the duty rows that show the traffic reached dout (CI_C1).
+   * - C2
+     - A 100 mV burst of 5 ms, then the pattern 2 ms later: 8 errors at ff_hot, out 208 mV high.
+     - blocks a row
+     - The hold keeps MEA off while out is clipped, so the burst moves no charge.
+     - Project rows overload5_recovery and both margins, every corner (CI_C2). The bench runs the
+       PGA and comparator with the detector's steps at 20 and 100 mV measured in the whole chain at
+       the same corner.
+   * - C3
+     - The halves' imbalance has sigma 3.4 % at tt; no traffic row ran with mismatch.
+     - risks a margin
+     - In the 34 dB range the zeros set the baseline, so the imbalance no longer moves it. In the
+       14 dB range the path still seeks the median (signoff/pending).
+     - Rows with samples = 8 for balanced and 75 % traffic (CI_C3a). 30 samples at ff_hot,
+       ``make traffic-mismatch`` (CI_C3b, doc/mismatch.md).
+   * - C4
+     - The model's THD agreed by coincidence: its fit targets were taken while the baseline moved,
+       and at the steady baseline the model sat far from the transistors.
+     - risks a margin
+     - The fit's tone targets are taken at each tone's steady baseline, found as the thd bench finds
+       its own, and read through the THD row's code with its drift and floor refusals; the baseline's
+       pump is a fit target. model_thd prints both baselines and both THDs.
+     - Project rows model_thd_close (1.5 dB) and model_baseline (10 mV), every corner, beside the
+       locked 3 dB row (CI_C4).
+   * - C5
+     - The coupling fit had no success check and its residual was held to nothing.
+     - risks a margin
+     - The coupling fit raises an error when it fails or misses any target past its bound (1.5 dB of
+       THD, 10 mV of baseline); the DC path's fit fails above 0.05 rms. DRIFT_WEIGHT and the nine
+       starts are gone, since the targets no longer drift.
+     - pytest: a failed coupling fit and a fit that misses fail (tests/test_fit.py); the bench
+       prints tone_fit_worst and dcpath_fit_rms (CI_C5).
+   * - C6
+     - The loop bench took the last 0 dB crossing; at ss_cold in the 14 dB range T came back to
+       -0.77 dB near 50 MHz.
+     - cosmetic
+     - The crossover is the first fall through 0 dB above 300 Hz, and must lie below the first
+       -180 deg point; T's peak above that point is printed.
+     - loop bench figures fc_below_f180 and t_hf_peak in both ranges (CI_C6).
+   * - C7
+     - The fitted ut was below kT/q at every corner.
+     - cosmetic
+     - U_T is kT/q at the corner's temperature and a slope factor of 1 or more is fitted. The
+       transistors' HD2 that the channels do not give is carried by explicit second- and third-order
+       terms on group F's charge, said to have no identified mechanism.
+     - model_thd prints dcpath_ut_mv and dcpath_slope. The slope sits at its bound of 1 at every
+       corner (signoff/pending: model_slope).
+   * - C8
+     - Fit tests could not fail: their expected values came from the code under test.
+     - risks a margin
+     - Known answers made another way: the latch's ODE under a slow ramp (scipy's solve_ivp) for the
+       trip points and delay, KCL at pm solved by brentq for the DC path's current and recoveries, and
+       tests of each refusal (above_floor, rails, comparator, a failed or missing fit, a missing
+       SIGNOFF_TEMP).
+     - pytest, 238 cases. On a scratch copy, scaling the returns of fold, unit_delay or dcpath_current
+       by 1.07 fails 4, 2 and 4 tests.
+   * - C9
+     - The documents claimed more than the runs showed.
+     - cosmetic
+     - The README and datasheet say which blocks ran as schematics, cite the run of the final
+       commit, and print no figure that no code prints.
+     - README and doc/datasheet.md (CI_C9).
+
+Architecture review of the hold (H1 to H6)
+------------------------------------------
+
+A fresh reviewer was given only the specification, the plan and the first version of
+doc/hold-design-note.md, and worked cases on decks of its own: the element, the clamp and the
+switches on the kit's models, with a behavioural op-amp and comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - H1
+     - While out is railed, sn sits 14 to 21 mV above vcm, so MEA passed 55 to 68 % of its current
+       from sn into the clamped pm: after a 5 ms burst the ones sat 4.5 / 11.7 / 13.7 mV from vth
+       (ff_hot / tt / ss_cold).
+     - blocks a row
+     - MEA's gate moves to gb while held, which turns it off while out is clipped.
+     - Project rows overload5_* (CI_H1).
+   * - H2
+     - With pm 1 to 2 mV below vcm and MEA on ga, an op-amp offset of -1.3 to -1.9 mV reversed the
+       current that the hold passes: a 30 ms carrier at tt with -2 mV locked dout at 1.
+     - blocks a row
+     - MEA's gate on gb cuts that current some twentyfold for the ones at 20 mV; the edge kicks go
+       to vcm (MEC's 1 to 2 us inside the comparator's delay) or pull out up. A middle step with pm
+       U_T/3 below vcm locked at ss_cold (design failure 44).
+     - Rows with samples = 8 for 75 % traffic (CI_H2).
+   * - H3
+     - MEC with its gate at vcm still conducted at 85 C, in the 14 dB range too: the THD tone's centre
+       moved -87 mV (ff_hot).
+     - risks a margin
+     - MEC's gate goes to vss while the hold is off.
+     - thd bench at every corner (CI_H3).
+   * - H4
+     - In the 14 dB range the path still seeks the median: 75 % ones at 70 mV left the ones 14.0 to
+       14.4 mV from vth at vcm - 14 mV, 8.0 to 8.4 mV at vcm - 20 mV.
+     - risks a margin
+     - Not fixed: a zero-level restore in this range would clip the THD row's tone. Listed in
+       signoff/pending.
+     - ``make spans``, bench traffic14_75 (not run in this landing).
+   * - H5
+     - The note did not say where MEC sits; in the substrate the hold would be mostly gone.
+     - cosmetic
+     - MEC sits in pocket A, body vcm (schematic note, layout).
+     - LVS of signoff/pga_core.toml.
+   * - H6
+     - The note's start-up claim (the hold clamps pm while ga charges) could not hold: ga is near
+       0.05 V during the first pattern.
+     - cosmetic
+     - The claim is dropped.
+     - Project rows startup_ones_margin and startup_zeros_margin (CI_H6).
