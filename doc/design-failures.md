@@ -251,3 +251,8 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
     7 x 7 um left the baseline still moving at ff_hot. Not built. The thd bench now limits each secant
     step to 100 mV of out, and sulwick.thd refuses a record whose fundamental misses the swing the
     bench asked for by more than 10 %.
+47. **On the extracted core, 75 % ones at ss_hot still crept towards vth.** The clean-clone CI run of
+    2026-12-26 (a0ba570) gave 0 errors after 100 ms of 75 % ones at every corner, but the ones sat
+    11.3 mV from vth at ss_hot (38.2 mV at ss_cold), where the schematic kept 32.9 mV. The extraction
+    adds wiring capacitance on pm and its neighbours, and each falling edge's kick, which MEA drains
+    from sn until the comparator engages the clamp, grows with it. Open: signoff/pending.
