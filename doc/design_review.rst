@@ -295,12 +295,12 @@ histories the project's benches did not run.
        gate moves to gb and MEC clamps pm to vcm, so the carrier-off level sets the baseline. vth moves
        to vcm - 20 mV.
      - Project rows decode_34db_after_traffic75 and decode_34db_after_traffic25 with both margins
-       (13.7 mV), every corner, and the duty rows that show the traffic reached dout (CI_C1).
+       (13.7 mV), every corner, and the duty rows that show the traffic reached dout (CI run 12-26: 75 % ones, ones 11.28 to 38.22 mV (worst ss_hot, missed at ss_hot), zeros 36.33 to 52.68 mV (worst ss_cold, met); 25 % ones, ones 44.36 mV (worst tt, met), zeros 26.86 mV (worst tt, met)).
    * - C2
      - A 100 mV burst of 5 ms, then the pattern 2 ms later: 8 errors at ff_hot, out 208 mV high.
      - blocks a row
      - The hold keeps MEA off while out is clipped, so the burst moves no charge.
-     - Project rows overload5_recovery and both margins, every corner (CI_C2). The bench runs the
+     - Project rows overload5_recovery and both margins, every corner (CI run 12-26: errors not run (, not measured); ones not run (, not measured); zeros not run (, not measured)). The bench runs the
        PGA and comparator with the detector's steps at 20 and 100 mV measured in the whole chain at
        the same corner.
    * - C3
@@ -308,8 +308,8 @@ histories the project's benches did not run.
      - risks a margin
      - In the 34 dB range the zeros set the baseline, so the imbalance no longer moves it. In the
        14 dB range the path still seeks the median (signoff/pending).
-     - Rows with samples = 8 for balanced and 75 % traffic (CI_C3a). 30 samples at ff_hot,
-       ``make traffic-mismatch`` (CI_C3b, doc/mismatch.md).
+     - Rows with samples = 8 for balanced and 75 % traffic (CI run 12-26: balanced, ones 25.95 to 51.54 mV (8 samples at tt, met), zeros 19.41 to 43.65 mV (8 samples at tt, met); 75 %, ones not run (, not measured), zeros not run (, not measured)). 30 samples at ff_hot,
+       ``make traffic-mismatch`` (not run in this landing: signoff/pending).
    * - C4
      - The model's THD agreed by coincidence: its fit targets were taken while the baseline moved,
        and at the steady baseline the model sat far from the transistors.
@@ -318,7 +318,7 @@ histories the project's benches did not run.
        its own, and read through the THD row's code with its drift and floor refusals; the baseline's
        pump is a fit target. model_thd prints both baselines and both THDs.
      - Project rows model_thd_close (1.5 dB) and model_baseline (10 mV), every corner, beside the
-       locked 3 dB row (CI_C4).
+       locked 3 dB row (CI run 12-26: THD 0.02322 to 1.045 dB (worst ss_hot, met); baseline 1.252 to 10.91 mV (worst ss_hot, missed at ss_hot), pending at ss_hot).
    * - C5
      - The coupling fit had no success check and its residual was held to nothing.
      - risks a margin
@@ -326,14 +326,14 @@ histories the project's benches did not run.
        THD, 10 mV of baseline); the DC path's fit fails above 0.05 rms. DRIFT_WEIGHT and the nine
        starts are gone, since the targets no longer drift.
      - pytest: a failed coupling fit and a fit that misses fail (tests/test_fit.py); the bench
-       prints tone_fit_worst and dcpath_fit_rms (CI_C5).
+       prints tone_fit_worst and dcpath_fit_rms (CI run 12-26, model_thd at four corners).
    * - C6
      - The loop bench took the last 0 dB crossing; at ss_cold in the 14 dB range T came back to
        -0.77 dB near 50 MHz.
      - cosmetic
      - The crossover is the first fall through 0 dB above 300 Hz, and must lie below the first
        -180 deg point; T's peak above that point is printed.
-     - loop bench figures fc_below_f180 and t_hf_peak in both ranges (CI_C6).
+     - loop bench figures fc_below_f180 and t_hf_peak in both ranges (CI run 12-26; at ss_cold in the 14 dB range the crossover lies 5.4 MHz below the first -180 deg point and T's peak above it is -0.73 dB, sim of 2026-12-26).
    * - C7
      - The fitted ut was below kT/q at every corner.
      - cosmetic
@@ -356,7 +356,7 @@ histories the project's benches did not run.
      - cosmetic
      - The README and datasheet say which blocks ran as schematics, cite the run of the final
        commit, and print no figure that no code prints.
-     - README and doc/datasheet.md (CI_C9).
+     - README and doc/datasheet.md (this landing).
 
 Architecture review of the hold (H1 to H6)
 ------------------------------------------
@@ -380,7 +380,7 @@ switches on the kit's models, with a behavioural op-amp and comparator.
        (ff_hot / tt / ss_cold).
      - blocks a row
      - MEA's gate moves to gb while held, which turns it off while out is clipped.
-     - Project rows overload5_* (CI_H1).
+     - Project rows overload5_* (CI run 12-26: ones not run (, not measured), zeros not run (, not measured)).
    * - H2
      - With pm 1 to 2 mV below vcm and MEA on ga, an op-amp offset of -1.3 to -1.9 mV reversed the
        current that the hold passes: a 30 ms carrier at tt with -2 mV locked dout at 1.
@@ -388,13 +388,13 @@ switches on the kit's models, with a behavioural op-amp and comparator.
      - MEA's gate on gb cuts that current some twentyfold for the ones at 20 mV; the edge kicks go
        to vcm (MEC's 1 to 2 us inside the comparator's delay) or pull out up. A middle step with pm
        U_T/3 below vcm locked at ss_cold (design failure 44).
-     - Rows with samples = 8 for 75 % traffic (CI_H2).
+     - Rows with samples = 8 for 75 % traffic (CI run 12-26: ones not run (, not measured), zeros not run (, not measured)).
    * - H3
      - MEC with its gate at vcm still conducted at 85 C, in the 14 dB range too: the THD tone's centre
        moved -87 mV (ff_hot).
      - risks a margin
      - MEC's gate goes to vss while the hold is off.
-     - thd bench at every corner (CI_H3).
+     - thd bench at every corner (CI run 12-26: THD -75.66 to -68.81 dBc (worst ff_hot, met)).
    * - H4
      - In the 14 dB range the path still seeks the median: 75 % ones at 70 mV left the ones 14.0 to
        14.4 mV from vth at vcm - 14 mV, 8.0 to 8.4 mV at vcm - 20 mV.
@@ -412,4 +412,4 @@ switches on the kit's models, with a behavioural op-amp and comparator.
        0.05 V during the first pattern.
      - cosmetic
      - The claim is dropped.
-     - Project rows startup_ones_margin and startup_zeros_margin (CI_H6).
+     - Project rows startup_ones_margin and startup_zeros_margin (CI run 12-26: ones 34.39 to 54.04 mV (worst ff_hot, met), zeros 15.48 to 24.37 mV (worst ss_cold, met)).

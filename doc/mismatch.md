@@ -33,3 +33,11 @@ Seen from vth, that is h/2 at 3 sigma plus 3 sigma of the offsets:
 The margin rows of `signoff/sulwick.toml` hold every corner to the worst of these, 13.7 mV. The
 pseudo-resistor's own imbalance between its two halves is not in this sum. It moves the baseline
 after traffic, and the traffic row measures that baseline directly.
+
+## Traffic under mismatch
+
+The spreads above were measured on the circuit before the DC path's hold (commit 3983d33). On the held
+path, CI runs 8 fixed-seed samples at tt of the 20 mV pattern after 100 ms of balanced and of 75 %
+traffic (rows decode_34db_after_traffic_mismatch and decode_34db_after_traffic75_mismatch with their
+margins; README, Results). The 30-sample run at ff_hot (`make traffic-mismatch`) was not run in this
+landing (signoff/pending: traffic_mismatch_30).
