@@ -295,12 +295,12 @@ histories the project's benches did not run.
        gate moves to gb and MEC clamps pm to vcm, so the carrier-off level sets the baseline. vth moves
        to vcm - 20 mV.
      - Project rows decode_34db_after_traffic75 and decode_34db_after_traffic25 with both margins
-       (13.7 mV), every corner, and the duty rows that show the traffic reached dout (CI run 12-26: 75 % ones, ones 11.28 to 38.22 mV (worst ss_hot, missed at ss_hot), zeros 36.33 to 52.68 mV (worst ss_cold, met); 25 % ones, ones 44.36 mV (worst tt, met), zeros 26.86 mV (worst tt, met)).
+       (13.7 mV), every corner, and the duty rows that show the traffic reached dout (CI run 12-26: 75 % ones, ones 11.28 to 38.22 mV (worst ss_hot, missed at ss_hot), zeros 36.33 to 52.68 mV (worst ss_cold, met); 25 % ones, ones 32.3 to 48.05 mV (worst ss_hot, met), zeros 26.23 to 32.66 mV (worst ff_hot, met)).
    * - C2
      - A 100 mV burst of 5 ms, then the pattern 2 ms later: 8 errors at ff_hot, out 208 mV high.
      - blocks a row
      - The hold keeps MEA off while out is clipped, so the burst moves no charge.
-     - Project rows overload5_recovery and both margins, every corner (CI run 12-26: errors not run (, not measured); ones not run (, not measured); zeros not run (, not measured)). The bench runs the
+     - Project rows overload5_recovery and both margins, every corner (CI run 12-26: errors not reached by that run when this was written; ones not reached by that run when this was written; zeros not reached by that run when this was written). The bench runs the
        PGA and comparator with the detector's steps at 20 and 100 mV measured in the whole chain at
        the same corner.
    * - C3
@@ -308,7 +308,7 @@ histories the project's benches did not run.
      - risks a margin
      - In the 34 dB range the zeros set the baseline, so the imbalance no longer moves it. In the
        14 dB range the path still seeks the median (signoff/pending).
-     - Rows with samples = 8 for balanced and 75 % traffic (CI run 12-26: balanced, ones 25.95 to 51.54 mV (8 samples at tt, met), zeros 19.41 to 43.65 mV (8 samples at tt, met); 75 %, ones not run (, not measured), zeros not run (, not measured)). 30 samples at ff_hot,
+     - Rows with samples = 8 for balanced and 75 % traffic (CI run 12-26: balanced, ones 25.95 to 51.54 mV (8 samples at tt, met), zeros 19.41 to 43.65 mV (8 samples at tt, met); 75 %, ones 20.2 to 54.19 mV (8 samples at tt, met), zeros 16.97 to 48.54 mV (8 samples at tt, met)). 30 samples at ff_hot,
        ``make traffic-mismatch`` (not run in this landing: signoff/pending).
    * - C4
      - The model's THD agreed by coincidence: its fit targets were taken while the baseline moved,
@@ -380,7 +380,7 @@ switches on the kit's models, with a behavioural op-amp and comparator.
        (ff_hot / tt / ss_cold).
      - blocks a row
      - MEA's gate moves to gb while held, which turns it off while out is clipped.
-     - Project rows overload5_* (CI run 12-26: ones not run (, not measured), zeros not run (, not measured)).
+     - Project rows overload5_* (CI run 12-26: ones not reached by that run when this was written, zeros not reached by that run when this was written).
    * - H2
      - With pm 1 to 2 mV below vcm and MEA on ga, an op-amp offset of -1.3 to -1.9 mV reversed the
        current that the hold passes: a 30 ms carrier at tt with -2 mV locked dout at 1.
@@ -388,7 +388,7 @@ switches on the kit's models, with a behavioural op-amp and comparator.
      - MEA's gate on gb cuts that current some twentyfold for the ones at 20 mV; the edge kicks go
        to vcm (MEC's 1 to 2 us inside the comparator's delay) or pull out up. A middle step with pm
        U_T/3 below vcm locked at ss_cold (design failure 44).
-     - Rows with samples = 8 for 75 % traffic (CI run 12-26: ones not run (, not measured), zeros not run (, not measured)).
+     - Rows with samples = 8 for 75 % traffic (CI run 12-26: ones 20.2 to 54.19 mV (8 samples at tt, met), zeros 16.97 to 48.54 mV (8 samples at tt, met)).
    * - H3
      - MEC with its gate at vcm still conducted at 85 C, in the 14 dB range too: the THD tone's centre
        moved -87 mV (ff_hot).

@@ -96,18 +96,18 @@ still running when this was written, and the rows it had not reached are marked 
 | after_traffic_zeros_margin_mismatch | >= 13.7 mV | 19.41 to 43.65 mV | extracted core, others schematic | sulwick: traffic | 8 samples at tt | met |
 | traffic_duty | >= 0.45 <= 0.55  | 0.4578 to 0.5019  | extracted core, others schematic | sulwick: traffic | worst ss_hot | met |
 | traffic75_duty | >= 0.7 <= 0.8  | 0.7225 to 0.7501  | extracted core, others schematic | sulwick: traffic75 | worst ss_hot | met |
-| traffic25_duty | >= 0.2 <= 0.3  | 0.2563  | extracted core, others schematic | sulwick: traffic25 | worst tt | met |
+| traffic25_duty | >= 0.2 <= 0.3  | 0.2495 to 0.2569  | extracted core, others schematic | sulwick: traffic25 | worst ss_hot | met |
 | decode_34db_after_traffic75 | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic75 | worst tt | met |
 | after_traffic75_ones_margin | >= 13.7 mV | 11.28 to 38.22 mV | extracted core, others schematic | sulwick: traffic75 | worst ss_hot | missed at ss_hot |
 | after_traffic75_zeros_margin | >= 13.7 mV | 36.33 to 52.68 mV | extracted core, others schematic | sulwick: traffic75 | worst ss_cold | met |
-| decode_34db_after_traffic75_mismatch | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: traffic75 | | not measured |
-| after_traffic75_ones_margin_mismatch | >= 13.7 mV | not reached by the run when this was written | extracted core, others schematic | sulwick: traffic75 | | not measured |
-| after_traffic75_zeros_margin_mismatch | >= 13.7 mV | not reached by the run when this was written | extracted core, others schematic | sulwick: traffic75 | | not measured |
+| decode_34db_after_traffic75_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt | met |
+| after_traffic75_ones_margin_mismatch | >= 13.7 mV | 20.2 to 54.19 mV | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt | met |
+| after_traffic75_zeros_margin_mismatch | >= 13.7 mV | 16.97 to 48.54 mV | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt | met |
 | decode_34db_after_traffic25 | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic25 | worst tt | met |
-| after_traffic25_ones_margin | >= 13.7 mV | 44.36 mV | extracted core, others schematic | sulwick: traffic25 | worst tt | met |
-| after_traffic25_zeros_margin | >= 13.7 mV | 26.86 mV | extracted core, others schematic | sulwick: traffic25 | worst tt | met |
-| rangeswitch_decode | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: rangeswitch | | not measured |
-| rangeswitch_decode_mismatch | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: rangeswitch | | not measured |
+| after_traffic25_ones_margin | >= 13.7 mV | 32.3 to 48.05 mV | extracted core, others schematic | sulwick: traffic25 | worst ss_hot | met |
+| after_traffic25_zeros_margin | >= 13.7 mV | 26.23 to 32.66 mV | extracted core, others schematic | sulwick: traffic25 | worst ff_hot | met |
+| rangeswitch_decode | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: rangeswitch | worst tt | met |
+| rangeswitch_decode_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: rangeswitch | 4 samples at tt | met |
 | decode_34db_100mv | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: decode34_hi | | not measured |
 | decode_14db_70mv | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: decode14_lo | | not measured |
 | decode_14db_70mv_ones_margin | >= 13.7 mV | not reached by the run when this was written | extracted core, others schematic | sulwick: decode14_lo | | not measured |
