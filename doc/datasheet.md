@@ -107,11 +107,11 @@ still running when this was written, and the rows it had not reached are marked 
 | after_traffic25_ones_margin | >= 13.7 mV | 32.3 to 48.05 mV | extracted core, others schematic | sulwick: traffic25 | worst ss_hot | met |
 | after_traffic25_zeros_margin | >= 13.7 mV | 26.23 to 32.66 mV | extracted core, others schematic | sulwick: traffic25 | worst ff_hot | met |
 | rangeswitch_decode | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: rangeswitch | worst tt | met |
-| rangeswitch_decode_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: rangeswitch | 4 samples at tt | met |
-| decode_34db_100mv | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: decode34_hi | | not measured |
-| decode_14db_70mv | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: decode14_lo | | not measured |
-| decode_14db_70mv_ones_margin | >= 13.7 mV | not reached by the run when this was written | extracted core, others schematic | sulwick: decode14_lo | | not measured |
-| decode_14db_70mv_zeros_margin | >= 13.7 mV | not reached by the run when this was written | extracted core, others schematic | sulwick: decode14_lo | | not measured |
+| rangeswitch_decode_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: rangeswitch | 8 samples at tt | met |
+| decode_34db_100mv | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode34_hi | worst tt | met |
+| decode_14db_70mv | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode14_lo | worst tt | met |
+| decode_14db_70mv_ones_margin | >= 13.7 mV | 50.17 to 61.59 mV | extracted core, others schematic | sulwick: decode14_lo | worst ff_hot | met |
+| decode_14db_70mv_zeros_margin | >= 13.7 mV | 20.61 to 21.9 mV | extracted core, others schematic | sulwick: decode14_lo | worst ss_hot | met |
 | decode_34db_20mv_zeros_margin | >= 13.7 mV | 23.05 to 28.73 mV | extracted core, others schematic | sulwick: decode34 | worst ss_cold | met |
 | overload_recovery | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: overload | | not measured |
 | overload5_recovery | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: overload5 | | not measured |
