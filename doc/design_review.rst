@@ -300,7 +300,7 @@ histories the project's benches did not run.
      - A 100 mV burst of 5 ms, then the pattern 2 ms later: 8 errors at ff_hot, out 208 mV high.
      - blocks a row
      - The hold keeps MEA off while out is clipped, so the burst moves no charge.
-     - Project rows overload5_recovery and both margins, every corner (CI run 12-26: errors not reached by that run when this was written; ones not reached by that run when this was written; zeros not reached by that run when this was written). The bench runs the
+     - Project rows overload5_recovery and both margins, every corner (CI run 12-26: errors 0 bits (worst tt, met); ones 50.68 to 55.7 mV (worst tt, met); zeros 20.4 to 21.03 mV (worst ss_cold, met)). The bench runs the
        PGA and comparator with the detector's steps at 20 and 100 mV measured in the whole chain at
        the same corner.
    * - C3
@@ -380,7 +380,7 @@ switches on the kit's models, with a behavioural op-amp and comparator.
        (ff_hot / tt / ss_cold).
      - blocks a row
      - MEA's gate moves to gb while held, which turns it off while out is clipped.
-     - Project rows overload5_* (CI run 12-26: ones not reached by that run when this was written, zeros not reached by that run when this was written).
+     - Project rows overload5_* (CI run 12-26: ones 50.68 to 55.7 mV (worst tt, met), zeros 20.4 to 21.03 mV (worst ss_cold, met)).
    * - H2
      - With pm 1 to 2 mV below vcm and MEA on ga, an op-amp offset of -1.3 to -1.9 mV reversed the
        current that the hold passes: a 30 ms carrier at tt with -2 mV locked dout at 1.

@@ -113,10 +113,10 @@ still running when this was written, and the rows it had not reached are marked 
 | decode_14db_70mv_ones_margin | >= 13.7 mV | 50.17 to 61.59 mV | extracted core, others schematic | sulwick: decode14_lo | worst ff_hot | met |
 | decode_14db_70mv_zeros_margin | >= 13.7 mV | 20.61 to 21.9 mV | extracted core, others schematic | sulwick: decode14_lo | worst ss_hot | met |
 | decode_34db_20mv_zeros_margin | >= 13.7 mV | 23.05 to 28.73 mV | extracted core, others schematic | sulwick: decode34 | worst ss_cold | met |
-| overload_recovery | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: overload | | not measured |
-| overload5_recovery | <= 0 bits | not reached by the run when this was written | extracted core, others schematic | sulwick: overload5 | | not measured |
-| overload5_ones_margin | >= 13.7 mV | not reached by the run when this was written | extracted core, others schematic | sulwick: overload5 | | not measured |
-| overload5_zeros_margin | >= 13.7 mV | not reached by the run when this was written | extracted core, others schematic | sulwick: overload5 | | not measured |
+| overload_recovery | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: overload | worst tt | met |
+| overload5_recovery | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: overload5 | worst tt | met |
+| overload5_ones_margin | >= 13.7 mV | 50.68 to 55.7 mV | extracted core, others schematic | sulwick: overload5 | worst tt | met |
+| overload5_zeros_margin | >= 13.7 mV | 20.4 to 21.03 mV | extracted core, others schematic | sulwick: overload5 | worst ss_cold | met |
 | startup_ones_margin | >= 13.7 mV | 34.39 to 54.04 mV | extracted core, others schematic | sulwick: powerup | worst ff_hot | met |
 | startup_zeros_margin | >= 13.7 mV | 15.48 to 24.37 mV | extracted core, others schematic | sulwick: powerup | worst ss_cold | met |
 | model_thd_close | <= 1.5 dB | 0.02322 to 1.045 dB | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | met |
