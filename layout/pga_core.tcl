@@ -862,17 +862,18 @@ proc clamp {} {
     via2 [sx MEC 0] $y v
     vw m3 $y 84.0 [sx MEC 0] 0.4
     hw m3 [sx MEC 0] $::C(A,6) 84.0 0.4
-    # gax: the gate down to metal4
-    gv MEC b 0
-    vw m2 [gy MEC b] $ch(gax) [fx MEC 0] 0.26
+    # gax: the gate up to metal4 above the ring, clear of pm's drop and of gan
+    gv MEC t 0
+    vw m2 [gy MEC t] $ch(gax) [fx MEC 0] 0.26
     stack [fx MEC 0] $ch(gax) 2 4
 }
 
 # hold = range AND dout: NAND2, inverter, the gate ga-gax and MHD (gax to vss) in one row
 # under the pMOS sources, left of the settle switch; left of it the gates ga-gan and gb-gan
 # on range and range_b. Gates leave at the bottom in metal1, range and range_b come up the
-# op-amp's right side in metal4, gb comes down from MIB4, gax and gan go over to pocket A
-# in metal4.
+# op-amp's right side in metal4, gb comes down from MIB4, gan goes over to pocket A in metal4,
+# gax up in metal4, under gan's line in metal3, then over in metal4 above the clamp, away from
+# pm and gan.
 proc hold_logic {x0 y} {
     global ch
     set rings {viagb 0 viagt 100}
@@ -963,7 +964,7 @@ proc hold_logic {x0 y} {
     vw m3 $yhb $ybr [fx MGN1 0] 0.4
     hw m3 [fx MGN1 0] $xrb $ybr 0.4
     via3 $xrb $ybr
-    # gax on MHD, MHN and MHP, up to metal4
+    # gax on MHD, MHN and MHP, up past isnk's and gan's lines, over to MEC in metal4 above pm
     sv MHD 1 $y
     foreach {n i} {MHN 0 MHP 1} {
         sv $n $i $y
@@ -972,7 +973,10 @@ proc hold_logic {x0 y} {
     hw m2 [sx MHD 1] [sx MHN 0] $y 0.26
     hw m2 [sx MHN 0] [sx MHP 1] $ygx 0.32
     stack $xg $ygx 2 4
-    vw m4 $ygx $ch(gax) $xg 0.4
+    vw m4 $ygx 89.3 $xg 0.4
+    via3 $xg 89.3
+    vw m3 89.3 $ch(gax) $xg 0.4
+    via3 $xg $ch(gax)
     hw m4 $xg [fx MEC 0] $ch(gax) 0.4
     # ga on both gates' middle stripes, up to MIA4's output line
     sv MHN 1 $y; sv MHP 0 $y
@@ -1084,7 +1088,7 @@ proc pga_core {} {
     # DC path, its feeds and the settle switch
     global ch
     array set ch {fb 101.0 gb 102.0 vcm 103.0 isnk 87.6 vdd 98.9 vcm_x -5.0 isnk_x -2.0
-        vdd_x -3.0 s_y 87.1 sb_y 86.4 s_pin 78.0 gax 89.9 gan 90.7}
+        vdd_x -3.0 s_y 87.1 sb_y 86.4 s_pin 78.0 gax 96.6 gan 90.7}
     dc_path
     settle_switch
     clamp

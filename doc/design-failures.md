@@ -254,5 +254,14 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
 47. **On the extracted core, 75 % ones at ss_hot still crept towards vth.** The clean-clone CI run of
     2026-12-26 (a0ba570) gave 0 errors after 100 ms of 75 % ones at every corner, but the ones sat
     11.3 mV from vth at ss_hot (38.2 mV at ss_cold), where the schematic kept 32.9 mV. The extraction
-    adds wiring capacitance on pm and its neighbours, and each falling edge's kick, which MEA drains
-    from sn until the comparator engages the clamp, grows with it. Open: signoff/pending.
+    adds wiring capacitance on pm and its neighbours. Cause, found by deleting the extracted
+    couplings of pm one at a time from a 10 ms record of 75 % ones at ss_hot (scratch runs of
+    2026-12-26 on the extracted netlist): gax, MEC's gate, coupled 0.38 fF onto pm where its metal4
+    line crossed pm's metal3 drop. Each release of the hold pulls gax from ga to vss just as the clamp
+    opens, kicks pm down, and MEA refills pm from sn. The ones sat 32.6 mV from vth after 10 ms as
+    drawn, 41.8 mV without that one coupling, 42.2 mV without it and gax's 4.25 fF to gan, and 31.3 mV
+    without gan's 0.43 fF to pm (no gain). Fix: gax leaves MEC at the top of its gate and runs above
+    the clamp, away from pm's drop and from gan (gax-pm 0.24 fF, gax-gan 0.81 fF as extracted). After
+    100 ms of 75 % ones at ss_hot the ones sit 23.9 mV from vth and the zeros 40.5 mV (traffic75,
+    extracted, `signoff sim` of 2026-12-26); balanced traffic at ss_hot 27.2 / 37.4 mV, 25 % ones at
+    ss_hot 38.4 / 26.5 mV, 75 % ones at ff_hot 27.5 / 32.9 mV and at ss_cold 46.6 / 28.5 mV.
