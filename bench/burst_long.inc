@@ -3,7 +3,10 @@
 * The detector as its Thevenin equivalent, behind 36 kOhm (n Ut / 1 uA) with C_det, its DC step
 * measured in the whole chain at the same corner: convb through the burst from 50 us to 50 us + tb,
 * then conv through the pattern 2 ms after the burst. The carrier's ripple on vdet is left out.
-bsig sig 0 v = 0.45 + (time >= 50u && time < {50u + tb} ? {convb} : ((time >= {2.05m + tb} && time < {2.25m + tb}) ? {conv} : 0))
+* pwl sources, so that each edge is a breakpoint
+vburst burst 0 pwl(0 0 50u 0 {50u + 1n} 1 {50u + tb - 1n} 1 {50u + tb} 0)
+vpat pat 0 pwl(0 0 {2.05m + tb} 0 {2.05m + tb + 1n} 1 {2.25m + tb - 1n} 1 {2.25m + tb} 0)
+bsig sig 0 v = 0.45 + {convb} * v(burst) + {conv} * v(pat)
 rdet sig vdet 36k
 cdet vdet 0 2p
 * constant for the control section
@@ -19,7 +22,8 @@ let te = 50e-6 + $tb
 set te = "$&te"
 let tstop = $te + 2.425e-3
 set tstop = "$&tstop"
-tran 0.5u $tstop 0 0.5u
+* steps of at most 2 us between edges
+tran 0.5u $tstop 0 2u
 * recovery of out 0.5, 1 and 2 ms after the burst
 let a05 = $te + 0.49e-3
 let b05 = $te + 0.5e-3

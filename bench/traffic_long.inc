@@ -3,8 +3,12 @@
 * The detector as its Thevenin equivalent, the conversion measured in the chain at the same corner
 * behind 36 kOhm (n Ut / 1 uA) with C_det. At baseband the PGA's input is a capacitor, so vdet's DC
 * step is the source's.
-* Data to ttraffic, ones in the first `ones` bits of every `period`, then the pattern.
-bsig sig 0 v = 0.45 + {conv} * (time < 50u ? 0 : (time < {ttraffic} ? u({ones} - 0.5 - floor(time/50u) + {period}*floor(time/({period}*50u))) : ((time >= {ttraffic + 50u} && time < {ttraffic + 250u}) ? 1 : 0)))
+* Data from 50 us to ttraffic, ones in the first `ones` bits of every `period` (counted from 0),
+* then the pattern; pulse and pwl sources, so that every bit edge is a breakpoint
+vdata data 0 pulse(0 1 0 1n 1n {ones*50u - 1n} {period*50u})
+vgate gate 0 pwl(0 0 50u 0 {50u + 1n} 1 {ttraffic - 1n} 1 {ttraffic} 0)
+vpat pat 0 pwl(0 0 {ttraffic + 50u} 0 {ttraffic + 50u + 1n} 1 {ttraffic + 250u} 1 {ttraffic + 250u + 1n} 0)
+bsig sig 0 v = 0.45 + {conv} * (v(data) * v(gate) + v(pat))
 rdet sig vdet 36k
 cdet vdet 0 2p
 * constant for the control section
@@ -18,7 +22,9 @@ let ttv = v(tt)
 set ttv = "$&ttv"
 let tstop = $ttv + 0.475e-3
 set tstop = "$&tstop"
-tran 0.5u $tstop 0 0.5u
+* steps of at most 2 us between edges: against 0.5 us, 3 min instead of 5.3 and the margins
+* within 0.25 mV (75 % ones at ss_hot, extracted core, scratch runs of 2026-12-26)
+tran 0.5u $tstop 0 2u
 * baseline at the end of the traffic, and its drift over the last 5 ms
 let tb1 = $ttv - 5.1e-3
 let tb2 = $ttv - 5e-3
