@@ -265,3 +265,17 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
     100 ms of 75 % ones at ss_hot the ones sit 23.9 mV from vth and the zeros 40.5 mV (traffic75,
     extracted, `signoff sim` of 2026-12-26); balanced traffic at ss_hot 27.2 / 37.4 mV, 25 % ones at
     ss_hot 38.4 / 26.5 mV, 75 % ones at ff_hot 27.5 / 32.9 mV and at ss_cold 46.6 / 28.5 mV.
+
+## The model's baseline
+
+48. **The model's baseline under the THD row's tone missed at ss_hot, twice.** The row holds it
+    within 10 mV of the transistors' (model_baseline).
+    - Attempt 1, targets at 0.2 and 0.3 Vpp: 10.9 mV at ss_hot (CI run of 2026-12-26 on a0ba570).
+      After gax was moved (failure 47) the same recipe gave 13.4 mV, with the THD agreement at
+      1.495 dB against 1.5 (model_thd, ss_hot, `signoff sim` of 2026-12-26 on 6bdf72d).
+    - Attempt 2, the upper target moved to 0.45 Vpp so that the row's 0.4 Vpp lies between the
+      targets (scratch copy of the project): the fit failed, missing the baseline at 0.2 Vpp by 13.1
+      mV and at 0.45 Vpp by 4.7 mV while it met both THD targets within 0.1 dB. From its four
+      starts the fit found no coupling that makes the baseline fall with amplitude as fast as the
+      transistors' does, which points to a mechanism the model lacks rather than to the fit. Not
+      kept. Open: signoff/pending.
