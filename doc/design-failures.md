@@ -268,7 +268,7 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
 
 ## The model's baseline
 
-48. **The model's baseline under the THD row's tone missed at ss_hot, twice.** The row holds it
+48. **The model's baseline under the THD row's tone missed at ss_hot, three times.** The row holds it
     within 10 mV of the transistors' (model_baseline).
     - Attempt 1, targets at 0.2 and 0.3 Vpp: 10.9 mV at ss_hot (CI run of 2026-12-26 on a0ba570).
       After gax was moved (failure 47) the same recipe gave 13.4 mV, with the THD agreement at
@@ -278,4 +278,13 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
       mV and at 0.45 Vpp by 4.7 mV while it met both THD targets within 0.1 dB. From its four
       starts the fit found no coupling that makes the baseline fall with amplitude as fast as the
       transistors' does, which points to a mechanism the model lacks rather than to the fit. Not
-      kept. Open: signoff/pending.
+      kept.
+    - A diagnosis on transistors: with the junctions of pm taken out of the extracted netlist (the
+      thd bench at ss_hot, scratch copies), the baseline under the tone moved from -99.6 mV to
+      -104.0 mV without pm's junction in MEB's well (on out) and to -95.1 mV without those in MEA's
+      and MEC's well (on vcm). The junctions are not the missing 13 mV.
+    - Attempt 3, the gate's subthreshold slope factor nslope (fixed at 1.3) fitted from 1 to 2 with
+      the couplings (scratch copy): THD agreement 0.62 dB at ss_hot, but the baseline 14.4 mV from
+      the transistors', the misses at the targets about the same (-6.7 and +4.3 mV).
+    After three attempts the row stays open with its best figure on the drawn circuit, 13.4 mV
+    (signoff/pending).
