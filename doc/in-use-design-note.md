@@ -67,5 +67,6 @@ worst corner (doc/mismatch.md). The rows hold every margin to it.
 - **Overload recovery.** Out is 6.3 to 7.8 mV above vcm 2 ms after a 100 mV, 300 us burst, and the 20 mV
   pattern then decodes at every corner (overload).
 - **Spans.** The 34 dB range decodes from 20 to 100 mV, with out clipping above about 40 mV. The
-  14 dB range decodes from 70 to 100 mV. Both hold from rest and after traffic long enough for steady
-  state (doc/spans.md).
+  14 dB range decodes from 70 to 100 mV. Both held from rest and after 100 ms (34 dB) or 300 ms (14 dB)
+  of balanced traffic; at 100 mV in the 34 dB range out's mean still moved by up to 2.4 mV in the
+  last 5 ms, so those records had not reached steady state (doc/spans.md).
