@@ -83,14 +83,20 @@ spots: deps netlists layout
 	    grep -E "^(decode|row)" build/spots/$$0.$$1.log; exit $$status'
 
 # The model's long records at each corner (sulwick/sweep.py), outside CI: each corner's fit by the model_thd
-# bench, then the amplitude sweep, the pattern after 1 s of traffic, and recovery against overload.
-# Results: build/sweeps/records/sweep.csv and two plots in doc/plots/, recorded in doc/model-records.md.
+# bench, three at once; then, three ngspice runs at once, margins against traffic duty, recovery against
+# burst length, the amplitude sweep and recovery against burst amplitude, each margin beside the transistor
+# row of the same corner in the signoff run folders TRANSISTORS (default: that of make signoff).
+# A fit that fails leaves its corner out; the sweep then says so and fails after writing the rest.
+# Results: build/sweeps/records/sweep.csv and transistors.csv, four plots in doc/plots/, and
+# doc/model-records.md, which the sweep writes.
+TRANSISTORS ?= build/signoff/sulwick
 sweeps: deps netlists layout model
 	@mkdir -p build/sweeps
 	@for c in tt ss_cold ss_hot ff_hot; do echo $$c; done | \
-	  xargs -P 4 -I{} sh -c 'signoff sim $(CONFIG) model_thd --corner {} --samples 0 -j 1 \
-	    --out build/sweeps/fit.{} > build/sweeps/fit.{}.log 2>&1; tail -n 2 build/sweeps/fit.{}.log'
-	$(PYTHON) -m sulwick.sweep build/sweeps --out build/sweeps/records --plots doc/plots
+	  xargs -P 3 -I{} sh -c 'rm -rf build/sweeps/fit.{}; signoff sim $(CONFIG) model_thd --corner {} --samples 0 -j 1 \
+	    --out build/sweeps/fit.{} > build/sweeps/fit.{}.log 2>&1; tail -n 2 build/sweeps/fit.{}.log' || true
+	$(PYTHON) -m sulwick.sweep build/sweeps --out build/sweeps/records -j 3 --plots doc/plots \
+	  --doc doc/model-records.md $(foreach d,$(TRANSISTORS),--transistors $(d))
 
 # Datasheet curves at typical into doc/plots/ by sulwick/plots.py; decode_tt.png comes from make demo.
 # One run folder a bench under build/plots/, three ngspice runs at once. plot_loop is in bench/plots.toml.
