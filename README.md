@@ -179,8 +179,9 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
 - `make layout`: pga_core drawn into `build/layout/`. `make layout-png` writes its picture.
 - `make spans`, `make mismatch`, `make traffic-mismatch`, `make crossings`, `make spots`: the design
   runs outside CI, recorded in doc/spans.md, doc/mismatch.md, doc/crossings.md and doc/spots.md.
-- `make sweeps`: the model fitted at each corner, then its long records (amplitude sweep, the
-  pattern after 1 s of traffic, recovery against overload), recorded in doc/model-records.md.
+- `make sweeps`: the model fitted at each corner, then its long records (margins against traffic
+  duty, recovery against burst length and amplitude, the amplitude sweep), each beside the transistor
+  row of the same corner from a signoff run folder (`TRANSISTORS=`), written to doc/model-records.md.
 - `make plots`: the datasheet's curves at typical into `doc/plots/`.
 
 ## Files

@@ -124,7 +124,8 @@ still running when this was written, and the rows it had not reached are marked 
 | settle_pm | >= 35 deg | 42.15 to 54.25 deg | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
 | settle_gm | >= 4 dB | 6.23 to 10.82 dB | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
 
-Design runs outside CI, each recorded with its run, all on the circuit before the hold (commit 3983d33):
+Design runs outside CI, each recorded with its run; all but the model's on the circuit before the hold
+(commit 3983d33):
 
 | figure | value | provenance | run |
 |---|---|---|---|
@@ -133,8 +134,8 @@ Design runs outside CI, each recorded with its run, all on the circuit before th
 | hysteresis, mean | 8.55 to 9.82 mV | schematic | `make mismatch` |
 | ends after traffic, 100 to 300 ms | 0 errors, margins 19.4 mV or more | extracted | `make spans`, doc/spans.md |
 | 35, 45, 60 mV in both ranges | 0 errors; 34 dB zeros 20.6 mV or more | extracted | `make spots`, doc/spots.md |
-| amplitude sweep, 10 to 150 mV | 34 dB: 0 errors from 15 mV; 14 dB: from 35 mV | model | `make sweeps`, doc/model-records.md |
-| pattern after 1 s of traffic, ends of both ranges | 0 errors, margins 18.8 mV or more | model | `make sweeps` |
+| amplitude sweep, 10 to 150 mV | 34 dB: 0 errors from 15 mV, margins met from 15 mV; 14 dB: errors up to 35 mV, margins met from 45 to 50 mV | model, held DC path | `make sweeps` of 2026-12-26, doc/model-records.md |
+| 100 ms of traffic at 12.5 to 87.5 % ones, both ranges | the model disagrees with the transistor rows in the 34 dB range (8 errors at ss_hot at every duty, where the transistors make none; signoff/pending: model_long_records) | model, held DC path | `make sweeps` of 2026-12-26 |
 | decode at 20 mV, 34 dB, at four crossing corners | 0 errors, eye 61.6 mV or more | extracted | `make crossings`, doc/crossings.md |
 
 ## Model
@@ -216,8 +217,10 @@ vcm at 2 ms and the pattern decodes. Extracted core; bench overload, `make plots
 
 ![recovery against overload](plots/overload_recovery.png)
 
-*Time for out to return within 5 mV of vcm after a 300 us burst, against the burst's amplitude. Model,
-fitted at each corner; `make sweeps`.*
+*Time for out to return within 5 mV of vcm after a 300 us burst, against the burst's amplitude: at most
+0.01 ms in the 34 dB range at tt, ss_cold and ff_hot; at ss_hot the model's out never returns within 5 mV,
+from the drift that signoff/pending (model_long_records) describes. Model with the held DC path, fitted
+at each corner; `make sweeps` of 2026-12-26.*
 
 ![layout](plots/pga_core_layout.png)
 
