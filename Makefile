@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic traffic75 traffic25 overload overload5 model_thd
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc pga_hd dcpath
 
-.PHONY: all deps netlists model demo test check crossings spans spots sweeps plots mismatch traffic-mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists model demo test check results crossings spans spots sweeps plots mismatch traffic-mismatch signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists model
 
@@ -107,6 +107,13 @@ plots: deps netlists layout
 	  xargs -P 3 -L 1 sh -c 'signoff sim $$0 $$1 --corner tt --samples 0 --out build/plots/$$1 \
 	    > build/plots/$$1.log 2>&1 || { cat build/plots/$$1.log; exit 1; }; head -n 1 build/plots/$$1.log'
 	$(PYTHON) -m sulwick.plots --runs build/plots --out doc/plots --corner tt
+
+# The results tables of README.md and doc/datasheet.md from the report.json of the last signoff runs
+# (make check or make signoff) in RESULTS (default build/signoff).
+RESULTS ?= build/signoff
+results: deps
+	$(PYTHON) -m sulwick.results --run signoff/pga_core.toml $(RESULTS)/pga_core/report.json \
+	  --run signoff/sulwick.toml $(RESULTS)/sulwick/report.json README.md doc/datasheet.md
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -63,6 +63,7 @@ the run column names the configuration and bench. Figures are over the four lock
 
 The full datasheet, with the curves and the model, is [doc/datasheet.md](doc/datasheet.md).
 
+<!-- results table: written by python3 -m sulwick.results; rerun it rather than edit -->
 | row | limit | figure | provenance | run | where | status |
 |---|---|---|---|---|---|---|
 | gain_34db | >= 33 <= 35 dB | 33.23 to 33.5 dB | extracted core alone | pga_core: pga_ac | worst ff_hot | met |
@@ -125,6 +126,7 @@ The full datasheet, with the curves and the model, is [doc/datasheet.md](doc/dat
 | model_baseline | <= 10 mV | 1.252 to 10.91 mV | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | missed at ss_hot |
 | settle_pm | >= 35 deg | 42.15 to 54.25 deg | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
 | settle_gm | >= 4 dB | 6.23 to 10.82 dB | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
+<!-- end of results table -->
 
 Verdict of that run: **SIGNOFF PASS** for `signoff/pga_core.toml` (DRC in Magic and KLayout, LVS, the
 four rows on the extracted core, and the planted layout fault). For `signoff/sulwick.toml` the run was

@@ -61,6 +61,7 @@ means the Verilog-A model fitted at that corner. The run column names the config
 (`signoff/NAME.toml`) and bench. signoff/pga_core.toml ended SIGNOFF PASS; signoff/sulwick.toml was
 still running when this was written, and the rows it had not reached are marked so.
 
+<!-- results table: written by python3 -m sulwick.results; rerun it rather than edit -->
 | row | limit | figure | provenance | run | where | status |
 |---|---|---|---|---|---|---|
 | gain_34db | >= 33 <= 35 dB | 33.23 to 33.5 dB | extracted core alone | pga_core: pga_ac | worst ff_hot | met |
@@ -123,6 +124,7 @@ still running when this was written, and the rows it had not reached are marked 
 | model_baseline | <= 10 mV | 1.252 to 10.91 mV | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | missed at ss_hot |
 | settle_pm | >= 35 deg | 42.15 to 54.25 deg | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
 | settle_gm | >= 4 dB | 6.23 to 10.82 dB | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
+<!-- end of results table -->
 
 Design runs outside CI, each recorded with its run; all but the model's on the circuit before the hold
 (commit 3983d33):
