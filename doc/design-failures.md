@@ -288,3 +288,22 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
       the transistors', the misses at the targets about the same (-6.7 and +4.3 mV).
     After three attempts the row stays open with its best figure on the drawn circuit, 13.4 mV
     (signoff/pending).
+
+## The hold under mismatch
+
+49. **Under mismatch the held path drifts with the op-amp's offset.** 30 samples at ss_hot of 100 ms of
+    75 % ones (doc/mismatch.md, run of 2026-12-26 on a1bf6df, extracted core): the ones' margin has mean
+    14.0 mV and sigma 30.6 mV; 13 samples miss 13.7 mV and 8 make errors, two of them deaf (dout hardly
+    rises during the traffic). At tt, 8 samples leave the zeros 11.3 mV from vth in sample 2. The drift
+    of the first 10 ms grows with the first zero's level above vcm, 1.9 mV per mV, and changes sign
+    near 0.4 mV. Likely cause, read from the circuit and not isolated by a run: while held, pm is
+    clamped to vcm but sn sits at the op-amp's virtual ground, vcm plus its offset, and pm sits a
+    little under vcm while MEB pulls on it;
+    MEA, its gate on gb, still passes a current set by that difference for the 75 % of the time the
+    hold is on, and the zeros' restore in the other 25 % does not undo it. With the ones near vth the
+    hold stops engaging and the path then seeks the median, which leaves the ones above vth. The gax
+    reroute (failure 47) removed an upward pump that had masked the downward half of this spread: on
+    a0ba570 the 8 samples at tt kept the zeros 17.0 mV from vth. Not fixed: a clamp whose reference
+    follows sn's own level (or a held MEA that passes far less) is a change of architecture and needs
+    its review. Open: signoff/pending.
+

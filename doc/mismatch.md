@@ -39,5 +39,26 @@ after traffic, and the traffic row measures that baseline directly.
 The spreads above were measured on the circuit before the DC path's hold (commit 3983d33). On the held
 path, CI runs 8 fixed-seed samples at tt of the 20 mV pattern after 100 ms of balanced and of 75 %
 traffic (rows decode_34db_after_traffic_mismatch and decode_34db_after_traffic75_mismatch with their
-margins; README, Results). The 30-sample run at ff_hot (`make traffic-mismatch`) was not run in this
-landing (signoff/pending: traffic_mismatch_30).
+margins; README, Results).
+
+`make traffic-mismatch` (configuration `bench/traffic_mismatch.toml`, run by hand as `signoff run
+bench/traffic_mismatch.toml -j 4` on 2026-12-26, commit a1bf6df with the gax reroute) ran 30 fixed-seed
+samples at ss_hot, the corner with the least ones' margin after 75 % traffic, of 100 ms of 75 % ones
+and then the 20 mV pattern in the 34 dB range. Extracted core, the other blocks schematic.
+
+| figure | mean | sigma | worst | samples under 13.7 mV |
+|---|---|---|---|---|
+| ones below vth | 14.0 mV | 30.6 mV | -55.1 mV (sample 14) | 13 of 30 |
+| zeros above vth | 42.2 mV | 15.5 mV | 1.1 mV (sample 2) | 1 of 30 |
+
+Eight samples make errors in the pattern (2 in samples 14, 22, 27 and 28, 8 in sample 4, 1 in sample 2).
+In samples 4 and 28 dout hardly rose during the traffic (duty 0.00 and 0.04): the ones had drifted up
+to vth and the receiver went deaf. The drift follows each sample's offset: over the first 10 ms of
+traffic the ones moved up by 1.9 mV per mV of the first zero's level above vcm (which carries the
+op-amp's offset), from -6.6 mV (first zero 2.3 mV below vcm) to +12.5 mV (6.4 mV above); the
+correlation of that level with the final ones' margin is -0.71. Design failure 49 gives the cause as
+far as it is known. signoff/pending: traffic_mismatch_30.
+
+The 8 samples at tt that CI runs give, on the same commit, ones 27.1 to 60.1 mV and zeros 11.3 to
+42.3 mV after 75 % ones, 0 errors (`signoff sim ... traffic75 --corner tt --samples 8`): sample 2's
+zeros miss 13.7 mV.
