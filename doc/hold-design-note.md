@@ -111,6 +111,22 @@ at tt, review C3) moves only the element's slope near its null, not the level. I
 the path still seeks the median, and the imbalance still moves the baseline under long balanced
 traffic. The rows with samples = 8 run balanced and 75 % traffic in the 34 dB range.
 
+What the runs showed since (design failure 49, doc/mismatch.md): the op-amp's offset moves the level.
+While held, pm sits at vcm but sn at vcm plus the offset, and MEA, its gate on gb, still passes a
+current set by that difference for the whole of each one. At the equilibrium, where the zeros' restore
+undoes it, the zeros sit away from sn by about D / (1 - D) times the ratio of MEA's held conductance to
+the path's series conductance, times the offset: roughly three times the offset at 75 % ones if the
+two conductances are alike. 30 samples at ss_hot left 13 of 30 ones under 13.7 mV and two samples
+deaf. Two directions for the next change, neither built nor reviewed:
+
+- MEA off while held: its gate to vss through a pull-down, the gb gate opened by range AND NOT dout,
+  so no current reaches sn while the carrier is on and the zeros restore to sn's own level. Weigh the
+  lock of design failure 38 (then with a slow clamp and vth at vcm - 14 mV) and the charge that MEA's
+  gate (about 100 fF) takes from gb at each release.
+- A clamp reference that follows sn: pm clamped to a buffered copy of sn's level sampled while
+  settle is high, so MEA sees no offset. The reference must sink MEB's current for 100 ms, so it
+  needs a buffer, whose own offset then counts.
+
 ## Rows that will show it (every locked corner)
 
 | row | case | limit |
