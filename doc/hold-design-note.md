@@ -113,7 +113,7 @@ traffic. The rows with samples = 8 run balanced and 75 % traffic in the 34 dB ra
 
 What the runs showed since (design failure 49, doc/mismatch.md): the op-amp's offset moves the level.
 While held, pm sits at vcm but sn at vcm plus the offset, and MEA, its gate on gb, still passes a
-current set by that difference for the whole of each one. At the equilibrium, where the zeros' restore
+current set by that difference for the whole of each one. By hand, at the equilibrium where the zeros' restore
 undoes it, the zeros sit away from sn by about D / (1 - D) times the ratio of MEA's held conductance to
 the path's series conductance, times the offset: roughly three times the offset at 75 % ones if the
 two conductances are alike. 30 samples at ss_hot left 13 of 30 ones under 13.7 mV and two samples
