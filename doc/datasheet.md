@@ -49,9 +49,8 @@ blocks around it.
   2 ms after a 5 ms, 100 mV burst (CI rows; see Results for the one margin still short).
 - **Long carriers.** A carrier that stays on (dout = 1) in the 34 dB range leaves the path held; out
   then drifts at a rate set by the op-amp's offset, about 1.9 mV per 10 ms for each mV of out's
-  offset at the start, at
-  ss_hot under 75 % ones (design failure 49). Pulse settle if dout must be cleared without a
-  carrier-off period.
+  offset at the start, at ss_hot under 75 % ones (design failure 49). Pulse settle if dout must be
+  cleared without a carrier-off period.
 - **Mismatch.** Under mismatch the held path's level follows the op-amp's offset: 30 samples of 75 %
   ones at ss_hot left 13 of 30 samples' ones under 13.7 mV from vth and 8 with errors
   (doc/mismatch.md; signoff/pending: traffic_mismatch_30). The 34 dB range after unbalanced traffic
