@@ -41,9 +41,11 @@ the bit, and cascoded mirrors distribute a 2 uA reference. 1.62 to 1.98 V, -40 t
 Each range's ends decode from rest, and the 34 dB range's lower end also after 100 ms of traffic at
 25, 50 and 75 % ones and 2 ms after a 5 ms, 100 mV burst, with every level at least 13.7 mV from vth:
 half the hysteresis plus 3 sigma of the untrimmed offsets (`make mismatch`, doc/mismatch.md). These
-are CI rows at every corner (figures below). In the 14 dB range the DC path still seeks the median of
-out, because the THD row's tone needs it, so unbalanced traffic there is not covered
-(signoff/pending: traffic14_margin). The hold and why it is built as it is are in
+are CI rows at every corner (figures below). Under mismatch they do not yet hold: the held path's
+level follows the op-amp's offset, and 30 samples of 75 % ones at ss_hot left 13 samples' ones under
+13.7 mV and 8 with errors (doc/mismatch.md, design failure 49, signoff/pending). In the 14 dB range
+the DC path still seeks the median of out, because the THD row's tone needs it, so unbalanced traffic
+there is not covered (signoff/pending: traffic14_margin). The hold and why it is built as it is are in
 doc/hold-design-note.md.
 
 ## Results
