@@ -306,10 +306,13 @@ histories the project's benches did not run.
    * - C3
      - The halves' imbalance has sigma 3.4 % at tt; no traffic row ran with mismatch.
      - risks a margin
-     - In the 34 dB range the zeros set the baseline, so the imbalance no longer moves it. In the
-       14 dB range the path still seeks the median (signoff/pending).
-     - Rows with samples = 8 for balanced and 75 % traffic (CI run 12-26: balanced, ones 25.95 to 51.54 mV (8 samples at tt, met), zeros 19.41 to 43.65 mV (8 samples at tt, met); 75 %, ones 20.2 to 54.19 mV (8 samples at tt, met), zeros 16.97 to 48.54 mV (8 samples at tt, met)). 30 samples at ff_hot,
-       ``make traffic-mismatch`` (not run in this landing: signoff/pending).
+     - In the 34 dB range the zeros set the baseline, so the halves' imbalance no longer moves it;
+       the op-amp's offset still does (design failure 49). In the 14 dB range the path still seeks
+       the median (signoff/pending).
+     - Rows with samples = 8 for balanced and 75 % traffic (CI run 12-26: balanced, ones 25.95 to 51.54 mV (8 samples at tt, met), zeros 19.41 to 43.65 mV (8 samples at tt, met); 75 %, ones 20.2 to 54.19 mV (8 samples at tt, met), zeros 16.97 to 48.54 mV (8 samples at tt, met)). 30 samples at ss_hot of 75 %
+       traffic, ``make traffic-mismatch`` (run of 2026-12-26 on a1bf6df, doc/mismatch.md): ones mean
+       14.0 mV, sigma 30.6 mV, 13 of 30 under 13.7 mV, 8 with errors. **Not fixed**: the held path's
+       level follows the op-amp's offset (design failure 49; signoff/pending: traffic_mismatch_30).
    * - C4
      - The model's THD agreed by coincidence: its fit targets were taken while the baseline moved,
        and at the steady baseline the model sat far from the transistors.
