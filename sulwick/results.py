@@ -13,7 +13,10 @@ HEADER = "| row | limit | figure | provenance | run | where | status |\n|---|---
 
 # signoff's text of a judged row: worst value, unit, limit, where; then the spread when there are more
 ITEM = re.compile(r"^(?P<value>[-+0-9.eE]+|nan) (?P<unit>[^ (]*) ?\((?P<limit>[^)]*)\) at (?P<where>[^;]+)"
-                  r"(?:; (?P<count>\d+) values from (?P<lo>[-+0-9.eE]+) to (?P<hi>[-+0-9.eE]+))?$")
+                  r"(?:; (?P<count>\d+) values from (?P<lo>[-+0-9.eE]+) to (?P<hi>[-+0-9.eE]+)"
+                  r"(?:, (?P<outside>\d+) outside)?)?$")
+STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?P<status>met|missed)[^:]*: (?P<text>.*)$")
+SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>\d+)$")
 LIMIT = re.compile(r"^(at least (?P<min>[-+0-9.eE]+))?(, )?(at most (?P<max>[-+0-9.eE]+))?$")
 
 
@@ -58,8 +61,13 @@ def figure_text(item):
     else:
         figure = f"{float(match['value']):.4g} {unit}".strip()
     where = match["where"].strip()
-    if match["count"] and int(match["count"]) > 1 and "sample" not in where:
+    sample = SAMPLE.match(where)
+    if sample and match["count"]:
+        where = f"{match['count']} samples at {sample['corner']}, worst sample {sample['sample']}"
+    elif match["count"] and int(match["count"]) > 1:
         where = f"worst {where}"
+    if match["outside"]:
+        where += f", {match['outside']} outside"
     return limit, figure, where
 
 
@@ -72,9 +80,11 @@ def provenance(config_name, bench):
 
 
 def status_text(item, stretch):
-    status = {"pass": "met", "fail": "missed", "pending": "missed, pending", "open": "missed, pending"}.get(item["status"])
+    status = {"pass": "met", "fail": "missed"}.get(item["status"])
     if status is None:
         raise ReportError(f"row {item['name']}: status {item['status']!r} not known")
+    if item["status"] == "fail" and item.get("pending"):
+        status = "missed, pending"
     return f"{status} (stretch)" if stretch and status == "met" else status
 
 
@@ -95,6 +105,14 @@ def table(reports):
             limit, figure, where = figure_text(item)
             lines.append(f"| {item['name']} | {limit} | {figure} | {provenance(name, bench)} | {name}: {bench} | "
                          f"{where} | {status_text(item, stretch)} |")
+        # stretch rows are judged in notes
+        for note in spec.get("notes", []):
+            match = STRETCH.match(note)
+            if match and match["name"] in rows:
+                bench = rows[match["name"]][0]
+                limit, figure, where = figure_text({"name": match["name"], "text": match["text"]})
+                lines.append(f"| {match['name']} | {limit} | {figure} | {provenance(name, bench)} | {name}: {bench} | "
+                             f"{where} | {match['status']} (stretch) |")
     return "\n".join(lines)
 
 

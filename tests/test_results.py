@@ -73,3 +73,23 @@ def test_a_report_without_spec_fails(tmp_path):
     report.write_text(json.dumps({"checks": {}}))
     with pytest.raises(results.ReportError, match="no spec check"):
         results.table([(str(config), str(report))])
+
+
+def test_a_row_over_samples_with_misses():
+    text = "11.3071 mV (at least 13.7) at tt sample 2; 8 values from 11.307 to 42.274, 1 outside"
+    assert results.figure_text(item(text)) == (">= 13.7 mV", "11.31 to 42.27 mV",
+                                               "8 samples at tt, worst sample 2, 1 outside")
+
+
+def test_a_missed_row_on_the_pending_list_says_so():
+    assert results.status_text({"name": "r", "status": "fail", "text": "", "pending": "open"}, False) == "missed, pending"
+
+
+def test_stretch_rows_from_the_notes(tmp_path):
+    config = tmp_path / "blk.toml"
+    config.write_text('[[spec]]\nname = "thd_typ"\nfigure = "thd.thd_dbc"\nmax = -60\nstretch = true\n')
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"spec": {"items": [], "notes": [
+        "stretch row thd_typ, met on the schematic: -71.8506 dBc (at most -60) at tt", "other note"]}}}))
+    assert results.table([(str(config), str(report))]).splitlines()[2] == \
+        "| thd_typ | <= -60 dBc | -71.85 dBc | extracted core, others schematic | blk: thd | tt | met (stretch) |"

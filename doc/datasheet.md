@@ -46,7 +46,7 @@ blocks around it.
   the THD row's tone needs.
 - **Spans.** Use 34 dB from 20 to 100 mV and 14 dB from 70 to 100 mV (CI rows at each range's ends
   from rest). In the 34 dB range the lower end also holds after 100 ms of 25, 50 and 75 % ones and
-  2 ms after a 5 ms, 100 mV burst (CI rows; see Results for the one margin still short).
+  2 ms after a 5 ms, 100 mV burst (CI rows at every corner; under mismatch see below).
 - **Long carriers.** A carrier that stays on (dout = 1) in the 34 dB range leaves the path held; out
   then drifts at a rate set by the op-amp's offset, about 1.9 mV per 10 ms for each mV of out's
   offset at the start, at ss_hot under 75 % ones (design failure 49). Pulse settle if dout must be
@@ -58,77 +58,78 @@ blocks around it.
 
 ## Results
 
-From the clean-clone run of `.ci/run` of 2026-12-26 on commit a0ba570, over the four locked corners
+From the clean-clone run of `.ci/run` of 2026-12-26 on commit 348abe9, over the four locked corners
 (tt 1.8 V 27 C; ss 1.62 V at -40 C and 85 C; ff 1.98 V 85 C) unless the row says typical. **extracted
 core alone** means the drawn pga_core from its C-only extraction; **extracted core, others schematic**
 means the chain with that core and the bias block, detector and comparator as schematics; **model**
 means the Verilog-A model fitted at that corner. The run column names the configuration
-(`signoff/NAME.toml`) and bench. signoff/pga_core.toml ended SIGNOFF PASS; signoff/sulwick.toml was
-still running when this was written, and the rows it had not reached are marked so.
+(`signoff/NAME.toml`) and bench; `make results` writes the table from the run's report.json files.
+signoff/pga_core.toml ended SIGNOFF PASS and signoff/sulwick.toml SIGNOFF OPEN, with the three rows
+marked pending below in signoff/pending.
 
 <!-- results table: written by python3 -m sulwick.results; rerun it rather than edit -->
 | row | limit | figure | provenance | run | where | status |
 |---|---|---|---|---|---|---|
 | gain_34db | >= 33 <= 35 dB | 33.23 to 33.5 dB | extracted core alone | pga_core: pga_ac | worst ff_hot | met |
 | gain_14db | >= 13 <= 15 dB | 13.96 to 13.97 dB | extracted core alone | pga_core: pga_ac | worst ff_hot | met |
-| pm_34db | >= 55 deg | 93.92 to 95.46 deg | extracted core alone | pga_core: pga_ac | worst ff_hot | met |
+| pm_34db | >= 55 deg | 93.91 to 95.46 deg | extracted core alone | pga_core: pga_ac | worst ff_hot | met |
 | pm_14db | >= 55 deg | 102 to 110.7 deg | extracted core alone | pga_core: pga_ac | worst ff_hot | met |
-| gain_34db | >= 33 <= 35 dB | 33.29 to 33.52 dB | extracted core, others schematic | sulwick: gain | worst ff_hot | met |
+| gain_34db | >= 33 <= 35 dB | 33.27 to 33.51 dB | extracted core, others schematic | sulwick: gain | worst ff_hot | met |
 | gain_14db | >= 13 <= 15 dB | 13.96 to 13.97 dB | extracted core, others schematic | sulwick: gain | worst ff_hot | met |
-| pm_34db | >= 55 deg | 99.47 to 100.6 deg | extracted core, others schematic | sulwick: loop | worst tt | met |
+| pm_34db | >= 55 deg | 99.46 to 100.6 deg | extracted core, others schematic | sulwick: loop | worst tt | met |
 | pm_14db | >= 55 deg | 93.37 to 100.5 deg | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
-| thd_14db | <= -50 dBc | -75.66 to -68.81 dBc | extracted core, others schematic | sulwick: thd | worst ff_hot | met |
-| thd_14db_typical | <= -60 dBc | -71.86 dBc | extracted core, others schematic | sulwick: thd | tt | met (stretch) |
+| thd_14db | <= -50 dBc | -75.65 to -68.81 dBc | extracted core, others schematic | sulwick: thd | worst ff_hot | met |
 | noise_34db | <= 40 uVrms | 10.24 to 14.56 uVrms | extracted core, others schematic | sulwick: noise | worst ff_hot | met |
-| noise_34db_typical | <= 20 uVrms | 12.57 uVrms | extracted core, others schematic | sulwick: noise | tt | met (stretch) |
 | decode_34db_20mv_typical | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode34 | tt | met |
 | decode_14db_100mv_typical | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode14 | tt | met |
 | decode_34db_20mv | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode34 | worst tt | met |
 | decode_14db_100mv | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode14 | worst tt | met |
-| decode_34db_20mv_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode34 | 8 samples at tt | met |
+| decode_34db_20mv_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode34 | 8 samples at tt, worst sample 1 | met |
 | startup_decode | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: powerup | worst tt | met |
 | supply_current | <= 100 uA | 30.03 uA | extracted core, others schematic | sulwick: supply | tt | met |
-| model_thd_agreement | <= 3 dB | 0.02322 to 1.045 dB | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | met |
+| model_thd_agreement | <= 3 dB | 0.2362 to 1.495 dB | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | met |
 | vout_rest | <= 5 mV | 0.07994 to 0.2702 mV | extracted core, others schematic | sulwick: supply | worst ff_hot | met |
 | tail_vsd | >= 0.15 V | 0.4594 to 1.205 V | extracted core, others schematic | sulwick: gain | worst ss_cold | met |
 | rz_headroom | >= 0 V | 0.117 to 0.695 V | extracted core, others schematic | sulwick: loop | worst ss_cold | met |
 | decode_34db_settle_carrier_on | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: settle_on | worst tt | met |
 | decode_34db_no_settle | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: nosettle | worst tt | met |
 | decode_34db_after_traffic | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic | worst tt | met |
-| after_traffic_ones_margin | >= 13.7 mV | 15.75 to 39.44 mV | extracted core, others schematic | sulwick: traffic | worst ss_hot | met |
-| after_traffic_zeros_margin | >= 13.7 mV | 35.26 to 48.49 mV | extracted core, others schematic | sulwick: traffic | worst ss_cold | met |
-| decode_34db_after_traffic_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic | 8 samples at tt | met |
-| after_traffic_ones_margin_mismatch | >= 13.7 mV | 25.95 to 51.54 mV | extracted core, others schematic | sulwick: traffic | 8 samples at tt | met |
-| after_traffic_zeros_margin_mismatch | >= 13.7 mV | 19.41 to 43.65 mV | extracted core, others schematic | sulwick: traffic | 8 samples at tt | met |
-| traffic_duty | >= 0.45 <= 0.55  | 0.4578 to 0.5019  | extracted core, others schematic | sulwick: traffic | worst ss_hot | met |
-| traffic75_duty | >= 0.7 <= 0.8  | 0.7225 to 0.7501  | extracted core, others schematic | sulwick: traffic75 | worst ss_hot | met |
-| traffic25_duty | >= 0.2 <= 0.3  | 0.2495 to 0.2569  | extracted core, others schematic | sulwick: traffic25 | worst ss_hot | met |
+| after_traffic_ones_margin | >= 13.7 mV | 26.96 to 48.41 mV | extracted core, others schematic | sulwick: traffic | worst ss_hot | met |
+| after_traffic_zeros_margin | >= 13.7 mV | 26.78 to 37.6 mV | extracted core, others schematic | sulwick: traffic | worst ss_cold | met |
+| decode_34db_after_traffic_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic | 8 samples at tt, worst sample 1 | met |
+| after_traffic_ones_margin_mismatch | >= 13.7 mV | 33.55 to 58.56 mV | extracted core, others schematic | sulwick: traffic | 8 samples at tt, worst sample 4 | met |
+| after_traffic_zeros_margin_mismatch | >= 13.7 mV | 12.64 to 36.64 mV | extracted core, others schematic | sulwick: traffic | 8 samples at tt, worst sample 2, 1 outside | missed, pending |
+| traffic_duty | >= 0.45 <= 0.55 | 0.4885 to 0.5144 | extracted core, others schematic | sulwick: traffic | worst ss_cold | met |
+| traffic75_duty | >= 0.7 <= 0.8 | 0.7419 to 0.7561 | extracted core, others schematic | sulwick: traffic75 | worst ss_hot | met |
+| traffic25_duty | >= 0.2 <= 0.3 | 0.2559 to 0.2609 | extracted core, others schematic | sulwick: traffic25 | worst ss_cold | met |
 | decode_34db_after_traffic75 | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic75 | worst tt | met |
-| after_traffic75_ones_margin | >= 13.7 mV | 11.28 to 38.22 mV | extracted core, others schematic | sulwick: traffic75 | worst ss_hot | missed at ss_hot |
-| after_traffic75_zeros_margin | >= 13.7 mV | 36.33 to 52.68 mV | extracted core, others schematic | sulwick: traffic75 | worst ss_cold | met |
-| decode_34db_after_traffic75_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt | met |
-| after_traffic75_ones_margin_mismatch | >= 13.7 mV | 20.2 to 54.19 mV | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt | met |
-| after_traffic75_zeros_margin_mismatch | >= 13.7 mV | 16.97 to 48.54 mV | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt | met |
+| after_traffic75_ones_margin | >= 13.7 mV | 23.69 to 46.95 mV | extracted core, others schematic | sulwick: traffic75 | worst ss_hot | met |
+| after_traffic75_zeros_margin | >= 13.7 mV | 28.12 to 40.74 mV | extracted core, others schematic | sulwick: traffic75 | worst ss_cold | met |
+| decode_34db_after_traffic75_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt, worst sample 1 | met |
+| after_traffic75_ones_margin_mismatch | >= 13.7 mV | 27.14 to 60.06 mV | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt, worst sample 4 | met |
+| after_traffic75_zeros_margin_mismatch | >= 13.7 mV | 11.31 to 42.27 mV | extracted core, others schematic | sulwick: traffic75 | 8 samples at tt, worst sample 2, 1 outside | missed, pending |
 | decode_34db_after_traffic25 | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: traffic25 | worst tt | met |
-| after_traffic25_ones_margin | >= 13.7 mV | 32.3 to 48.05 mV | extracted core, others schematic | sulwick: traffic25 | worst ss_hot | met |
-| after_traffic25_zeros_margin | >= 13.7 mV | 26.23 to 32.66 mV | extracted core, others schematic | sulwick: traffic25 | worst ff_hot | met |
+| after_traffic25_ones_margin | >= 13.7 mV | 38.39 to 53.14 mV | extracted core, others schematic | sulwick: traffic25 | worst ff_hot | met |
+| after_traffic25_zeros_margin | >= 13.7 mV | 22.39 to 26.42 mV | extracted core, others schematic | sulwick: traffic25 | worst ss_cold | met |
 | rangeswitch_decode | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: rangeswitch | worst tt | met |
-| rangeswitch_decode_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: rangeswitch | 8 samples at tt | met |
+| rangeswitch_decode_mismatch | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: rangeswitch | 8 samples at tt, worst sample 1 | met |
 | decode_34db_100mv | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode34_hi | worst tt | met |
 | decode_14db_70mv | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode14_lo | worst tt | met |
 | decode_14db_70mv_ones_margin | >= 13.7 mV | 50.17 to 61.59 mV | extracted core, others schematic | sulwick: decode14_lo | worst ff_hot | met |
 | decode_14db_70mv_zeros_margin | >= 13.7 mV | 20.61 to 21.9 mV | extracted core, others schematic | sulwick: decode14_lo | worst ss_hot | met |
-| decode_34db_20mv_zeros_margin | >= 13.7 mV | 23.05 to 28.73 mV | extracted core, others schematic | sulwick: decode34 | worst ss_cold | met |
+| decode_34db_20mv_zeros_margin | >= 13.7 mV | 22.76 to 28.54 mV | extracted core, others schematic | sulwick: decode34 | worst ss_cold | met |
 | overload_recovery | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: overload | worst tt | met |
 | overload5_recovery | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: overload5 | worst tt | met |
-| overload5_ones_margin | >= 13.7 mV | 50.68 to 55.7 mV | extracted core, others schematic | sulwick: overload5 | worst tt | met |
-| overload5_zeros_margin | >= 13.7 mV | 20.4 to 21.03 mV | extracted core, others schematic | sulwick: overload5 | worst ss_cold | met |
-| startup_ones_margin | >= 13.7 mV | 34.39 to 54.04 mV | extracted core, others schematic | sulwick: powerup | worst ff_hot | met |
-| startup_zeros_margin | >= 13.7 mV | 15.48 to 24.37 mV | extracted core, others schematic | sulwick: powerup | worst ss_cold | met |
-| model_thd_close | <= 1.5 dB | 0.02322 to 1.045 dB | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | met |
-| model_baseline | <= 10 mV | 1.252 to 10.91 mV | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | missed at ss_hot |
-| settle_pm | >= 35 deg | 42.15 to 54.25 deg | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
-| settle_gm | >= 4 dB | 6.23 to 10.82 dB | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
+| overload5_ones_margin | >= 13.7 mV | 39.06 to 55.81 mV | extracted core, others schematic | sulwick: overload5 | worst ff_hot | met |
+| overload5_zeros_margin | >= 13.7 mV | 19.89 to 23.74 mV | extracted core, others schematic | sulwick: overload5 | worst ss_cold | met |
+| startup_ones_margin | >= 13.7 mV | 34.51 to 53.94 mV | extracted core, others schematic | sulwick: powerup | worst ff_hot | met |
+| startup_zeros_margin | >= 13.7 mV | 15.41 to 24.04 mV | extracted core, others schematic | sulwick: powerup | worst ss_cold | met |
+| model_thd_close | <= 1.5 dB | 0.2362 to 1.495 dB | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | met |
+| model_baseline | <= 10 mV | 1.616 to 13.42 mV | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot, 1 outside | missed, pending |
+| settle_pm | >= 35 deg | 42.15 to 54.23 deg | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
+| settle_gm | >= 4 dB | 6.232 to 10.82 dB | extracted core, others schematic | sulwick: loop | worst ff_hot | met |
+| thd_14db_typical | <= -60 dBc | -71.85 dBc | extracted core, others schematic | sulwick: thd | tt | met (stretch) |
+| noise_34db_typical | <= 20 uVrms | 12.57 uVrms | extracted core, others schematic | sulwick: noise | tt | met (stretch) |
 <!-- end of results table -->
 
 Design runs outside CI, each recorded with its run; all but the model's on the circuit before the hold
