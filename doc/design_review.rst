@@ -7,8 +7,8 @@ case, its severity, the fix, and the row, run or test that shows the fix.
 
 Where a figure comes from a run, the run is named. **CI run** means ``signoff run
 signoff/sulwick.toml`` in ``make check`` of 2026-12-25 on a clean clone, for the sections up to N9,
-and the clean-clone ``.ci/run`` of 2026-12-26 on commit a0ba570 (**CI run 12-26**) for C1 to C9 and
-H1 to H6. Its chain benches simulate the extracted pga_core (C-only) with the other blocks as
+and the clean-clone ``.ci/run`` of 2026-12-26 on commit 348abe9 (**CI run 12-26**, after the gax
+reroute of design failure 47) for C1 to C9 and H1 to H6. Its chain benches simulate the extracted pga_core (C-only) with the other blocks as
 schematics. ``sim`` means a ``signoff sim`` run of that day. ``make mismatch``, ``make spans`` and
 ``make crossings`` are the recorded design runs outside CI (doc/mismatch.md, doc/spans.md,
 doc/crossings.md); they were run on the circuit before the hold.
@@ -295,12 +295,19 @@ histories the project's benches did not run.
        gate moves to gb and MEC clamps pm to vcm, so the carrier-off level sets the baseline. vth moves
        to vcm - 20 mV.
      - Project rows decode_34db_after_traffic75 and decode_34db_after_traffic25 with both margins
-       (13.7 mV), every corner, and the duty rows that show the traffic reached dout (CI run 12-26: 75 % ones, ones 11.28 to 38.22 mV (worst ss_hot, missed at ss_hot), zeros 36.33 to 52.68 mV (worst ss_cold, met); 25 % ones, ones 32.3 to 48.05 mV (worst ss_hot, met), zeros 26.23 to 32.66 mV (worst ff_hot, met)).
+       (13.7 mV), every corner, and the duty rows that show the traffic reached dout (CI run 12-26:
+       75 % ones, ones 23.69 to 46.95 mV (worst ss_hot, met), zeros 28.12 to 40.74 mV (worst ss_cold,
+       met); 25 % ones, ones 38.39 to 53.14 mV (worst ff_hot, met), zeros 22.39 to 26.42 mV (worst
+       ss_cold, met); duty 0.7419 to 0.7561 and 0.2559 to 0.2609). The ones after 75 % ones at ss_hot
+       on the extracted core first missed (11.28 mV on a0ba570); gax's coupling onto pm was the cause
+       (design failure 47).
    * - C2
      - A 100 mV burst of 5 ms, then the pattern 2 ms later: 8 errors at ff_hot, out 208 mV high.
      - blocks a row
      - The hold keeps MEA off while out is clipped, so the burst moves no charge.
-     - Project rows overload5_recovery and both margins, every corner (CI run 12-26: errors 0 bits (worst tt, met); ones 50.68 to 55.7 mV (worst tt, met); zeros 20.4 to 21.03 mV (worst ss_cold, met)). The bench runs the
+     - Project rows overload5_recovery and both margins, every corner (CI run 12-26: errors 0 bits
+       at every corner; ones 39.06 to 55.81 mV (worst ff_hot, met); zeros 19.89 to 23.74 mV (worst
+       ss_cold, met)). The bench runs the
        PGA and comparator with the detector's steps at 20 and 100 mV measured in the whole chain at
        the same corner.
    * - C3
@@ -309,7 +316,10 @@ histories the project's benches did not run.
      - In the 34 dB range the zeros set the baseline, so the halves' imbalance no longer moves it;
        the op-amp's offset still does (design failure 49). In the 14 dB range the path still seeks
        the median (signoff/pending).
-     - Rows with samples = 8 for balanced and 75 % traffic (CI run 12-26: balanced, ones 25.95 to 51.54 mV (8 samples at tt, met), zeros 19.41 to 43.65 mV (8 samples at tt, met); 75 %, ones 20.2 to 54.19 mV (8 samples at tt, met), zeros 16.97 to 48.54 mV (8 samples at tt, met)). 30 samples at ss_hot of 75 %
+     - Rows with samples = 8 for balanced and 75 % traffic (CI run 12-26: balanced, ones 33.55 to
+       58.56 mV (8 samples at tt, met), zeros 12.64 to 36.64 mV (missed in sample 2, pending); 75 %,
+       ones 27.14 to 60.06 mV (met), zeros 11.31 to 42.27 mV (missed in sample 2, pending); 0 errors).
+       30 samples at ss_hot of 75 %
        traffic, ``make traffic-mismatch`` (run of 2026-12-26 on a1bf6df, doc/mismatch.md): ones mean
        14.0 mV, sigma 30.6 mV, 13 of 30 under 13.7 mV, 8 with errors. **Not fixed**: the held path's
        level follows the op-amp's offset (design failure 49; signoff/pending: traffic_mismatch_30).
@@ -321,7 +331,8 @@ histories the project's benches did not run.
        its own, and read through the THD row's code with its drift and floor refusals; the baseline's
        pump is a fit target. model_thd prints both baselines and both THDs.
      - Project rows model_thd_close (1.5 dB) and model_baseline (10 mV), every corner, beside the
-       locked 3 dB row (CI run 12-26: THD 0.02322 to 1.045 dB (worst ss_hot, met); baseline 1.252 to 10.91 mV (worst ss_hot, missed at ss_hot), pending at ss_hot).
+       locked 3 dB row (CI run 12-26: THD 0.2362 to 1.495 dB (worst ss_hot, met); baseline 1.616 to
+       13.42 mV (worst ss_hot, missed after three attempts, design failure 48, pending)).
    * - C5
      - The coupling fit had no success check and its residual was held to nothing.
      - risks a margin
@@ -383,7 +394,8 @@ switches on the kit's models, with a behavioural op-amp and comparator.
        (ff_hot / tt / ss_cold).
      - blocks a row
      - MEA's gate moves to gb while held, which turns it off while out is clipped.
-     - Project rows overload5_* (CI run 12-26: ones 50.68 to 55.7 mV (worst tt, met), zeros 20.4 to 21.03 mV (worst ss_cold, met)).
+     - Project rows overload5_* (CI run 12-26: ones 39.06 to 55.81 mV (worst ff_hot, met), zeros
+       19.89 to 23.74 mV (worst ss_cold, met)).
    * - H2
      - With pm 1 to 2 mV below vcm and MEA on ga, an op-amp offset of -1.3 to -1.9 mV reversed the
        current that the hold passes: a 30 ms carrier at tt with -2 mV locked dout at 1.
@@ -391,7 +403,9 @@ switches on the kit's models, with a behavioural op-amp and comparator.
      - MEA's gate on gb cuts that current some twentyfold for the ones at 20 mV; the edge kicks go
        to vcm (MEC's 1 to 2 us inside the comparator's delay) or pull out up. A middle step with pm
        U_T/3 below vcm locked at ss_cold (design failure 44).
-     - Rows with samples = 8 for 75 % traffic (CI run 12-26: ones 20.2 to 54.19 mV (8 samples at tt, met), zeros 16.97 to 48.54 mV (8 samples at tt, met)).
+     - Rows with samples = 8 for 75 % traffic (CI run 12-26: ones 27.14 to 60.06 mV, zeros 11.31 to
+       42.27 mV, sample 2's zeros missed, 0 errors). 30 samples at ss_hot (doc/mismatch.md): 8 with
+       errors, two deaf; the held path drifts with the op-amp's offset (design failure 49). **Open.**
    * - H3
      - MEC with its gate at vcm still conducted at 85 C, in the 14 dB range too: the THD tone's centre
        moved -87 mV (ff_hot).
@@ -404,7 +418,9 @@ switches on the kit's models, with a behavioural op-amp and comparator.
      - risks a margin
      - Not fixed: a zero-level restore in this range would clip the THD row's tone. Listed in
        signoff/pending.
-     - ``make spans``, bench traffic14_75 (not run in this landing).
+     - Bench traffic14_75 of ``bench/spans.toml`` at tt on the extracted core (sim of 2026-12-26 on
+       6bdf72d): ones 12.08 mV from vth (under 13.7 mV), zeros 74.07 mV, 0 errors; the other corners
+       were not run. **Open** (signoff/pending: traffic14_margin).
    * - H5
      - The note did not say where MEC sits; in the substrate the hold would be mostly gone.
      - cosmetic
@@ -415,4 +431,5 @@ switches on the kit's models, with a behavioural op-amp and comparator.
        0.05 V during the first pattern.
      - cosmetic
      - The claim is dropped.
-     - Project rows startup_ones_margin and startup_zeros_margin (CI run 12-26: ones 34.39 to 54.04 mV (worst ff_hot, met), zeros 15.48 to 24.37 mV (worst ss_cold, met)).
+     - Project rows startup_ones_margin and startup_zeros_margin (CI run 12-26: ones 34.51 to 53.94
+       mV (worst ff_hot, met), zeros 15.41 to 24.04 mV (worst ss_cold, met)).
