@@ -251,21 +251,28 @@ Drawn in xschem and exported by `make schematics-png` (`xschem/export_png.py`).
 
 These stand in signoff/pending, which CI prints:
 
+- **Traffic under mismatch (traffic_mismatch_30 and two rows).** The held path's level follows the
+  op-amp's offset (design failure 49). 30 samples of 75 % ones at ss_hot: ones' margin mean 14.0 mV,
+  sigma 30.6 mV, 13 of 30 under 13.7 mV, 8 with errors, two deaf (doc/mismatch.md). In CI's 8 samples
+  at tt the zeros of sample 2 sit 12.6 mV (balanced) and 11.3 mV (75 % ones) from vth, 0 errors.
+- **model_baseline.** The model's baseline under the THD row's tone lies 13.4 mV from the
+  transistors' at ss_hot, against 10 mV, after three attempts (design failure 48).
+- **model_long_records.** The model's records against traffic duty and burst length are built
+  (doc/model-records.md) and disagree with the transistor rows in the 34 dB range: a constant leak
+  into sn, fitted where the hold is off, drives out while the hold is on.
 - **traffic14_margin.** In the 14 dB range the DC path still seeks the median of out, because a
-  zero-level restore there would take the THD row's tone to the follower's rail. After 100 ms of 75 %
-  ones at 70 mV the ones sat 8.0 to 8.4 mV from vth in the hold's review (behavioural deck, review H4),
-  under 13.7 mV. Not run on transistors in this landing (`make spans`, bench traffic14_75).
+  zero-level restore there would take the THD row's tone to the follower's rail. After 300 ms of 75 %
+  ones at 70 mV the ones sit 12.1 mV from vth at tt, under 13.7 mV, 0 errors (bench traffic14_75,
+  extracted core, `signoff sim` of 2026-12-26); the other corners were not run.
 - **offset_budget.** The PGA's output offset has a sigma of 2.17 mV at ss_hot, against the plan's 2 mV
   (`make mismatch` of 2026-12-25, extracted core before the hold). The margins are derived from the
   measured spreads instead.
 - **hysteresis_budget.** The comparator's hysteresis reaches 12.03 mV at 3 sigma at ss_cold, against
   the plan's 12 mV (`make mismatch`, schematic).
-- **model_long_records.** The model's margins against traffic duty (12.5 to 87.5 %) and its recovery
-  against burst length (0.1 to 20 ms), each checked against the transistor rows, are not built; the
-  model's records in doc/model-records.md are from before the hold.
 - **model_harmonic_split.** The model meets its THD rows through the wrong split of harmonics: its
   HD2 lies under the transistors' and its HD3 over (model_thd prints both).
 - **model_slope.** The DC path's fitted slope factor sits at its lower bound of 1 at every corner.
+- **ci_time.** CI took 45.6 minutes on 8 cores, against 40 aimed at.
 
 Not built: a third gain range and the wake-up pattern correlator, which the specification leaves to
 later work.
