@@ -307,3 +307,14 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
     follows sn's own level (or a held MEA that passes far less) is a change of architecture and needs
     its review. Open: signoff/pending.
 
+50. **MEA off while held locked the zeros below vth.** A scratch test of the first direction of the
+    hold note's next change: MEA's gate pulled to vss while held, the gb gate opened by range AND NOT
+    dout (a NAND2, an inverter and a pull-down added to a copy of the schematic netlist), 100 ms of
+    75 % ones at ss_hot, nominal and 8 samples (`signoff sim --schematic` of 2026-12-26 on copies of
+    the project). As drawn: one deaf sample (sample 7, ones 3.0 mV from vth, 8 errors), the rest 13.6
+    mV or more. With MEA off while held: the zeros ended -19.7 to +1.9 mV from vth in every run, errors
+    in 8 of 9, dout high through the whole traffic in four. With no path from sn while the carrier is
+    on, what the edges and the release move into sn during the ones is never undone in time, and once
+    the zeros reach vth the hold stays on (the lock of design failure 38, now with the fast clamp and
+    vth at vcm - 20 mV). Not built.
+
