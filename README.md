@@ -190,6 +190,8 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
   duty, recovery against burst length and amplitude, the amplitude sweep), each beside the transistor
   row of the same corner from a signoff run folder (`TRANSISTORS=`), written to doc/model-records.md.
 - `make plots`: the datasheet's curves at typical into `doc/plots/`.
+- `make results [RESULTS=build/signoff]`: the results tables of this README and the datasheet from the
+  report.json files of the last signoff runs.
 
 ## Files
 
@@ -200,7 +202,7 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
 | `layout/` | `pga_core.tcl`, the Magic script that draws pga_core; `render_png.py` for its picture |
 | `netlist/sulwick.spice` | the top level: `sulwick` (the IP's pins) and `sulwick_chain` (out and fb apart, for the loop bench and the bench's 1 pF load) |
 | `bench/` | plain ngspice decks: the rows' benches, the shared host, RF and PGA-alone parts, block benches; `traffic.sh`, the traffic command bench; design-run configurations |
-| `sulwick/` | Python product code: THD (coherent DFT), noise integration, bit decoding, the model's fit (`fit.py`), the model_thd command bench, the model's long records (`sweep.py`), the curves (`plots.py`), `demo.py` |
+| `sulwick/` | Python product code: THD (coherent DFT), noise integration, bit decoding, the model's fit (`fit.py`), the model_thd command bench, the model's long records (`sweep.py`), the curves (`plots.py`), the results tables (`results.py`), `demo.py` |
 | `tests/` | pytest tests of that code; `tests/cases/` holds hand-written bad records; `tests/faults/` the planted faults |
 | `signoff/` | `sulwick.toml` (kind models), `pga_core.toml` (kind analog), the locked copy `sulwick.limits.toml`, `pending` |
 | `doc/` | datasheet, review table, design notes (the DC path, its hold), spans, spots, mismatch, crossings, model records, design failures, plots, schematics |
