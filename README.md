@@ -137,7 +137,8 @@ four rows on the extracted core, and the planted layout fault); **SIGNOFF OPEN**
 missed stand in signoff/pending: the zeros after balanced and after 75 % traffic in sample 2 of 8 at
 tt (12.6 and 11.3 mV against 13.7 mV; the held path's level follows the op-amp's offset, design
 failure 49), and the model's baseline at ss_hot (13.4 mV against 10 mV, three attempts, design
-failure 48). CI took 2738 s (45.6 min) on 8 cores. What is not met or not built stands in
+failure 48). CI took 2738 s (45.6 min) on 8 cores. A second clean-clone run on dd1f9df, after
+the documents' and sulwick/results.py's commits, gave the same figures, verdicts and 2735 s. What is not met or not built stands in
 [signoff/pending](signoff/pending), which CI prints. The review findings and what shows each are in [doc/design_review.rst](doc/design_review.rst).
 The design notes of the DC path are [doc/in-use-design-note.md](doc/in-use-design-note.md) and
 [doc/hold-design-note.md](doc/hold-design-note.md). Design failures met on the way, with cause and fix,
