@@ -317,4 +317,11 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
     on, what the edges and the release move into sn during the ones is never undone in time, and once
     the zeros reach vth the hold stays on (the lock of design failure 38, now with the fast clamp and
     vth at vcm - 20 mV). Not built.
+51. **Clamping pm to sn with MEB off while held drifted the other way.** A second scratch test (copy of
+    the schematic netlist, `signoff sim --schematic` of 2026-12-26): while held, MEC ties pm to sn
+    instead of vcm, so MEA sees no offset, and MEB's gate leaves gb for fb through a transmission gate
+    and a pull-down, so the median-seeking current stops. 100 ms of 75 % ones at ss_hot, nominal and 8
+    samples: the ones ended -20.6 to +19.5 mV from vth (nominal -2.2 mV), dout's duty fell to 0.00 to
+    0.73, sample 7 made 8 errors; the zeros kept 45.0 mV or more. Out rose through the traffic in every
+    run, so what the switching moves into sn no longer cancels; the cause was not isolated. Not built.
 

@@ -117,15 +117,17 @@ current set by that difference for the whole of each one. By hand, at the equili
 undoes it, the zeros sit away from sn by about D / (1 - D) times the ratio of MEA's held conductance to
 the path's series conductance, times the offset: roughly three times the offset at 75 % ones if the
 two conductances are alike. 30 samples at ss_hot left 13 of 30 ones under 13.7 mV and two samples
-deaf. Two directions for the next change, neither built nor reviewed (the first since tried on a
-scratch copy):
+deaf. Two directions for the next change, neither built nor reviewed (each since tried in a simple
+form on a scratch copy):
 
 - MEA off while held: its gate to vss through a pull-down, the gb gate opened by range AND NOT dout,
   so no current reaches sn while the carrier is on. Tried on a scratch copy of the schematic (design
   failure 50): it locks, the zeros ending below vth at ss_hot in 8 of 9 runs. Ruled out as it stands.
 - A clamp reference that follows sn: pm clamped to a buffered copy of sn's level sampled while
   settle is high, so MEA sees no offset. The reference must sink MEB's current for 100 ms, so it
-  needs a buffer, whose own offset then counts.
+  needs a buffer, whose own offset then counts. Its simplest form, pm tied to sn itself with MEB
+  switched off while held, was tried on a scratch copy and pumped out upwards instead (design failure
+  51).
 
 ## Rows that will show it (every locked corner)
 
