@@ -187,8 +187,8 @@ baseline), fails the model_thd bench.
 
 ## Curves
 
-All at tt, from runs of 2026-12-25 (`make plots`, `make demo`, `make sweeps`), on the circuit before the
-DC path's hold and with vth at vcm - 14 mV (commit 3983d33); they were not remade for this landing. The
+The transistor curves are at tt, from `make plots` and `make demo` of 2026-12-26 on commit c87c872 (the
+held DC path, vth at vcm - 20 mV, the gax reroute); the model's from `make sweeps` of 2026-12-26. The
 chain runs simulate the extracted pga_core with the other blocks as schematics. The layout picture is
 of the core as drawn now.
 
@@ -199,14 +199,14 @@ of the core as drawn now.
 
 ![loop gain](plots/loop_gain_tt.png)
 
-*Loop gain in both ranges, loaded by the comparator and 1 pF: crossover 101 kHz and 99.6 deg of phase
+*Loop gain in both ranges, loaded by the comparator and 1 pF: crossover 106 kHz and 99.5 deg of phase
 margin in the 34 dB range, 1.58 MHz and 97.1 deg in the 14 dB range. Extracted core; bench plot_loop,
 `make plots`.*
 
 ![THD spectrum](plots/thd_spectrum_tt.png)
 
 *Harmonics at the THD row's condition, 0.4 Vpp at 5 kHz in the 14 dB range, at the steady baseline:
-THD -71.6 dBc, HD2 -73 dBc, HD3 -91 dBc. Extracted core; bench thd, `make plots`.*
+THD -71.9 dBc, HD2 -72.6 dBc, HD3 -88.1 dBc, the baseline 101.9 mV below vcm. Extracted core; bench thd, `make plots`.*
 
 ![noise density](plots/noise_density_tt.png)
 
@@ -220,8 +220,8 @@ THD -71.6 dBc, HD2 -73 dBc, HD3 -91 dBc. Extracted core; bench thd, `make plots`
 
 ![overload](plots/overload_tt.png)
 
-*A 100 mV burst of 300 us in the 34 dB range, then the 20 mV pattern 2 ms later: out is 6.7 mV above
-vcm at 2 ms and the pattern decodes. Extracted core; bench overload, `make plots`.*
+*A 100 mV burst of 300 us in the 34 dB range, then the 20 mV pattern 2 ms later: out is 0.7 mV above
+vcm at 2 ms and the pattern decodes, ones 46.9 mV and zeros 21.4 mV from vth. Extracted core; bench overload, `make plots`.*
 
 ![recovery against overload](plots/overload_recovery.png)
 
