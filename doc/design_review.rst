@@ -320,7 +320,7 @@ histories the project's benches did not run.
        58.56 mV (8 samples at tt, met), zeros 12.64 to 36.64 mV (missed in sample 2, pending); 75 %,
        ones 27.14 to 60.06 mV (met), zeros 11.31 to 42.27 mV (missed in sample 2, pending); 0 errors).
        30 samples at ss_hot of 75 %
-       traffic, ``make traffic-mismatch`` (run of 2026-12-26 on a1bf6df, doc/mismatch.md): ones mean
+       traffic, the configuration of ``make traffic-mismatch`` run as ``signoff run ... -j 4`` (2026-12-26 on a1bf6df, doc/mismatch.md): ones mean
        14.0 mV, sigma 30.6 mV, 13 of 30 under 13.7 mV, 8 with errors. **Not fixed**: the held path's
        level follows the op-amp's offset (design failure 49; signoff/pending: traffic_mismatch_30).
    * - C4

@@ -145,7 +145,7 @@ on the circuit before the hold (commit 3983d33):
 | amplitude sweep, 10 to 150 mV | 34 dB: 0 errors from 15 mV, margins met from 15 mV; 14 dB: errors up to 35 mV, margins met from 45 to 50 mV | model, held DC path | `make sweeps` of 2026-12-26, doc/model-records.md |
 | 100 ms of traffic at 12.5 to 87.5 % ones, both ranges | the model disagrees with the transistor rows in the 34 dB range (8 errors at ss_hot at every duty, where the transistors make none; signoff/pending: model_long_records) | model, held DC path | `make sweeps` of 2026-12-26 |
 | decode at 20 mV, 34 dB, at four crossing corners | 0 errors, eye 61.6 mV or more | extracted | `make crossings`, doc/crossings.md |
-| 75 % ones for 100 ms, then 20 mV, 30 samples at ss_hot | ones mean 14.0 mV, sigma 30.6 mV, 13 of 30 under 13.7 mV, 8 with errors | extracted, held path | `make traffic-mismatch` of 2026-12-26, doc/mismatch.md |
+| 75 % ones for 100 ms, then 20 mV, 30 samples at ss_hot | ones mean 14.0 mV, sigma 30.6 mV, 13 of 30 under 13.7 mV, 8 with errors | extracted, held path | `signoff run bench/traffic_mismatch.toml -j 4` of 2026-12-26 (the configuration of `make traffic-mismatch`), doc/mismatch.md |
 
 ## Model
 
