@@ -418,9 +418,9 @@ switches on the kit's models, with a behavioural op-amp and comparator.
      - risks a margin
      - Not fixed: a zero-level restore in this range would clip the THD row's tone. Listed in
        signoff/pending.
-     - Bench traffic14_75 of ``bench/spans.toml`` at tt on the extracted core (sim of 2026-12-26 on
-       6bdf72d): ones 12.08 mV from vth (under 13.7 mV), zeros 74.07 mV, 0 errors; the other corners
-       were not run. **Open** (signoff/pending: traffic14_margin).
+     - Bench traffic14_75 of ``bench/spans.toml`` on the extracted core (sim of 2026-12-26): ones
+       6.26 (ff_hot), 7.88 (ss_hot), 12.08 (tt) and 17.06 mV (ss_cold) from vth, under 13.7 mV at
+       three corners; zeros 69.87 mV or more; 0 errors. **Open** (signoff/pending: traffic14_margin).
    * - H5
      - The note did not say where MEC sits; in the substrate the hold would be mostly gone.
      - cosmetic

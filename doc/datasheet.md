@@ -263,8 +263,8 @@ These stand in signoff/pending, which CI prints:
   into sn, fitted where the hold is off, drives out while the hold is on.
 - **traffic14_margin.** In the 14 dB range the DC path still seeks the median of out, because a
   zero-level restore there would take the THD row's tone to the follower's rail. After 300 ms of 75 %
-  ones at 70 mV the ones sit 12.1 mV from vth at tt, under 13.7 mV, 0 errors (bench traffic14_75,
-  extracted core, `signoff sim` of 2026-12-26); the other corners were not run.
+  ones at 70 mV the ones sit 6.3 to 17.1 mV from vth (worst ff_hot), under 13.7 mV at ff_hot, ss_hot
+  and tt, 0 errors (bench traffic14_75, extracted core, `signoff sim` of 2026-12-26).
 - **offset_budget.** The PGA's output offset has a sigma of 2.17 mV at ss_hot, against the plan's 2 mV
   (`make mismatch` of 2026-12-25, extracted core before the hold). The margins are derived from the
   measured spreads instead.
