@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sulwick import decode, model_thd, records
+from sulwick import decode, model_thd, plots, records
 
 ROOT = Path(__file__).resolve().parent.parent
 DECODE_DECK = ROOT / "model" / "decode.sp"
@@ -310,17 +310,6 @@ def read_values(folder):
     return found
 
 
-def provenance(cells):
-    """'extracted core' when the run's cell netlist holds the extracted pga_core, else 'schematic'."""
-    cells = Path(cells)
-    if not cells.is_file():
-        raise records.RecordError(f"{cells}: the run's cell netlist is missing, so its provenance is unknown")
-    for line in cells.read_text(errors="replace").splitlines():
-        if line.startswith("*") and "pga_core" in line and "extracted" in line:
-            return "extracted core"
-    return "schematic"
-
-
 def read_transistors(folders):
     """{(row, where): {value, unit, netlist, folder}} over run folders; a row in two folders is refused."""
     found = {}
@@ -359,11 +348,9 @@ def differences(rows, transistors, corners=CORNERS):
                 if found["unit"] != unit:
                     raise records.RecordError(f"{found['folder']}: {name} at {row['corner']} in "
                                               f"'{found['unit']}', not {unit}")
-                cells = Path(found["folder"]) / "spec" / bench / row["corner"] / "cells.spice"
+                said = plots.provenance(Path(found["folder"]) / "spec" / bench / row["corner"])
                 entry.update(transistor=found["value"], difference=row[figure] - found["value"],
-                             provenance=provenance(cells),
-                             source=f"{found['folder']} ({provenance(cells)}; "
-                                    f"bench {bench})")
+                             provenance=said, source=f"{found['folder']} ({said}; bench {bench})")
             table.append(entry)
     return table
 
@@ -493,6 +480,17 @@ def plot(rows, table, folder):
     found = sorted({entry["provenance"] for entry in table if entry["transistor"] is not None})
     kinds = f", {' and '.join(found)}" if found else ""
 
+    def margins(axis, part, x_key, corner):
+        # ones solid, zeros dashed, the error count beside each record that has errors
+        x = [row[x_key] for row in part]
+        axis.plot(x, [row["margin_one_mv"] for row in part], marker=".", color=COLOURS[corner], label=f"{corner} ones")
+        axis.plot(x, [row["margin_zero_mv"] for row in part], marker=".", linestyle="--", color=COLOURS[corner],
+                  label=f"{corner} zeros")
+        for row in part:
+            if row["errors"]:
+                axis.annotate(f"{row['errors']}", (row[x_key], min(row["margin_one_mv"], row["margin_zero_mv"])),
+                              fontsize=6, color=COLOURS[corner], textcoords="offset points", xytext=(2, -8))
+
     def transistor_points(axis, record, figure_name, x_of):
         for entry in table:
             if entry["record"] == record and entry["figure"] == figure_name and entry["transistor"] is not None:
@@ -506,16 +504,7 @@ def plot(rows, table, folder):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90, sharey=True)
     for axis, range_db in zip(axes, (34, 14)):
         for corner in corners:
-            part = pick(rows, "duty", range_db, corner)
-            duty = [row["duty_pct"] for row in part]
-            axis.plot(duty, [row["margin_one_mv"] for row in part], marker=".", color=COLOURS[corner],
-                      label=f"{corner} ones")
-            axis.plot(duty, [row["margin_zero_mv"] for row in part], marker=".", linestyle="--",
-                      color=COLOURS[corner], label=f"{corner} zeros")
-            for row in part:
-                if row["errors"]:
-                    axis.annotate(f"{row['errors']}", (row["duty_pct"], min(row["margin_one_mv"], row["margin_zero_mv"])),
-                                  fontsize=6, color=COLOURS[corner], textcoords="offset points", xytext=(2, -8))
+            margins(axis, pick(rows, "duty", range_db, corner), "duty_pct", corner)
         if range_db == 34:
             transistor_points(axis, "duty", "margin_one_mv", duty_of)
             transistor_points(axis, "duty", "margin_zero_mv", duty_of)
@@ -550,16 +539,7 @@ def plot(rows, table, folder):
     for column, range_db in enumerate((34, 14)):
         axis = axes[0][column]
         for corner in corners:
-            part = pick(rows, "burst", range_db, corner)
-            length = [row["burst_ms"] for row in part]
-            axis.plot(length, [row["margin_one_mv"] for row in part], marker=".", color=COLOURS[corner],
-                      label=f"{corner} ones")
-            axis.plot(length, [row["margin_zero_mv"] for row in part], marker=".", linestyle="--",
-                      color=COLOURS[corner], label=f"{corner} zeros")
-            for row in part:
-                if row["errors"]:
-                    axis.annotate(f"{row['errors']}", (row["burst_ms"], min(row["margin_one_mv"], row["margin_zero_mv"])),
-                                  fontsize=6, color=COLOURS[corner], textcoords="offset points", xytext=(2, -8))
+            margins(axis, pick(rows, "burst", range_db, corner), "burst_ms", corner)
         if range_db == 34:
             transistor_points(axis, "burst", "margin_one_mv", float)
             transistor_points(axis, "burst", "margin_zero_mv", float)
@@ -674,7 +654,7 @@ def write_doc(path, rows, table, fits, failed, args, argv):
         cfb = float(card.get("nf", 2)) * float(card.get("cunit", 64e-15))
         finished = datetime.datetime.fromtimestamp((fits[corner]["folder"] / "command.log").stat().st_mtime,
                                                    datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        lines.append(f"| {corner} | {provenance(fits[corner]['folder'] / 'cells.spice')}, others schematic | "
+        lines.append(f"| {corner} | {plots.provenance(fits[corner]['folder'])}, others schematic | "
                      f"{fig['thd_delta_db']:.2f} dB | {fig['model_baseline_mv']:+.1f} mV "
                      f"({fig['transistor_baseline_mv']:+.1f}; {fig['baseline_delta_mv']:.1f} apart) | {isa * 1e12:.2f} / {isb * 1e12:.2f} pA | "
                      f"{ut * 1e3:.1f} mV | {ileak * 1e15:.1f} fA | {ileak / cfb * 1e3 * 1e-3:.2f} mV/ms | "
