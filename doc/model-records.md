@@ -1,12 +1,8 @@
 # Long records on the model
 
 Written by `python3 -m sulwick.sweep build/sweeps --out build/sweeps/records -j 3 --plots doc/plots --doc
-doc/model-records.md --transistors build/exp/L1_traffic25_ss_hot --transistors
-build/exp/L1_traffic75_ff_hot --transistors build/exp/L1_traffic75_ss_cold --transistors
-build/exp/L1_traffic75_ss_hot --transistors build/exp/L1_traffic_ss_hot --transistors
-build/exp/L1_traffic_tt --transistors build/exp/L2_overload5_ff_hot` (the last step of `make sweeps`) on
-2026-12-26, on commit ef3ab6f with uncommitted changes to model/decode.sp, sulwick/sweep.py. The file is
-generated: rerun `make sweeps` rather than edit it.
+doc/model-records.md --transistors build/ci_dd1f9df/sulwick` (the last step of `make sweeps`) on
+2026-12-26, on commit baf060c. The file is generated: rerun `make sweeps` rather than edit it.
 
 Records too long for transistors, run on the Verilog-A model (`model/sulwick.va`) with the DC path's
 hold. `make sweeps` first runs the model_thd bench at each locked corner, which fits the model from block
@@ -163,68 +159,67 @@ ss_hot (34 dB), 0.3 ms at ss_hot (34 dB), 1 ms at ss_hot (34 dB), 3 ms at ss_hot
 ## Model against transistors
 
 Each model figure beside the transistor row of the same bench at the same corner, read from
-spec/values.csv of the signoff run folders `build/exp/L1_traffic25_ss_hot`,
-`build/exp/L1_traffic75_ff_hot`, `build/exp/L1_traffic75_ss_cold`, `build/exp/L1_traffic75_ss_hot`,
-`build/exp/L1_traffic_ss_hot`, `build/exp/L1_traffic_tt`, `build/exp/L2_overload5_ff_hot`. The difference
-is model - transistors. The provenance of each transistor row is read from its run's cell netlist. The
-transistor benches drive the PGA with the detector's Thevenin equivalent, its conversion measured in the
-whole chain; the model runs its fitted detector.
+spec/values.csv of the signoff run folders `build/ci_dd1f9df/sulwick`. The difference is model -
+transistors. The provenance of each transistor row is read from its run's cell netlist. The transistor
+benches drive the PGA with the detector's Thevenin equivalent, its conversion measured in the whole
+chain; the model runs its fitted detector.
 
 | corner | record | figure | model | transistors | difference | transistor row, run |
 |---|---|---|---|---|---|---|
-| tt | 1 of 4 traffic | errors | 0 bits | no transistor row | | decode_34db_after_traffic25 |
-| tt | 1 of 4 traffic | margin_one_mv | 60.4 mV | no transistor row | | after_traffic25_ones_margin |
-| tt | 1 of 4 traffic | margin_zero_mv | 10.0 mV | no transistor row | | after_traffic25_zeros_margin |
-| tt | 1 of 2 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic, build/exp/L1_traffic_tt (extracted core; bench traffic) |
-| tt | 1 of 2 traffic | margin_one_mv | 116.9 mV | 42.8 mV | +74.2 mV | after_traffic_ones_margin, build/exp/L1_traffic_tt (extracted core; bench traffic) |
-| tt | 1 of 2 traffic | margin_zero_mv | -46.8 mV | 28.0 mV | -74.8 mV | after_traffic_zeros_margin, build/exp/L1_traffic_tt (extracted core; bench traffic) |
-| tt | 3 of 4 traffic | errors | 8 bits | no transistor row | | decode_34db_after_traffic75 |
-| tt | 3 of 4 traffic | margin_one_mv | 90.8 mV | no transistor row | | after_traffic75_ones_margin |
-| tt | 3 of 4 traffic | margin_zero_mv | -20.5 mV | no transistor row | | after_traffic75_zeros_margin |
-| ss_cold | 1 of 4 traffic | errors | 0 bits | no transistor row | | decode_34db_after_traffic25 |
-| ss_cold | 1 of 4 traffic | margin_one_mv | 58.9 mV | no transistor row | | after_traffic25_ones_margin |
-| ss_cold | 1 of 4 traffic | margin_zero_mv | 15.9 mV | no transistor row | | after_traffic25_zeros_margin |
-| ss_cold | 1 of 2 traffic | errors | 0 bits | no transistor row | | decode_34db_after_traffic |
-| ss_cold | 1 of 2 traffic | margin_one_mv | 66.2 mV | no transistor row | | after_traffic_ones_margin |
-| ss_cold | 1 of 2 traffic | margin_zero_mv | 8.7 mV | no transistor row | | after_traffic_zeros_margin |
-| ss_cold | 3 of 4 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic75, build/exp/L1_traffic75_ss_cold (extracted core; bench traffic75) |
-| ss_cold | 3 of 4 traffic | margin_one_mv | 114.1 mV | 46.6 mV | +67.6 mV | after_traffic75_ones_margin, build/exp/L1_traffic75_ss_cold (extracted core; bench traffic75) |
-| ss_cold | 3 of 4 traffic | margin_zero_mv | -39.3 mV | 28.5 mV | -67.8 mV | after_traffic75_zeros_margin, build/exp/L1_traffic75_ss_cold (extracted core; bench traffic75) |
-| ss_hot | 1 of 4 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic25, build/exp/L1_traffic25_ss_hot (extracted core; bench traffic25) |
-| ss_hot | 1 of 4 traffic | margin_one_mv | 262.3 mV | 38.4 mV | +223.9 mV | after_traffic25_ones_margin, build/exp/L1_traffic25_ss_hot (extracted core; bench traffic25) |
-| ss_hot | 1 of 4 traffic | margin_zero_mv | -198.8 mV | 26.5 mV | -225.2 mV | after_traffic25_zeros_margin, build/exp/L1_traffic25_ss_hot (extracted core; bench traffic25) |
-| ss_hot | 1 of 2 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic, build/exp/L1_traffic_ss_hot (extracted core; bench traffic) |
-| ss_hot | 1 of 2 traffic | margin_one_mv | 270.0 mV | 27.2 mV | +242.8 mV | after_traffic_ones_margin, build/exp/L1_traffic_ss_hot (extracted core; bench traffic) |
-| ss_hot | 1 of 2 traffic | margin_zero_mv | -206.4 mV | 37.4 mV | -243.8 mV | after_traffic_zeros_margin, build/exp/L1_traffic_ss_hot (extracted core; bench traffic) |
-| ss_hot | 3 of 4 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic75, build/exp/L1_traffic75_ss_hot (extracted core; bench traffic75) |
-| ss_hot | 3 of 4 traffic | margin_one_mv | 260.5 mV | 23.9 mV | +236.6 mV | after_traffic75_ones_margin, build/exp/L1_traffic75_ss_hot (extracted core; bench traffic75) |
-| ss_hot | 3 of 4 traffic | margin_zero_mv | -196.9 mV | 40.5 mV | -237.4 mV | after_traffic75_zeros_margin, build/exp/L1_traffic75_ss_hot (extracted core; bench traffic75) |
-| ff_hot | 1 of 4 traffic | errors | 0 bits | no transistor row | | decode_34db_after_traffic25 |
-| ff_hot | 1 of 4 traffic | margin_one_mv | 45.1 mV | no transistor row | | after_traffic25_ones_margin |
-| ff_hot | 1 of 4 traffic | margin_zero_mv | 15.8 mV | no transistor row | | after_traffic25_zeros_margin |
-| ff_hot | 1 of 2 traffic | errors | 0 bits | no transistor row | | decode_34db_after_traffic |
-| ff_hot | 1 of 2 traffic | margin_one_mv | 51.0 mV | no transistor row | | after_traffic_ones_margin |
-| ff_hot | 1 of 2 traffic | margin_zero_mv | 10.1 mV | no transistor row | | after_traffic_zeros_margin |
-| ff_hot | 3 of 4 traffic | errors | 0 bits | 0 bits | +0 bits | decode_34db_after_traffic75, build/exp/L1_traffic75_ff_hot (extracted core; bench traffic75) |
-| ff_hot | 3 of 4 traffic | margin_one_mv | 53.4 mV | 27.5 mV | +25.9 mV | after_traffic75_ones_margin, build/exp/L1_traffic75_ff_hot (extracted core; bench traffic75) |
-| ff_hot | 3 of 4 traffic | margin_zero_mv | 7.7 mV | 32.9 mV | -25.2 mV | after_traffic75_zeros_margin, build/exp/L1_traffic75_ff_hot (extracted core; bench traffic75) |
-| tt | 5 ms burst | errors | 0 bits | no transistor row | | overload5_recovery |
-| tt | 5 ms burst | margin_one_mv | 51.7 mV | no transistor row | | overload5_ones_margin |
-| tt | 5 ms burst | margin_zero_mv | 18.4 mV | no transistor row | | overload5_zeros_margin |
-| ss_cold | 5 ms burst | errors | 0 bits | no transistor row | | overload5_recovery |
-| ss_cold | 5 ms burst | margin_one_mv | 57.8 mV | no transistor row | | overload5_ones_margin |
-| ss_cold | 5 ms burst | margin_zero_mv | 17.1 mV | no transistor row | | overload5_zeros_margin |
-| ss_hot | 5 ms burst | errors | 0 bits | no transistor row | | overload5_recovery |
-| ss_hot | 5 ms burst | margin_one_mv | 58.7 mV | no transistor row | | overload5_ones_margin |
-| ss_hot | 5 ms burst | margin_zero_mv | 5.2 mV | no transistor row | | overload5_zeros_margin |
-| ff_hot | 5 ms burst | errors | 0 bits | 0 bits | +0 bits | overload5_recovery, build/exp/L2_overload5_ff_hot (extracted core; bench overload5) |
-| ff_hot | 5 ms burst | margin_one_mv | 42.4 mV | 39.1 mV | +3.3 mV | overload5_ones_margin, build/exp/L2_overload5_ff_hot (extracted core; bench overload5) |
-| ff_hot | 5 ms burst | margin_zero_mv | 18.4 mV | 22.5 mV | -4.1 mV | overload5_zeros_margin, build/exp/L2_overload5_ff_hot (extracted core; bench overload5) |
+| tt | 1 of 4 traffic | errors | 0 bits | 0 bits | +0 bits | decode_34db_after_traffic25, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| tt | 1 of 4 traffic | margin_one_mv | 60.4 mV | 48.6 mV | +11.8 mV | after_traffic25_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| tt | 1 of 4 traffic | margin_zero_mv | 10.0 mV | 22.6 mV | -12.6 mV | after_traffic25_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| tt | 1 of 2 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| tt | 1 of 2 traffic | margin_one_mv | 116.9 mV | 42.7 mV | +74.2 mV | after_traffic_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| tt | 1 of 2 traffic | margin_zero_mv | -46.8 mV | 28.0 mV | -74.8 mV | after_traffic_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| tt | 3 of 4 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic75, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| tt | 3 of 4 traffic | margin_one_mv | 90.8 mV | 40.9 mV | +49.9 mV | after_traffic75_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| tt | 3 of 4 traffic | margin_zero_mv | -20.5 mV | 29.7 mV | -50.2 mV | after_traffic75_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ss_cold | 1 of 4 traffic | errors | 0 bits | 0 bits | +0 bits | decode_34db_after_traffic25, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ss_cold | 1 of 4 traffic | margin_one_mv | 58.9 mV | 53.1 mV | +5.8 mV | after_traffic25_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ss_cold | 1 of 4 traffic | margin_zero_mv | 15.9 mV | 22.4 mV | -6.5 mV | after_traffic25_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ss_cold | 1 of 2 traffic | errors | 0 bits | 0 bits | +0 bits | decode_34db_after_traffic, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ss_cold | 1 of 2 traffic | margin_one_mv | 66.2 mV | 48.4 mV | +17.8 mV | after_traffic_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ss_cold | 1 of 2 traffic | margin_zero_mv | 8.7 mV | 26.8 mV | -18.1 mV | after_traffic_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ss_cold | 3 of 4 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic75, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ss_cold | 3 of 4 traffic | margin_one_mv | 114.1 mV | 47.0 mV | +67.2 mV | after_traffic75_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ss_cold | 3 of 4 traffic | margin_zero_mv | -39.3 mV | 28.1 mV | -67.5 mV | after_traffic75_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ss_hot | 1 of 4 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic25, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ss_hot | 1 of 4 traffic | margin_one_mv | 262.3 mV | 38.5 mV | +223.9 mV | after_traffic25_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ss_hot | 1 of 4 traffic | margin_zero_mv | -198.8 mV | 26.4 mV | -225.2 mV | after_traffic25_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ss_hot | 1 of 2 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ss_hot | 1 of 2 traffic | margin_one_mv | 270.0 mV | 27.0 mV | +243.0 mV | after_traffic_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ss_hot | 1 of 2 traffic | margin_zero_mv | -206.4 mV | 37.6 mV | -244.0 mV | after_traffic_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ss_hot | 3 of 4 traffic | errors | 8 bits | 0 bits | +8 bits | decode_34db_after_traffic75, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ss_hot | 3 of 4 traffic | margin_one_mv | 260.5 mV | 23.7 mV | +236.8 mV | after_traffic75_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ss_hot | 3 of 4 traffic | margin_zero_mv | -196.9 mV | 40.7 mV | -237.6 mV | after_traffic75_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ff_hot | 1 of 4 traffic | errors | 0 bits | 0 bits | +0 bits | decode_34db_after_traffic25, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ff_hot | 1 of 4 traffic | margin_one_mv | 45.1 mV | 38.4 mV | +6.7 mV | after_traffic25_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ff_hot | 1 of 4 traffic | margin_zero_mv | 15.8 mV | 23.1 mV | -7.3 mV | after_traffic25_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic25) |
+| ff_hot | 1 of 2 traffic | errors | 0 bits | 0 bits | +0 bits | decode_34db_after_traffic, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ff_hot | 1 of 2 traffic | margin_one_mv | 51.0 mV | 30.1 mV | +20.9 mV | after_traffic_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ff_hot | 1 of 2 traffic | margin_zero_mv | 10.1 mV | 30.6 mV | -20.6 mV | after_traffic_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic) |
+| ff_hot | 3 of 4 traffic | errors | 0 bits | 0 bits | +0 bits | decode_34db_after_traffic75, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ff_hot | 3 of 4 traffic | margin_one_mv | 53.4 mV | 27.3 mV | +26.1 mV | after_traffic75_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| ff_hot | 3 of 4 traffic | margin_zero_mv | 7.7 mV | 33.0 mV | -25.3 mV | after_traffic75_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench traffic75) |
+| tt | 5 ms burst | errors | 0 bits | 0 bits | +0 bits | overload5_recovery, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| tt | 5 ms burst | margin_one_mv | 51.7 mV | 50.7 mV | +1.0 mV | overload5_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| tt | 5 ms burst | margin_zero_mv | 18.4 mV | 20.6 mV | -2.1 mV | overload5_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ss_cold | 5 ms burst | errors | 0 bits | 0 bits | +0 bits | overload5_recovery, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ss_cold | 5 ms burst | margin_one_mv | 57.8 mV | 55.8 mV | +2.0 mV | overload5_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ss_cold | 5 ms burst | margin_zero_mv | 17.1 mV | 19.9 mV | -2.8 mV | overload5_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ss_hot | 5 ms burst | errors | 0 bits | 0 bits | +0 bits | overload5_recovery, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ss_hot | 5 ms burst | margin_one_mv | 58.7 mV | 41.2 mV | +17.5 mV | overload5_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ss_hot | 5 ms burst | margin_zero_mv | 5.2 mV | 23.7 mV | -18.5 mV | overload5_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ff_hot | 5 ms burst | errors | 0 bits | 0 bits | +0 bits | overload5_recovery, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ff_hot | 5 ms burst | margin_one_mv | 42.4 mV | 39.1 mV | +3.3 mV | overload5_ones_margin, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
+| ff_hot | 5 ms burst | margin_zero_mv | 18.4 mV | 22.5 mV | -4.1 mV | overload5_zeros_margin, build/ci_dd1f9df/sulwick (extracted core; bench overload5) |
 
-14 margins compared, 2 of them within 5 mV; the largest difference is -243.8 mV
-(after_traffic_zeros_margin at ss_hot). The error counts differ in 5 of 7 records:
-decode_34db_after_traffic at tt, decode_34db_after_traffic75 at ss_cold, decode_34db_after_traffic25 at
-ss_hot, decode_34db_after_traffic at ss_hot, decode_34db_after_traffic75 at ss_hot.
+32 margins compared, 6 of them within 5 mV; the largest difference is -244.0 mV
+(after_traffic_zeros_margin at ss_hot). The error counts differ in 6 of 16 records:
+decode_34db_after_traffic at tt, decode_34db_after_traffic75 at tt, decode_34db_after_traffic75 at
+ss_cold, decode_34db_after_traffic25 at ss_hot, decode_34db_after_traffic at ss_hot,
+decode_34db_after_traffic75 at ss_hot.
 
 ## Amplitude sweep
 
