@@ -99,8 +99,10 @@ def table(reports):
         if not spec or "items" not in spec:
             raise ReportError(f"{report}: no spec check")
         for item in spec["items"]:
-            if item["name"] in ("corners", "samples") or item["name"] not in rows:
+            if item["name"] in ("corners", "samples"):
                 continue
+            if item["name"] not in rows:
+                raise ReportError(f"{report}: row {item['name']} is not in {config}")
             bench, stretch = rows[item["name"]]
             limit, figure, where = figure_text(item)
             lines.append(f"| {item['name']} | {limit} | {figure} | {provenance(name, bench)} | {name}: {bench} | "

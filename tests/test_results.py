@@ -93,3 +93,12 @@ def test_stretch_rows_from_the_notes(tmp_path):
         "stretch row thd_typ, met on the schematic: -71.8506 dBc (at most -60) at tt", "other note"]}}}))
     assert results.table([(str(config), str(report))]).splitlines()[2] == \
         "| thd_typ | <= -60 dBc | -71.85 dBc | extracted core, others schematic | blk: thd | tt | met (stretch) |"
+
+
+def test_a_row_the_configuration_lacks_fails(tmp_path):
+    config = tmp_path / "blk.toml"
+    config.write_text("")
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"spec": {"items": [item("33 dB (at least 33) at tt")]}}}))
+    with pytest.raises(results.ReportError, match="not in"):
+        results.table([(str(config), str(report))])
