@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-Six reviews of Sulwick found the faults below. Each was found by reviewers who saw only the
+Seven reviews of Sulwick found the faults below. Each was found by reviewers who saw only the
 requirements and the plan, or only the built design. For each fault the table gives the failing
 case, its severity, the fix, and the row, run or test that shows the fix.
 
@@ -433,3 +433,25 @@ switches on the kit's models, with a behavioural op-amp and comparator.
      - The claim is dropped.
      - Project rows startup_ones_margin and startup_zeros_margin (CI run 12-26: ones 34.51 to 53.94
        mV (worst ff_hot, met), zeros 15.41 to 24.04 mV (worst ss_cold, met)).
+
+Review of the shipped netlists (E1 to E2)
+-----------------------------------------
+
+Cases run on the shipped netlists with the whole IP at transistor level (extracted pga_core, the
+other blocks as schematics), at histories and spreads that the project's benches did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - E2
+     - A +100 mV vdd step after settle left dout stuck high; the 13.7 mV margin omits the bias
+       block's mismatch.
+     - risks a margin
+     - Documents only: settle after any vdd change; the margin's basis stated.
+     - README, datasheet, doc/mismatch.md.

@@ -29,18 +29,20 @@ the bit, and cascoded mirrors distribute a 2 uA reference. 1.62 to 1.98 V, -40 t
 
 | pin | dir | meaning |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | 1.62 to 1.98 V. **Pulse settle again after any change of vdd**: a supply step after settle can take out past vth, and in the 34 dB range dout then stays high, with no carrier, until the next settle |
 | rfin | in | detector gate, biased inside through R_b (about 300 kOhm); AC-couple the matching network with **at most 3 pF** (the settle time rests on it: `bench/rf.inc`) |
 | vcm | in | 0.45 V from the host's ladder, up to 20 kOhm; carries the pseudo-resistor's replica current (about 3 nA) and mirror mismatch (under 1 nA) |
 | vth | in | threshold, one value for both ranges, **vcm - 20 mV**; up to 20 kOhm |
 | ibias | in | 2 uA reference sunk by the host to vss |
 | range | in | 1 = 34 dB, for **20 to 100 mV** (out clips above about 40 mV); 0 = 14 dB, for **70 to 100 mV**; CMOS levels |
-| settle | in | 1 shorts the PGA feedback and holds the detector gate at its quiet bias; hold it at least 20 us after power-up and after each range change |
+| settle | in | 1 shorts the PGA feedback and holds the detector gate at its quiet bias; hold it at least 20 us after power-up, after each range change and after any change of vdd |
 | dout | out | 1 while the carrier is on; CMOS levels. Inside, it also holds the PGA's DC path in the 34 dB range |
 
 Each range's ends decode from rest, and the 34 dB range's lower end also after 100 ms of traffic at
 25, 50 and 75 % ones and 2 ms after a 5 ms, 100 mV burst, with every level at least 13.7 mV from vth:
-half the hysteresis plus 3 sigma of the untrimmed offsets (`make mismatch`, doc/mismatch.md). These
+half the hysteresis plus 3 sigma of the PGA's and comparator's offsets measured with an ideal bias
+current (`make mismatch`, doc/mismatch.md). The bias block's own mismatch widens the PGA's output
+offset at 85 C, and there 13.7 mV is less than 3 sigma. These
 are CI rows at every corner (figures below). Under mismatch they do not yet hold: the held path's
 level follows the op-amp's offset, and 30 samples of 75 % ones at ss_hot left 13 samples' ones under
 13.7 mV and 8 with errors (doc/mismatch.md, design failure 49, signoff/pending). In the 14 dB range

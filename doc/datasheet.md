@@ -16,13 +16,13 @@ blocks around it.
 
 | pin | dir | meaning |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | 1.62 to 1.98 V; pulse settle again after any change of vdd (Use, Settle) |
 | rfin | in | detector gate, biased inside through about 300 kOhm; AC-couple the matching network with at most 3 pF |
 | vcm | in | 0.45 V from the host's ladder, up to 20 kOhm; it carries about 3 nA of replica current |
 | vth | in | threshold, vcm - 20 mV in both ranges; up to 20 kOhm |
 | ibias | in | 2 uA reference, sunk by the host to vss |
 | range | in | 1 selects 34 dB, 0 selects 14 dB; CMOS levels |
-| settle | in | 1 resets the PGA and holds the detector gate at its quiet bias; CMOS levels |
+| settle | in | 1 resets the PGA and holds the detector gate at its quiet bias; hold it at least 20 us after power-up, after each range change and after any change of vdd; CMOS levels |
 | dout | out | 1 while the carrier is on; CMOS levels; inside, it also holds the PGA's DC path in the 34 dB range |
 
 ## Use
@@ -33,10 +33,13 @@ blocks around it.
   35 mV (`make spots`, extracted, doc/spots.md).
 - **Settle.** Hold settle high for at least 20 us after power-up and after each range change. It
   shorts the feedback capacitors and stores the quiet baseline, and it may be pulsed while a carrier
-  is on.
-- **Threshold.** Set vth 20 mV below vcm. Each level then clears vth by at least 13.7 mV, half the
-  hysteresis plus 3 sigma of the untrimmed offsets at the worst corner (`make mismatch`,
-  doc/mismatch.md; margin rows of the CI run).
+  is on. Pulse settle again after any change of vdd. A supply step after settle can take out past
+  vth, and in the 34 dB range dout then stays high, with no carrier, until the next settle. No
+  tolerated step or slew is stated, because no run of the project measures one.
+- **Threshold.** Set vth 20 mV below vcm. The margin rows of the CI run hold each level at least
+  13.7 mV from vth. 13.7 mV covers half the hysteresis plus 3 sigma of the PGA's and comparator's
+  offsets measured with an ideal bias current (`make mismatch`, doc/mismatch.md). The bias block's
+  own mismatch widens the output offset at 85 C, and there 13.7 mV is less than 3 sigma.
 - **DC path and its hold.** The summing node's DC path is a saturating pseudo-resistor. It blocks the
   detector's DC level and slow drift, and returns out towards vcm at no more than its saturated
   current (a few pA) over the feedback capacitance. In the 34 dB range it holds while dout = 1: the

@@ -53,7 +53,8 @@ and 6.3 to 10.7 dB of gain margin over the corners (loop).
 There is one vth for both ranges, vcm - 14 mV. It is placed for the rested state (zeros at vcm plus
 the settle switch's benign injection of a few mV) and the drifted state (balanced traffic). Each level
 must clear its trip point by 3 sigma of the untrimmed offsets. Seen from vth, that is 13.7 mV at the
-worst corner (doc/mismatch.md). The rows hold every margin to it.
+worst corner for the PGA's and comparator's offsets measured with an ideal bias current
+(doc/mismatch.md, which says what that leaves out). The rows hold every margin to it.
 
 ## What the build showed beyond the review
 

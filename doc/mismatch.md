@@ -4,9 +4,11 @@ The decode margins rest on three spreads: the PGA's output offset (the op-amp's 
 unity DC gain by the pseudo-resistor and raised at 85 C by the junctions on the summing node), the
 comparator's trip centre, and its hysteresis. We measured each over 30 fixed-seed samples at every
 locked corner with `make mismatch` (configuration `bench/mismatch.toml`, outside CI), run of
-2026-12-25. The PGA is the extracted core (C-only); the comparator is its schematic.
+2026-12-25. The PGA is the extracted core (C-only); the comparator is its schematic. Both benches
+take their bias from ideal sinks (2 uA in pga_ac, 1 uA in comparator_dc), so the bias block's own mismatch is
+in none of the spreads below.
 
-| corner | out offset, sigma | comparator centre, sigma | hysteresis, mean | hysteresis, sigma |
+| corner | out offset, sigma (ideal bias) | comparator centre, sigma | hysteresis, mean | hysteresis, sigma |
 |---|---|---|---|---|
 | tt | 1.56 mV | 1.50 mV | 9.32 mV | 0.67 mV |
 | ss_cold | 1.56 mV | 1.51 mV | 9.82 mV | 0.74 mV |
@@ -30,9 +32,11 @@ Seen from vth, that is h/2 at 3 sigma plus 3 sigma of the offsets:
 | ss_hot | 5.8 mV | 7.9 mV | 13.7 mV |
 | ff_hot | 5.2 mV | 7.1 mV | 12.3 mV |
 
-The margin rows of `signoff/sulwick.toml` hold every corner to the worst of these, 13.7 mV. The
-pseudo-resistor's own imbalance between its two halves is not in this sum. It moves the baseline
-after traffic, and the traffic row measures that baseline directly.
+The margin rows of `signoff/sulwick.toml` hold every corner to the worst of these, 13.7 mV. Two
+spreads are not in this sum. The bias block's own mismatch widens the PGA's output offset at 85 C,
+and there 13.7 mV is less than 3 sigma; no run of the project has yet measured the spreads with the
+bias block in place (signoff/pending: offset_budget). The pseudo-resistor's imbalance between its two
+halves moves the baseline after traffic, and the traffic rows measure that baseline directly.
 
 ## Traffic under mismatch
 

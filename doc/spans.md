@@ -10,7 +10,8 @@ We state one span for each range:
 - 14 dB: 70 to 100 mV peak.
 
 The two spans overlap from 70 to 100 mV. Every level must clear vth by 13.7 mV, which is half the
-hysteresis plus 3 sigma of the untrimmed offsets at the worst corner (doc/mismatch.md).
+hysteresis plus 3 sigma of the PGA's and comparator's offsets measured with an ideal bias current at
+the worst corner (doc/mismatch.md, which says what that leaves out).
 
 ## From rest
 
