@@ -269,8 +269,9 @@ These stand in signoff/pending, which CI prints:
   ones at 70 mV the ones sit 6.3 to 17.1 mV from vth (worst ff_hot), under 13.7 mV at ff_hot, ss_hot
   and tt, 0 errors (bench traffic14_75, extracted core, `signoff sim` of 2026-12-26).
 - **offset_budget.** The PGA's output offset has a sigma of 2.17 mV at ss_hot, against the plan's 2 mV
-  (`make mismatch` of 2026-12-25, extracted core before the hold). The margins are derived from the
-  measured spreads instead.
+  (`make mismatch` of 2026-12-25, extracted core before the hold, ideal bias current). The margins are
+  derived from those spreads instead; with the bias block's own mismatch, 13.7 mV is less than 3 sigma
+  at 85 C.
 - **hysteresis_budget.** The comparator's hysteresis reaches 12.03 mV at 3 sigma at ss_cold, against
   the plan's 12 mV (`make mismatch`, schematic).
 - **model_harmonic_split.** The model meets its THD rows through the wrong split of harmonics: its
