@@ -13,42 +13,28 @@ vflag flag 0 {ramp0}
 rflag flag 0 1meg
 vtw tw 0 {twatch}
 rtw tw 0 1meg
+vts ts 0 {tstep}
+rts ts 0 1meg
 
 .control
-save v(dout) v(out) v(vth) v(rfin) v(vdd) v(env) v(xdut.vdet) v(tgt) v(flag) v(tw)
+save v(dout) v(out) v(vth) v(rfin) v(vdd) v(env) v(xdut.vdet) v(tgt) v(flag) v(tw) v(ts)
 op
 let target = v(tgt)
 let fl = v(flag)
 let twv = v(tw)
+let tsv = v(ts)
 let vddv = v(vdd)
 * Vectors live in their analysis' plot, so the constants are kept as variables.
 set target = "$&target"
 set uicflag = "$&fl"
 set tw = "$&twv"
-* generator from the network gain at 10 MHz
-ac lin 1 10meg 10meg
-let gain = mag(v(rfin))
-let ampv = $target / gain
-set ampv = "$&ampv"
-alter vamp dc = $ampv
-* The AC gain is found at the t = 0 operating point (unpowered with uic, the detector gate held off
-* rfin while settle is high), so a first run to the first bit's middle measures the gate amplitude
-* and the generator is scaled before the record. 4 ns steps, 25 a carrier period.
-if $uicflag < 0.5
-  tran 4n 121u 0 4n uic
-else
-  tran 4n 121u 0 4n
-end
-meas tran vgmax max v(rfin) from=110u to=120u
-meas tran vgmin min v(rfin) from=110u to=120u
-let ampv = $ampv * $target / ((vgmax - vgmin) / 2)
-set ampv = "$&ampv"
-alter vamp dc = $ampv
+set tstep = "$&tsv"
+.include rf_level.inc
 * record, ramp0 = 0 with uic
 if $uicflag < 0.5
-  tran 4n 475u 0 4n uic
+  tran $tstep 475u 0 $tstep uic
 else
-  tran 4n 475u 0 4n
+  tran $tstep 475u 0 $tstep
 end
 meas tran vgmax max v(rfin) from=110u to=120u
 meas tran vgmin min v(rfin) from=110u to=120u

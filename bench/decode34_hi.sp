@@ -1,5 +1,5 @@
 * Sulwick decode34_hi: the pattern at 100 mV peak, 34 dB range
-.param vgpk=0.100 ramp0=1 pre_on=0 tpre=10u twatch=21u
+.param vgpk=0.100 ramp0=1 pre_on=0 tpre=10u twatch=21u tstep=4n
 * 34 dB range, settle to 20 us
 vrange range_src 0 {vdd}
 vsettle settle_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)

@@ -1,5 +1,6 @@
 * Sulwick overload: 100 mV for 300 us, then the 20 mV pattern 2 ms after, 34 dB range
-.param ramp0=1 vgpk=0.020 burst=5
+* tstep: 4 ns, 25 points a carrier period (make resolution halves it)
+.param ramp0=1 vgpk=0.020 burst=5 tstep=4n
 .include host.inc
 .include rf.inc
 .include ../netlist/sulwick.spice
@@ -15,28 +16,32 @@ vtgt tgt 0 {vgpk*burst}
 rtgt tgt 0 1meg
 vbst bst 0 {burst}
 rbst bst 0 1meg
+vts ts 0 {tstep}
+rts ts 0 1meg
 
 .control
-save v(dout) v(out) v(vth) v(vcm) v(rfin) v(vdd) v(tgt) v(bst)
+save v(dout) v(out) v(vth) v(vcm) v(rfin) v(vdd) v(tgt) v(bst) v(ts)
 op
 let target = v(tgt)
 set target = "$&target"
 let bst = v(bst)
 set bst = "$&bst"
+let tsv = v(ts)
+set tstep = "$&tsv"
 * generator from the network gain, then one correction from the burst
 ac lin 1 10meg 10meg
 let gain = mag(v(rfin))
 let ampv = $target / gain / $bst
 set ampv = "$&ampv"
 alter vamp dc = $ampv
-tran 4n 161u 0 20n
+tran $tstep 161u 0 $tstep
 meas tran vgmax max v(rfin) from=150u to=160u
 meas tran vgmin min v(rfin) from=150u to=160u
 let ampv = $ampv * $target / ((vgmax - vgmin) / 2)
 set ampv = "$&ampv"
 alter vamp dc = $ampv
 * record
-tran 4n 2.775m 0 20n
+tran $tstep 2.775m 0 $tstep
 meas tran bmax max v(rfin) from=150u to=160u
 meas tran bmin min v(rfin) from=150u to=160u
 meas tran vgmax max v(rfin) from=2.36m to=2.37m

@@ -181,14 +181,15 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
 - `make BENCH [CORNER=ss_cold]`: one bench at one corner while designing, through `signoff sim`.
   The chain benches are gain, loop, thd, noise, decode34, decode14, decode34_hi, decode14_lo,
   powerup, supply, settle_on, nosettle, rangeswitch, traffic, traffic75, traffic25, overload,
-  overload5 and model_thd. The block benches are bias_dc, envdet_tran, opamp_ac, pga_ac, pga_hd,
+  overload5, carrier75 and model_thd. The block benches are bias_dc, envdet_tran, opamp_ac, pga_ac, pga_hd,
   dcpath and comparator_dc.
 - `make netlists`: the xschem leaves into `build/xschem/`. `make schematics-png` draws each leaf into
   `doc/schematics/`.
 - `make model`: the Verilog-A model into `build/model/sulwick.osdi` (OpenVAF).
 - `make layout`: pga_core drawn into `build/layout/`. `make layout-png` writes its picture.
-- `make spans`, `make mismatch`, `make traffic-mismatch`, `make crossings`, `make spots`: the design
-  runs outside CI, recorded in doc/spans.md, doc/mismatch.md, doc/crossings.md and doc/spots.md.
+- `make spans`, `make mismatch`, `make traffic-mismatch`, `make crossings`, `make spots`,
+  `make resolution`: the design runs outside CI, recorded in doc/spans.md, doc/mismatch.md,
+  doc/crossings.md, doc/spots.md and doc/resolution.md.
 - `make sweeps`: the model fitted at each corner, then its long records (margins against traffic
   duty, recovery against burst length and amplitude, the amplitude sweep), each beside the transistor
   row of the same corner from a signoff run folder (`TRANSISTORS=`), written to doc/model-records.md.
@@ -204,7 +205,7 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
 | `model/` | `sulwick.va`, the Verilog-A model; `pga_tone.sp` and `decode.sp`, its decks |
 | `layout/` | `pga_core.tcl`, the Magic script that draws pga_core; `render_png.py` for its picture |
 | `netlist/sulwick.spice` | the top level: `sulwick` (the IP's pins) and `sulwick_chain` (out and fb apart, for the loop bench and the bench's 1 pF load) |
-| `bench/` | plain ngspice decks: the rows' benches, the shared host, RF and PGA-alone parts, block benches; `traffic.sh`, the traffic command bench; design-run configurations |
+| `bench/` | plain ngspice decks: the rows' benches, the shared host, RF and PGA-alone parts, block benches; `traffic.sh`, the traffic command bench; `half_step.sh`, a decode deck at its step and at half of it; design-run configurations |
 | `sulwick/` | Python product code: THD (coherent DFT), noise integration, bit decoding, the model's fit (`fit.py`), the model_thd command bench, the model's long records (`sweep.py`), the curves (`plots.py`), the results tables (`results.py`), `demo.py` |
 | `tests/` | pytest tests of that code; `tests/cases/` holds hand-written bad records; `tests/faults/` the planted faults |
 | `signoff/` | `sulwick.toml` (kind models), `pga_core.toml` (kind analog), the locked copy `sulwick.limits.toml`, `pending` |
