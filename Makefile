@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := gain loop thd noise decode34 decode14 decode34_hi decode14_lo powerup supply settle_on nosettle rangeswitch traffic traffic75 traffic25 overload overload5 carrier75 model_thd
 BLOCK_BENCHES := bias_dc envdet_tran opamp_ac pga_ac comparator_dc pga_hd dcpath
 
-.PHONY: all deps netlists model demo test check results crossings spans spots sweeps plots mismatch traffic-mismatch resolution signoff $(BENCHES) $(BLOCK_BENCHES) clean
+.PHONY: all deps netlists model demo test check results crossings spans spots sweeps plots mismatch traffic-mismatch resolution tolerance signoff $(BENCHES) $(BLOCK_BENCHES) clean
 
 all: netlists model
 
@@ -76,6 +76,11 @@ traffic-mismatch: deps netlists layout
 # Results: build/resolution.log, recorded in doc/resolution.md.
 resolution: deps netlists layout
 	signoff run bench/resolution.toml > build/resolution.log 2>&1; tail -n 30 build/resolution.log
+
+# carrier75 with ngspice's default tolerances at tt and ff_hot (bench/tolerance.toml), outside CI.
+# Results: build/tolerance.log, recorded in doc/resolution.md.
+tolerance: deps netlists layout
+	signoff run bench/tolerance.toml > build/tolerance.log 2>&1; tail -n 30 build/tolerance.log
 
 # Decode spot runs at 35, 45 and 60 mV in both ranges at each corner (bench/spots.toml), outside CI.
 # One run folder for each range and corner; four jobs at once. Results: build/spots/*.log, recorded in doc/spots.md.

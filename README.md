@@ -188,8 +188,8 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
 - `make model`: the Verilog-A model into `build/model/sulwick.osdi` (OpenVAF).
 - `make layout`: pga_core drawn into `build/layout/`. `make layout-png` writes its picture.
 - `make spans`, `make mismatch`, `make traffic-mismatch`, `make crossings`, `make spots`,
-  `make resolution`: the design runs outside CI, recorded in doc/spans.md, doc/mismatch.md,
-  doc/crossings.md, doc/spots.md and doc/resolution.md.
+  `make resolution`, `make tolerance`: the design runs outside CI, recorded in doc/spans.md,
+  doc/mismatch.md, doc/crossings.md, doc/spots.md and doc/resolution.md.
 - `make sweeps`: the model fitted at each corner, then its long records (margins against traffic
   duty, recovery against burst length and amplitude, the amplitude sweep), each beside the transistor
   row of the same corner from a signoff run folder (`TRANSISTORS=`), written to doc/model-records.md.
