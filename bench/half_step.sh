@@ -12,7 +12,7 @@ for step in full half; do
   halve=''
   [ $step = half ] && halve='s/tstep=\([0-9.]*n\)/tstep={\1\/2}/'
   { echo "* $(basename "$deck" .sp), $step step"; cat "$SIGNOFF_HEADER"; echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^\.end/d' -e "s#^\.include #.include $root/bench/#" -e "$halve" "$deck"; echo ".end"; } > $step/run.sp
+    sed -e '1d' -e '/^\.end[[:space:]]*$/d' -e "s#^\.include #.include $root/bench/#" -e "$halve" "$deck"; echo ".end"; } > $step/run.sp
   (cd $step && ngspice -b run.sp > run.log 2>&1) || { echo "ngspice failed on $step/run.sp" >&2; tail -n 20 $step/run.log >&2; exit 1; }
   if grep -qE '^Error|Transient op finished' $step/run.log; then
     echo "$step/run.log: an ngspice error or a transient operating point" >&2; exit 1
