@@ -42,8 +42,10 @@ Each range's ends decode from rest, and the 34 dB range's lower end also after 1
 25, 50 and 75 % ones and 2 ms after a 5 ms, 100 mV burst, with every level at least 13.7 mV from vth:
 half the hysteresis plus 3 sigma of the PGA's and comparator's offsets measured with an ideal bias
 current (`make mismatch`, doc/mismatch.md). The bias block's own mismatch widens the PGA's output
-offset at 85 C, and there 13.7 mV is less than 3 sigma. These
-are CI rows at every corner (figures below). Under mismatch they do not yet hold: the held path's
+offset at 85 C, and there 13.7 mV is less than 3 sigma. The 100 ms records feed the PGA from the
+detector's conversion measured in the chain, without the carrier. With the carrier resolved through
+the detector, every bit of 2 ms of 75 % ones and of the pattern after them decodes with the same
+margins (carrier75). These are CI rows at every corner (figures below). Under mismatch they do not yet hold: the held path's
 level follows the op-amp's offset, and 30 samples of 75 % ones at ss_hot left 13 samples' ones under
 13.7 mV and 8 with errors (doc/mismatch.md, design failure 49, signoff/pending). In the 14 dB range
 the DC path still seeks the median of out, because the THD row's tone needs it, so unbalanced traffic

@@ -58,6 +58,10 @@ blocks around it.
   ones at ss_hot left 13 of 30 samples' ones under 13.7 mV from vth and 8 with errors
   (doc/mismatch.md; signoff/pending: traffic_mismatch_30). The 34 dB range after unbalanced traffic
   is not yet held under mismatch.
+- **Simulating.** A record that resolves the carrier needs reltol 1e-4 and abstol 1e-15 or tighter,
+  and a step of 4 ns or less. With ngspice's default reltol and abstol, out climbs under the carrier
+  where the circuit does not: after 2 ms of 75 % ones the ones sit 5.2 mV (tt) and -1.0 mV (ff_hot)
+  from vth instead of 42.5 and 28.8 mV (`make tolerance`, doc/resolution.md).
 
 ## Results
 
@@ -135,8 +139,8 @@ marked pending below in signoff/pending.
 | noise_34db_typical | <= 20 uVrms | 12.57 uVrms | extracted core, others schematic | sulwick: noise | tt | met (stretch) |
 <!-- end of results table -->
 
-Design runs outside CI, each recorded with its run; all but the model's and the traffic under mismatch
-on the circuit before the hold (commit 3983d33):
+Design runs outside CI, each recorded with its run; all but the model's, the traffic under mismatch,
+the step and the tolerance runs on the circuit before the hold (commit 3983d33):
 
 | figure | value | provenance | run |
 |---|---|---|---|
@@ -148,6 +152,8 @@ on the circuit before the hold (commit 3983d33):
 | amplitude sweep, 10 to 150 mV | 34 dB: 0 errors from 15 mV, margins met from 15 mV; 14 dB: errors up to 35 mV, margins met from 45 to 50 mV | model, held DC path | `make sweeps` of 2026-12-26, doc/model-records.md |
 | 100 ms of traffic at 12.5 to 87.5 % ones, both ranges | the model disagrees with the transistor rows in the 34 dB range (8 errors at ss_hot at every duty, where the transistors make none; signoff/pending: model_long_records) | model, held DC path | `make sweeps` of 2026-12-26 |
 | decode at 20 mV, 34 dB, at four crossing corners | 0 errors, eye 61.6 mV or more | extracted | `make crossings`, doc/crossings.md |
+| decode34, powerup, overload and carrier75 at 4 ns and at 2 ns, every corner | errors unchanged; margins move 1.00 mV or less, but carrier75's ones at ff_hot by +1.14 mV | extracted | `make resolution` of 2026-12-27, doc/resolution.md |
+| carrier75 with ngspice's default tolerances, tt and ff_hot | ones 5.2 and -1.0 mV from vth, against 42.5 and 28.8 mV at the project's tolerances, 0 errors | extracted | `make tolerance` of 2026-12-27, doc/resolution.md |
 | 75 % ones for 100 ms, then 20 mV, 30 samples at ss_hot | ones mean 14.0 mV, sigma 30.6 mV, 13 of 30 under 13.7 mV, 8 with errors | extracted, held path | `signoff run bench/traffic_mismatch.toml -j 4` of 2026-12-26 (the configuration of `make traffic-mismatch`), doc/mismatch.md |
 
 ## Model
@@ -277,6 +283,8 @@ These stand in signoff/pending, which CI prints:
 - **model_harmonic_split.** The model meets its THD rows through the wrong split of harmonics: its
   HD2 lies under the transistors' and its HD3 over (model_thd prints both).
 - **model_slope.** The DC path's fitted slope factor sits at its lower bound of 1 at every corner.
+- **carrier75_step.** Halving carrier75's 4 ns step moves the ones' margin at ff_hot by +1.14 mV, past
+  the 1 mV taken as resolved (`make resolution`, doc/resolution.md); the 4 ns row understates it.
 - **ci_time.** CI took 45.6 minutes on 8 cores, against 40 aimed at.
 
 Not built: a third gain range and the wake-up pattern correlator, which the specification leaves to

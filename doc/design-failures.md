@@ -325,3 +325,19 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
     0.73, sample 7 made 8 errors; the zeros kept 45.0 mV or more. Out rose through the traffic in every
     run, so what the switching moves into sn no longer cancels; the cause was not isolated. Not built.
 
+
+## Benches with the carrier resolved
+
+52. **Out's climb under the carrier came from the solver's tolerances.** A whole-chain record that
+    resolved the carrier showed out rising 5 to 7 mV a bit while the carrier was on, so that 75 % ones
+    left the receiver deaf within 1 ms. It was run with looser tolerances than the project's (reltol
+    1e-4, abstol 1e-15, gmin 1e-15, the `[spice]` options of signoff/sulwick.toml). Scratch runs at tt
+    of 2026-12-27 (a copy of the decode34 run folder, extracted core, 200 us of the 20 mV carrier from
+    the operating point, 2 ns steps) moved out by +27.9 mV with ngspice's defaults, +23.0 mV with
+    abstol 1e-12 alone, +19.0 mV with reltol 1e-3 alone and +0.07 mV with gmin 1e-12 alone. At the
+    project's tolerances out moved +0.06 mV, and +0.25 mV at reltol 1e-5. The summing node swings 6.7
+    mV peak to peak at 10 MHz, so its capacitances carry a tenth of a microampere of carrier current,
+    and the climb needs only 14 pA on F's 0.14 pF, well inside what the looser tolerances accept. carrier75 with ngspice's defaults
+    (`make tolerance`) leaves the ones 5.2 mV (tt) and -1.0 mV (ff_hot) from vth, against 42.5 and
+    28.8 mV at the project's tolerances. Not a circuit fault, and the circuit is unchanged. Kept: the
+    row carrier75 at every corner, and the reason for the tolerances beside the `[spice]` options.
