@@ -198,7 +198,9 @@ baseline), fails the model_thd bench.
 ## Curves
 
 The transistor curves are at tt, from `make plots` and `make demo` of 2026-12-26 on commit c87c872 (the
-held DC path, vth at vcm - 20 mV, the gax reroute); the model's from `make sweeps` of 2026-12-26. The
+held DC path, vth at vcm - 20 mV, the gax reroute), but for the overload curve, from `make plots` of
+2026-12-27 on commit 9fed299 with the overload bench at 4 ns; the model's from `make sweeps` of
+2026-12-26. The
 chain runs simulate the extracted pga_core with the other blocks as schematics. The layout picture is
 of the core as drawn now.
 
@@ -230,8 +232,9 @@ THD -71.9 dBc, HD2 -72.6 dBc, HD3 -88.1 dBc, the baseline 101.9 mV below vcm. Ex
 
 ![overload](plots/overload_tt.png)
 
-*A 100 mV burst of 300 us in the 34 dB range, then the 20 mV pattern 2 ms later: out is 0.7 mV above
-vcm at 2 ms and the pattern decodes, ones 46.9 mV and zeros 21.4 mV from vth. Extracted core; bench overload, `make plots`.*
+*A 100 mV burst of 300 us in the 34 dB range, then the 20 mV pattern 2 ms later: out is 0.6 mV above
+vcm at 2 ms and the pattern decodes, ones 47.5 mV and zeros 20.9 mV from vth. Extracted core; bench
+overload with the carrier resolved at 4 ns, `make plots` of 2026-12-27.*
 
 ![recovery against overload](plots/overload_recovery.png)
 

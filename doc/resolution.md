@@ -46,6 +46,10 @@ ones about a millivolt less margin than a finer step would, and the zeros late i
 millivolt more; the zeros' row figure comes from the first zero, before the rise. We keep 4 ns for
 CI's time and list the miss (signoff/pending: carrier75_step).
 
+The long traffic and burst records take the detector's conversion from a chain run with a 20 ns
+maximum step (`bench/traffic_conv.inc`). There the solver's own step control resolves the carrier:
+scratch runs of that deck at tt on 2026-12-27 gave 1.510 mV at 20 ns and 1.508 mV at 4 and at 2 ns.
+
 ## Tolerance
 
 With ngspice's default tolerances (reltol 1e-3, abstol 1e-12, gmin 1e-12), a record that resolves
