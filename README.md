@@ -55,7 +55,7 @@ doc/hold-design-note.md.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` (`make check`, empty HOME, 8 cores) of
-2026-12-26 on commit 348abe9, the last commit that changed a circuit, bench or configuration before
+2026-12-27 on commit 00e26fc, the last commit that changed a circuit, bench or configuration before
 this document's commits. The table is written by `make results` from that run's report.json files; its
 tables are also in `build/signoff/sulwick/spec/table.md` and `build/signoff/pga_core/spec/table.md`.
 The run column names the configuration and bench. Figures are over the four locked corners (tt 1.8 V
@@ -120,11 +120,14 @@ The full datasheet, with the curves and the model, is [doc/datasheet.md](doc/dat
 | decode_14db_70mv | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode14_lo | worst tt | met |
 | decode_14db_70mv_ones_margin | >= 13.7 mV | 50.17 to 61.59 mV | extracted core, others schematic | sulwick: decode14_lo | worst ff_hot | met |
 | decode_14db_70mv_zeros_margin | >= 13.7 mV | 20.61 to 21.9 mV | extracted core, others schematic | sulwick: decode14_lo | worst ss_hot | met |
-| decode_34db_20mv_zeros_margin | >= 13.7 mV | 22.76 to 28.54 mV | extracted core, others schematic | sulwick: decode34 | worst ss_cold | met |
+| decode_34db_20mv_zeros_margin | >= 13.7 mV | 22.75 to 28.53 mV | extracted core, others schematic | sulwick: decode34 | worst ss_cold | met |
 | overload_recovery | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: overload | worst tt | met |
 | overload5_recovery | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: overload5 | worst tt | met |
 | overload5_ones_margin | >= 13.7 mV | 39.06 to 55.81 mV | extracted core, others schematic | sulwick: overload5 | worst ff_hot | met |
 | overload5_zeros_margin | >= 13.7 mV | 19.89 to 23.74 mV | extracted core, others schematic | sulwick: overload5 | worst ss_cold | met |
+| decode_34db_carrier75 | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: carrier75 | worst tt | met |
+| carrier75_ones_margin | >= 13.7 mV | 28.75 to 49.37 mV | extracted core, others schematic | sulwick: carrier75 | worst ff_hot | met |
+| carrier75_zeros_margin | >= 13.7 mV | 22.83 to 29.1 mV | extracted core, others schematic | sulwick: carrier75 | worst ss_cold | met |
 | startup_ones_margin | >= 13.7 mV | 34.51 to 53.94 mV | extracted core, others schematic | sulwick: powerup | worst ff_hot | met |
 | startup_zeros_margin | >= 13.7 mV | 15.41 to 24.04 mV | extracted core, others schematic | sulwick: powerup | worst ss_cold | met |
 | model_thd_close | <= 1.5 dB | 0.2362 to 1.495 dB | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | met |
@@ -137,12 +140,11 @@ The full datasheet, with the curves and the model, is [doc/datasheet.md](doc/dat
 
 Verdicts of that run: **SIGNOFF PASS** for `signoff/pga_core.toml` (DRC in Magic and KLayout, LVS, the
 four rows on the extracted core, and the planted layout fault); **SIGNOFF OPEN** for
-`signoff/sulwick.toml`, 51 of 54 rows met and both planted circuit faults caught. The three rows
+`signoff/sulwick.toml`, 54 of 57 rows met and both planted circuit faults caught. The three rows
 missed stand in signoff/pending: the zeros after balanced and after 75 % traffic in sample 2 of 8 at
 tt (12.6 and 11.3 mV against 13.7 mV; the held path's level follows the op-amp's offset, design
 failure 49), and the model's baseline at ss_hot (13.4 mV against 10 mV, three attempts, design
-failure 48). CI took 2738 s (45.6 min) on 8 cores. A second clean-clone run on dd1f9df, after
-the documents' and sulwick/results.py's commits, gave the same figures, verdicts and 2735 s. What is not met or not built stands in
+failure 48). CI took 4641 s (77.4 min) on 8 cores. What is not met or not built stands in
 [signoff/pending](signoff/pending), which CI prints. The review findings and what shows each are in [doc/design_review.rst](doc/design_review.rst).
 The design notes of the DC path are [doc/in-use-design-note.md](doc/in-use-design-note.md) and
 [doc/hold-design-note.md](doc/hold-design-note.md). Design failures met on the way, with cause and fix,
@@ -179,7 +181,7 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
 - `make test`: the tests of the Python measurement code (pytest).
 - `make check`: **the test command that CI runs** (`.ci/run` calls it). It runs the tests, then
   `signoff run` on every configuration in `signoff/`, then prints the pending list. The clean-clone run
-  of 2026-12-26 on 348abe9 took 45.6 minutes on 8 cores (signoff/pending: ci_time).
+  of 2026-12-27 on 00e26fc took 77.4 minutes on 8 cores (signoff/pending: ci_time).
 - `make BENCH [CORNER=ss_cold]`: one bench at one corner while designing, through `signoff sim`.
   The chain benches are gain, loop, thd, noise, decode34, decode14, decode34_hi, decode14_lo,
   powerup, supply, settle_on, nosettle, rangeswitch, traffic, traffic75, traffic25, overload,

@@ -65,7 +65,7 @@ blocks around it.
 
 ## Results
 
-From the clean-clone run of `.ci/run` of 2026-12-26 on commit 348abe9, over the four locked corners
+From the clean-clone run of `.ci/run` of 2026-12-27 on commit 00e26fc, over the four locked corners
 (tt 1.8 V 27 C; ss 1.62 V at -40 C and 85 C; ff 1.98 V 85 C) unless the row says typical. **extracted
 core alone** means the drawn pga_core from its C-only extraction; **extracted core, others schematic**
 means the chain with that core and the bias block, detector and comparator as schematics; **model**
@@ -124,11 +124,14 @@ marked pending below in signoff/pending.
 | decode_14db_70mv | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: decode14_lo | worst tt | met |
 | decode_14db_70mv_ones_margin | >= 13.7 mV | 50.17 to 61.59 mV | extracted core, others schematic | sulwick: decode14_lo | worst ff_hot | met |
 | decode_14db_70mv_zeros_margin | >= 13.7 mV | 20.61 to 21.9 mV | extracted core, others schematic | sulwick: decode14_lo | worst ss_hot | met |
-| decode_34db_20mv_zeros_margin | >= 13.7 mV | 22.76 to 28.54 mV | extracted core, others schematic | sulwick: decode34 | worst ss_cold | met |
+| decode_34db_20mv_zeros_margin | >= 13.7 mV | 22.75 to 28.53 mV | extracted core, others schematic | sulwick: decode34 | worst ss_cold | met |
 | overload_recovery | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: overload | worst tt | met |
 | overload5_recovery | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: overload5 | worst tt | met |
 | overload5_ones_margin | >= 13.7 mV | 39.06 to 55.81 mV | extracted core, others schematic | sulwick: overload5 | worst ff_hot | met |
 | overload5_zeros_margin | >= 13.7 mV | 19.89 to 23.74 mV | extracted core, others schematic | sulwick: overload5 | worst ss_cold | met |
+| decode_34db_carrier75 | <= 0 bits | 0 bits | extracted core, others schematic | sulwick: carrier75 | worst tt | met |
+| carrier75_ones_margin | >= 13.7 mV | 28.75 to 49.37 mV | extracted core, others schematic | sulwick: carrier75 | worst ff_hot | met |
+| carrier75_zeros_margin | >= 13.7 mV | 22.83 to 29.1 mV | extracted core, others schematic | sulwick: carrier75 | worst ss_cold | met |
 | startup_ones_margin | >= 13.7 mV | 34.51 to 53.94 mV | extracted core, others schematic | sulwick: powerup | worst ff_hot | met |
 | startup_zeros_margin | >= 13.7 mV | 15.41 to 24.04 mV | extracted core, others schematic | sulwick: powerup | worst ss_cold | met |
 | model_thd_close | <= 1.5 dB | 0.2362 to 1.495 dB | model against extracted core, others schematic | sulwick: model_thd | worst ss_hot | met |
@@ -288,7 +291,8 @@ These stand in signoff/pending, which CI prints:
 - **model_slope.** The DC path's fitted slope factor sits at its lower bound of 1 at every corner.
 - **carrier75_step.** Halving carrier75's 4 ns step moves the ones' margin at ff_hot by +1.14 mV, past
   the 1 mV taken as resolved (`make resolution`, doc/resolution.md); the 4 ns row understates it.
-- **ci_time.** CI took 45.6 minutes on 8 cores, against 40 aimed at.
+- **ci_time.** CI took 77.4 minutes on 8 cores, against 40 aimed at. The carrier-resolved carrier75
+  and overload records, about 16 and 13 minutes a corner, began last in the run.
 
 Not built: a third gain range and the wake-up pattern correlator, which the specification leaves to
 later work.
