@@ -213,7 +213,7 @@ On a fresh machine of this kind (ngspice, xschem, Magic, KLayout, signoff and th
 | `sulwick/` | Python product code: THD (coherent DFT), noise integration, bit decoding, the model's fit (`fit.py`), the model_thd command bench, the model's long records (`sweep.py`), the curves (`plots.py`), the results tables (`results.py`), `demo.py` |
 | `tests/` | pytest tests of that code; `tests/cases/` holds hand-written bad records; `tests/faults/` the planted faults |
 | `signoff/` | `sulwick.toml` (kind models), `pga_core.toml` (kind analog), the locked copy `sulwick.limits.toml`, `pending` |
-| `doc/` | datasheet, review table, design notes (the DC path, its hold), spans, spots, mismatch, crossings, model records, design failures, plots, schematics |
+| `doc/` | datasheet, review table, design notes (the DC path, its hold), spans, spots, mismatch, crossings, the benches' step and tolerance, model records, design failures, plots, schematics |
 
 The op-amp follows the two-stage Miller topology of "A 180 nm Low-Cost Operational Amplifier for IoT
 Applications" (IEEE ETCM 2021), section II. Its triode nulling resistor's gate comes from a replica of

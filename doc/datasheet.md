@@ -59,7 +59,7 @@ blocks around it.
   (doc/mismatch.md; signoff/pending: traffic_mismatch_30). The 34 dB range after unbalanced traffic
   is not yet held under mismatch.
 - **Simulating.** A record that resolves the carrier needs reltol 1e-4 and abstol 1e-15 or tighter,
-  and a step of 4 ns or less. With ngspice's default reltol and abstol, out climbs under the carrier
+  and a step of 4 ns or less (at 4 ns every margin lies within 1.14 mV of its figure at 2 ns). With ngspice's default reltol and abstol, out climbs under the carrier
   where the circuit does not: after 2 ms of 75 % ones the ones sit 5.2 mV (tt) and -1.0 mV (ff_hot)
   from vth instead of 42.5 and 28.8 mV (`make tolerance`, doc/resolution.md).
 
