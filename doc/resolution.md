@@ -5,8 +5,7 @@ powerup, overload and carrier75) run at a maximum step of 4 ns, 25 points a carr
 the tolerances of `signoff/sulwick.toml` (reltol 1e-4, abstol 1e-15, gmin 1e-15). This note shows
 what each is worth. Halving the step moves no margin by more than 1 mV but one, carrier75's ones at
 ff_hot, which move by 1.14 mV. The looser tolerances that ngspice uses by default make out climb
-under the carrier where the circuit does not.
-Every run here simulates the extracted pga_core (C-only) with the bias block, detector and comparator
+under the carrier where the circuit does not. Every run here simulates the extracted pga_core (C-only) with the bias block, detector and comparator
 as schematics.
 
 ## Halving the step
@@ -82,9 +81,9 @@ carrier75 with ngspice's defaults at tt and ff_hot:
 | tt | 0 | 5.2 mV | 48.3 mV | ones 42.5 mV, zeros 25.4 mV |
 | ff_hot | 0 | -1.0 mV | 40.6 mV | ones 28.8 mV, zeros 29.1 mV |
 
-The ones drift up towards vth through the traffic: the first ones sit 40.0
-mV (tt) and 28.2 mV (ff_hot) from vth, the last of the traffic 12.0 and 11.9 mV. At the project's
-tolerances the same records move the ones 1.7 mV (tt) and 2.2 mV (ff_hot) over the 2 ms.
+The ones drift up towards vth through the traffic: the first ones sit 40.0 mV (tt) and 28.2 mV
+(ff_hot) from vth, the last of the traffic 12.0 and 11.9 mV. At the project's tolerances the same
+records move the ones 1.7 mV (tt) and 2.2 mV (ff_hot) over the 2 ms.
 
 ## The overload record
 
