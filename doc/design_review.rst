@@ -452,7 +452,9 @@ other blocks as schematics), at histories and spreads that the project's benches
    * - E1
      - A carrier-resolved record showed out climbing 5 to 7 mV a bit; 75 % ones went deaf.
      - none in the circuit
-     - The solver's default tolerances, not the circuit. Row carrier75 added; overload's step 4 ns.
+     - The solver's tolerance, not the circuit: the record ran at reltol 1e-4, abstol 1e-15 with
+       standard-cell buffers on settle and range. Row carrier75 added; overload's step 4 ns;
+       datasheet: reltol such that tenfold tighter leaves out unchanged.
      - carrier75 (CI), ``make tolerance``.
    * - E2
      - A +100 mV vdd step after settle left dout stuck high; the 13.7 mV margin omits the bias

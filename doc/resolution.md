@@ -1,12 +1,15 @@
 # Step and tolerance of the carrier-resolved benches
 
 The benches that carry the 10 MHz carrier through the detector (decode34 and the other decode decks,
-powerup, overload and carrier75) run at a maximum step of 4 ns, 25 points a carrier period, and at
-the tolerances of `signoff/sulwick.toml` (reltol 1e-4, abstol 1e-15, gmin 1e-15). This note shows
-what each is worth. Halving the step moves no margin by more than 1 mV but one, carrier75's ones at
-ff_hot, which move by 1.14 mV. The looser tolerances that ngspice uses by default make out climb
-under the carrier where the circuit does not. Every run here simulates the extracted pga_core (C-only) with the bias block, detector and comparator
-as schematics.
+powerup, overload and carrier75) run at a maximum step of 4 ns, 25 points a carrier period, and at the
+tolerances of `signoff/sulwick.toml` (reltol 1e-4, abstol 1e-15, gmin 1e-15). This note shows what
+each is worth. Halving the step moves no margin by more than 1 mV but one, carrier75's ones at ff_hot,
+which move by 1.14 mV. The looser tolerances that ngspice uses by default make out climb under the
+carrier where the circuit does not, and reltol 1e-4 is enough only because these benches drive settle
+and range through 1 kOhm from ideal sources: with standard-cell buffers on those pins out still climbs
+at reltol 1e-4, so a record is resolved when a tenfold tighter reltol leaves out unchanged. Every run
+here simulates the extracted pga_core (C-only) with the bias block, detector and comparator as
+schematics.
 
 ## Halving the step
 
@@ -70,7 +73,7 @@ the 20 mV carrier from the operating point, settle low, 2 ns steps. Out moved ov
 | 1e-5 | 1e-15 | 1e-15 | +0.25 mV |
 
 So reltol and abstol set the climb, gmin does not, and tightening past the project's tolerances
-changes nothing that matters. With ngspice's defaults the climb was also 23.8 mV with gear
+changes nothing that matters in this bench. With ngspice's defaults the climb was also 23.8 mV with gear
 integration at 2 ns and 18.5 mV at 1 ns.
 
 `make tolerance` (`bench/tolerance.toml`, `signoff run` of 2026-12-27 on commit c71b0e5) runs
