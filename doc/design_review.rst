@@ -454,8 +454,8 @@ other blocks as schematics), at histories and spreads that the project's benches
      - none in the circuit
      - The solver's tolerance, not the circuit: the record ran at reltol 1e-4, abstol 1e-15 with
        standard-cell buffers on settle and range. Row carrier75 added; overload's step 4 ns;
-       datasheet: reltol such that tenfold tighter leaves out unchanged.
-     - carrier75 (CI), ``make tolerance``.
+       datasheet: reltol such that tenfold tighter moves out under 1 mV.
+     - carrier75 (CI), ``make tolerance``, scratch runs in doc/resolution.md.
    * - E2
      - A +100 mV vdd step after settle left dout stuck high; the 13.7 mV margin omits the bias
        block's mismatch.

@@ -59,12 +59,14 @@ blocks around it.
   (doc/mismatch.md; signoff/pending: traffic_mismatch_30). The 34 dB range after unbalanced traffic
   is not yet held under mismatch.
 - **Simulating.** A record that resolves the carrier needs a step of 4 ns or less (at 4 ns every
-  margin lies within 1.14 mV of its figure at 2 ns), and a reltol tight enough that a tenfold tighter
-  one leaves out unchanged. reltol 1e-4 and abstol 1e-15 are enough in the project's benches, which
-  drive settle and range through 1 kOhm from ideal sources. With standard-cell buffers on those pins,
-  reltol 1e-4 still lets out climb under the carrier where the circuit does not. With ngspice's
-  default reltol and abstol the project's benches climb too: after 2 ms of 75 % ones the ones sit
-  5.2 mV (tt) and -1.0 mV (ff_hot) from vth instead of 42.5 and 28.8 mV (`make tolerance`,
+  margin lies within 1.14 mV of its figure at 2 ns), and a reltol tight enough that one ten times
+  tighter moves out by no more than 1 mV. reltol 1e-4 and abstol 1e-15 are enough in the project's
+  carrier-resolved benches, which drive settle and range through 1 kOhm from ideal sources. With
+  sky130_fd_sc_hd__buf_2 cells on those pins, reltol 1e-4 still lets out climb under the carrier where
+  the circuit does not: +11.8 mV over 175 us at tt, against +0.6 mV at reltol 1e-5 and +0.2 mV at 1e-6
+  (scratch runs of 2026-12-27, extracted core, doc/resolution.md); at tt 1e-5 passes the test. With
+  ngspice's default reltol and abstol the project's benches climb too: after 2 ms of 75 % ones the
+  ones sit 5.2 mV (tt) and -1.0 mV (ff_hot) from vth instead of 42.5 and 28.8 mV (`make tolerance`,
   doc/resolution.md).
 
 ## Results

@@ -329,18 +329,21 @@ Thevenin equivalent at 1.28 mV of conversion and vth at vcm - 14 mV, 100 ms of t
 ## Benches with the carrier resolved
 
 52. **Out's climb under the carrier came from the solver's tolerances.** A whole-chain record that
-    resolved the carrier showed out rising 5 to 7 mV a bit while the carrier was on, so that 75 % ones
-    left the receiver deaf within 1 ms. It ran at the project's reltol 1e-4 and abstol 1e-15 with
-    standard-cell buffers driving settle and range; the solver's tolerance made the climb, not its
-    defaults and not the circuit. The project's benches drive those pins through 1 kOhm from ideal
-    sources, and there reltol 1e-4 is enough. Scratch runs at tt of 2026-12-27 (a copy of the decode34
-    run folder, its pins driven through 1 kOhm, extracted core, 200 us of the 20 mV carrier from the
-    operating point, 2 ns steps) moved out by +27.9 mV with ngspice's defaults, +23.0 mV with abstol
-    1e-12 alone, +19.0 mV with reltol 1e-3 alone and +0.07 mV with gmin 1e-12 alone. At the project's
-    tolerances out moved +0.06 mV, and +0.25 mV at reltol 1e-5. The summing node swings 6.7 mV peak to
-    peak at 10 MHz, so its capacitances carry a tenth of a microampere of carrier current, and the climb
-    needs only 14 pA on F's 0.14 pF, well inside what the looser tolerances accept. carrier75 with
-    ngspice's defaults (`make tolerance`) leaves the ones 5.2 mV (tt) and -1.0 mV (ff_hot) from vth,
-    against 42.5 and 28.8 mV at the project's tolerances. Not a circuit fault, and the circuit is
-    unchanged. Kept: the row carrier75 at every corner, the reason for the tolerances beside the
-    `[spice]` options, and the datasheet's rule that a tenfold tighter reltol must leave out unchanged.
+    resolved the carrier, reported with issue 18, showed out rising 5 to 7 mV a bit while the carrier
+    was on, so that 75 % ones left the receiver deaf within 1 ms. It ran at the project's reltol 1e-4
+    and abstol 1e-15 with standard-cell buffers driving settle and range; the solver's tolerance made
+    the climb, not its defaults and not the circuit. With buf_2 cells on settle and range, scratch runs
+    at tt of 2026-12-27 (extracted core, doc/resolution.md) moved out by +11.77 mV over 175 us of
+    carrier at reltol 1e-4, +0.60 mV at 1e-5 and +0.24 mV at 1e-6. The project's carrier-resolved
+    benches drive those pins through 1 kOhm from ideal sources, and there reltol 1e-4 is enough (+0.16
+    mV). Scratch runs with the pins driven so (a copy of the decode34 run folder, extracted core, tt,
+    200 us of the 20 mV carrier from the operating point, 2 ns steps) moved out by +27.9 mV with
+    ngspice's defaults, +23.0 mV with abstol 1e-12 alone, +19.0 mV with reltol 1e-3 alone and +0.07 mV
+    with gmin 1e-12 alone. At the project's tolerances out moved +0.06 mV, and +0.25 mV at reltol 1e-5.
+    The summing node swings 6.7 mV peak to peak at 10 MHz, so its capacitances carry a tenth of a
+    microampere of carrier current, and the climb needs only 14 pA on F's 0.14 pF, well inside what the
+    looser tolerances accept. carrier75 with ngspice's defaults (`make tolerance`) leaves the ones 5.2
+    mV (tt) and -1.0 mV (ff_hot) from vth, against 42.5 and 28.8 mV at the project's tolerances. Not a
+    circuit fault, and the circuit is unchanged. Kept: the row carrier75 at every corner, the reason for
+    the tolerances beside the `[spice]` options, and the datasheet's rule that a reltol ten times
+    tighter must move out by no more than 1 mV.

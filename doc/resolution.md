@@ -6,10 +6,10 @@ tolerances of `signoff/sulwick.toml` (reltol 1e-4, abstol 1e-15, gmin 1e-15). Th
 each is worth. Halving the step moves no margin by more than 1 mV but one, carrier75's ones at ff_hot,
 which move by 1.14 mV. The looser tolerances that ngspice uses by default make out climb under the
 carrier where the circuit does not, and reltol 1e-4 is enough only because these benches drive settle
-and range through 1 kOhm from ideal sources: with standard-cell buffers on those pins out still climbs
-at reltol 1e-4, so a record is resolved when a tenfold tighter reltol leaves out unchanged. Every run
-here simulates the extracted pga_core (C-only) with the bias block, detector and comparator as
-schematics.
+and range through 1 kOhm from ideal sources (`bench/host.inc`): with standard-cell buffers on those
+pins out still climbs at reltol 1e-4, so a record counts as resolved when a reltol ten times tighter
+moves out by no more than 1 mV, the bound taken for the step. Every run here simulates the extracted
+pga_core (C-only) with the bias block, detector and comparator as schematics.
 
 ## Halving the step
 
@@ -73,8 +73,28 @@ the 20 mV carrier from the operating point, settle low, 2 ns steps. Out moved ov
 | 1e-5 | 1e-15 | 1e-15 | +0.25 mV |
 
 So reltol and abstol set the climb, gmin does not, and tightening past the project's tolerances
-changes nothing that matters in this bench. With ngspice's defaults the climb was also 23.8 mV with gear
-integration at 2 ns and 18.5 mV at 1 ns.
+changes nothing that matters in this bench. With ngspice's defaults the climb was also 23.8 mV with
+gear integration at 2 ns and 18.5 mV at 1 ns.
+
+The host's standard cells on settle and range undo that. Scratch runs at tt of 2026-12-27 on the cells
+of the decode34 run folder of the clean-clone CI run on c6d2d42 (extracted core): settle and range
+each driven by a sky130_fd_sc_hd__buf_2 on vdd, dout into a sky130_fd_sc_hd__inv_1, vcm and vth
+through 20 kOhm, 2 uA into ibias; from the operating point, settle high to 20 us, the 20 mV carrier
+(19.96 to 19.99 mV peak at rfin) from 30 us, 2 ns steps, trapezoidal. Out's mean over 229 to 230 us
+less its mean over 54 to 55 us:
+
+| settle and range driven by | reltol | abstol | out moved |
+|---|---|---|---|
+| buf_2 | 1e-4 | 1e-15 (the project's) | +11.77 mV |
+| buf_2 | 1e-4 | 1e-16 | +11.66 mV |
+| buf_2 | 1e-5 | 1e-15 | +0.60 mV |
+| buf_2 | 1e-6 | 1e-15 | +0.24 mV |
+| 1 kOhm from ideal sources, dout into 10 fF | 1e-4 | 1e-15 (the project's) | +0.16 mV |
+
+With the buffers, reltol 1e-4 fails the tenfold test (11.2 mV between 1e-4 and 1e-5) and 1e-5 passes
+it (0.37 mV between 1e-5 and 1e-6); abstol 1e-16 does not remove the climb. Why the cells undo
+reltol 1e-4 was not looked into. The project's benches keep 1 kOhm drivers, and there reltol 1e-4
+holds (the last row).
 
 `make tolerance` (`bench/tolerance.toml`, `signoff run` of 2026-12-27 on commit c71b0e5) runs
 carrier75 with ngspice's defaults at tt and ff_hot:
